@@ -1,0 +1,52 @@
+# ============================================================================
+# Makefile        Atrex build and test targets
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+CELLS_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY  := $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(CELLS_HD)/spice/sky130_fd_sc_hd.spice
+PYTHON   ?= /usr/bin/python3
+
+export LIBERTY
+export TMPDIR := /tmp
+
+.PHONY: all encoder test unit signoff ramp clean
+
+all: encoder
+
+# ----------------------------------------------------------------------------
+# Encoder netlist
+# ----------------------------------------------------------------------------
+
+encoder: build/atrex_encoder.spice
+
+build/atrex_encoder.json: rtl/atrex_encoder.sv scripts/encoder_synth.tcl
+	mkdir -p build
+	yosys -q -c scripts/encoder_synth.tcl
+
+build/atrex_encoder.spice: build/atrex_encoder.json scripts/encoder_spice.py
+	$(PYTHON) scripts/encoder_spice.py $< $(KIT_SPICE) $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+test: all unit signoff
+
+# Main job: a slow ramp converted at the typical corner
+ramp: all
+	signoff sim signoff/atrex.toml ramp_slow --corner tt
+
+clean:
+	rm -rf build

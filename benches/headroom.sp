@@ -1,0 +1,119 @@
+Atrex tail and pair headroom with VIN at each tap
+
+* ============================================================================
+* headroom.sp        tail and input pair margins from node voltages
+* ============================================================================
+
+* Extracted devices are renumbered, so the slices' own devices are never
+* probed. Each margin is a node voltage difference less the VDSAT of a
+* replica device in this deck, which copies the gate, source and drain
+* voltages of the device it stands for.
+
+.include ../spice/atrex_core.spice
+
+* analog core, clock low so every latch sits in reset
+xdut vdd 0 vin vrh vrl clk t7 t6 t5 t4 t3 t2 t1 atrex_core
+
+* supplies and references
+vdd  vdd  0 {vdd}
+vrh  vrh  0 {vrh}
+vrl  vrl  0 {vrl}
+vdrv vdrv 0 {vdd}
+
+* input from a 200 ohm source, swept over the taps
+vsig sig 0 dc 0.9
+rsig sig vin 200
+
+* clock held low through its driver
+vclk clk_src 0 dc 0
+xclkbuf clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__clkbuf_4
+
+* encoder input register as the load
+xreg1 clk t1 vdrv 0 0 vdrv vdrv q1 sky130_fd_sc_hd__dfrtn_1
+xreg2 clk t2 vdrv 0 0 vdrv vdrv q2 sky130_fd_sc_hd__dfrtn_1
+xreg3 clk t3 vdrv 0 0 vdrv vdrv q3 sky130_fd_sc_hd__dfrtn_1
+xreg4 clk t4 vdrv 0 0 vdrv vdrv q4 sky130_fd_sc_hd__dfrtn_1
+xreg5 clk t5 vdrv 0 0 vdrv vdrv q5 sky130_fd_sc_hd__dfrtn_1
+xreg6 clk t6 vdrv 0 0 vdrv vdrv q6 sky130_fd_sc_hd__dfrtn_1
+xreg7 clk t7 vdrv 0 0 vdrv vdrv q7 sky130_fd_sc_hd__dfrtn_1
+
+* ----------------------------------------------------------------------------
+* Tail replicas
+* ----------------------------------------------------------------------------
+
+* copied bias and tail node voltages
+evbp  rvbp 0 xdut.vbp 0 1
+evbn  rvbn 0 xdut.vbn 0 1
+ecs1  rcs1 0 xdut.xslice1.csp 0 1
+ecs2  rcs2 0 xdut.xslice2.csp 0 1
+ecs3  rcs3 0 xdut.xslice3.csp 0 1
+ecs4  rcs4 0 xdut.xslice4.csn 0 1
+ecs5  rcs5 0 xdut.xslice5.csn 0 1
+ecs6  rcs6 0 xdut.xslice6.csn 0 1
+ecs7  rcs7 0 xdut.xslice7.csn 0 1
+
+xrt1 rcs1 rvbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xrt2 rcs2 rvbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xrt3 rcs3 rvbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+xrt4 rcs4 rvbn 0 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xrt5 rcs5 rvbn 0 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xrt6 rcs6 rvbn 0 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xrt7 rcs7 rvbn 0 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+
+* ----------------------------------------------------------------------------
+* Pair replicas, VIN side of taps 1 and 7
+* ----------------------------------------------------------------------------
+
+edin1 rdin1 0 xdut.xslice1.din 0 1
+edin7 rdin7 0 xdut.xslice7.din 0 1
+evin  rvin  0 vin 0 1
+
+xrp1 rdin1 rvin rcs1 rcs1 sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xrp7 rdin7 rvin rcs7 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.control
+set num_threads=1
+save all @m.xrt1.msky130_fd_pr__pfet_01v8[vdsat] @m.xrt2.msky130_fd_pr__pfet_01v8[vdsat] @m.xrt3.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xrt4.msky130_fd_pr__nfet_01v8[vdsat] @m.xrt5.msky130_fd_pr__nfet_01v8[vdsat] @m.xrt6.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrt7.msky130_fd_pr__nfet_01v8[vdsat] @m.xrp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrp7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+dc vsig 0.6 1.2 0.1
+
+* tail margins over the sweep, mV
+let margin1 = (v(vdd) - v(rcs1) - abs(@m.xrt1.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let margin2 = (v(vdd) - v(rcs2) - abs(@m.xrt2.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let margin3 = (v(vdd) - v(rcs3) - abs(@m.xrt3.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let margin4 = (v(rcs4) - abs(@m.xrt4.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let margin5 = (v(rcs5) - abs(@m.xrt5.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let margin6 = (v(rcs6) - abs(@m.xrt6.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let margin7 = (v(rcs7) - abs(@m.xrt7.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let tail_margin_p_mv = vecmin(margin1)
+if vecmin(margin2) < tail_margin_p_mv
+  let tail_margin_p_mv = vecmin(margin2)
+end
+if vecmin(margin3) < tail_margin_p_mv
+  let tail_margin_p_mv = vecmin(margin3)
+end
+let tail_margin_n_mv = vecmin(margin4)
+if vecmin(margin5) < tail_margin_n_mv
+  let tail_margin_n_mv = vecmin(margin5)
+end
+if vecmin(margin6) < tail_margin_n_mv
+  let tail_margin_n_mv = vecmin(margin6)
+end
+if vecmin(margin7) < tail_margin_n_mv
+  let tail_margin_n_mv = vecmin(margin7)
+end
+let tail_margin_mv = tail_margin_p_mv
+if tail_margin_n_mv < tail_margin_mv
+  let tail_margin_mv = tail_margin_n_mv
+end
+
+* pair margins with VIN at tap 1 (first point) and tap 7 (last point)
+let pair1 = (v(rcs1) - v(rdin1) - abs(@m.xrp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+let pair7 = (v(rdin7) - v(rcs7) - abs(@m.xrp7.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1e3
+let pair_margin_t1_mv = pair1[0]
+let pair_margin_t7_mv = pair7[6]
+print tail_margin_mv tail_margin_p_mv tail_margin_n_mv pair_margin_t1_mv pair_margin_t7_mv
+.endc
+
+.end

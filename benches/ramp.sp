@@ -1,0 +1,19 @@
+Atrex ramp at 50 MS/s
+
+* ============================================================================
+* ramp.sp        code error, missing codes and hold margin at 50 MS/s
+* ============================================================================
+
+.param tclk=20n conversions=64 vlow=0.5042 vhigh=1.3042
+.include ramp_rig.sp
+
+.control
+set num_threads=1
+tran 20p 1.36u 0 200p
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat v(clk) v(rst_n) v(vin) v(d0) v(d1) v(d2) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)
+.endc
+
+.end

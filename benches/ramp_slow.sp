@@ -1,0 +1,19 @@
+Atrex slow ramp at 50 MS/s
+
+* ============================================================================
+* ramp_slow.sp        code density of a slow ramp
+* ============================================================================
+
+.param tclk=20n conversions=250 vlow=0.5 vhigh=1.3
+.include ramp_rig.sp
+
+.control
+set num_threads=1
+tran 100p 5.08u 0 20p
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat v(clk) v(rst_n) v(vin) v(d0) v(d1) v(d2)
+.endc
+
+.end

@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ramp_codes.py        code, linearity and hold figures of a ramp run
+# ============================================================================
+"""Read the waveforms that a ramp deck wrote and print its figures.
+
+Usage: ramp_codes.py slow|ramp [FILE]
+
+FILE defaults to $SIGNOFF_DIR/ramp.dat. The corner comes from SIGNOFF_CORNER,
+SIGNOFF_VDD, SIGNOFF_VRL and SIGNOFF_VRH.
+"""
+
+import math
+import os
+import sys
+
+CODES = 8
+
+# Hold of sky130_fd_sc_hd__dfrtn_1 (D against CLK_N falling), ns, from the
+# kit's Liberty at 0.1 ns clock and data transitions, larger of rise and fall:
+# tt_025C_1v80 0.094, ss_n40C_1v60 0.214, ff_100C_1v95 0.058. The kit has no
+# sf Liberty, so sf_cold takes the slow value.
+HOLD_NS = {"tt": 0.094, "ss_cold": 0.214, "sf_cold": 0.214, "ff_hot": 0.058}
+
+
+class RampError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def short_name(column):
+    name = column.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.split(".")[-1]
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as stream:
+            lines = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise RampError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise RampError(f"{path} holds no waveform")
+    names = [short_name(word) for word in lines[0]]
+    if names[0] != "time":
+        raise RampError(f"{path} does not start with a time column")
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise RampError(f"{path} line {number} has {len(words)} values, not {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RampError(f"{path} line {number} is not numeric") from None
+        if not all(map(math.isfinite, values)):
+            raise RampError(f"{path} line {number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise RampError(f"{path}: time does not rise")
+    return columns
+
+
+def need(columns, *names):
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise RampError(f"the waveform has no {', '.join(missing)}")
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated."""
+    found = []
+    for k in range(1, len(values)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            share = before / (before - after)
+            found.append(time[k - 1] + share * (time[k] - time[k - 1]))
+    return found
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise RampError(f"{when * 1e9:.3f} ns lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+# ----------------------------------------------------------------------------
+# Conversions
+# ----------------------------------------------------------------------------
+
+def conversions(columns, vdd, vrl, vrh):
+    """(sampled input, output code, ideal code) of each conversion after reset.
+
+    A sample is taken on a CLK rising edge, captured on the falling edge that
+    follows and registered on the next rising edge, so its code is read three
+    quarters of a period after that edge.
+    """
+    need(columns, "clk", "rst_n", "vin", "d0", "d1", "d2")
+    time, half = columns["time"], vdd / 2
+    released = crossings(time, columns["rst_n"], half, True)
+    if not released:
+        raise RampError("RST_N is never released")
+    rises = [edge for edge in crossings(time, columns["clk"], half, True) if edge > released[-1]]
+    lsb = (vrh - vrl) / CODES
+    found = []
+    for sample, registered in zip(rises, rises[1:]):
+        period = registered - sample
+        read = registered + 0.75 * period
+        if read > time[-1]:
+            break
+        vin = value_at(time, columns["vin"], sample)
+        code = sum((value_at(time, columns[f"d{bit}"], read) > half) << bit for bit in range(3))
+        ideal = min(max(math.floor((vin - vrl) / lsb), 0), CODES - 1)
+        found.append((vin, code, ideal))
+    if len(found) < 2:
+        raise RampError(f"the run holds {len(found)} conversions")
+    return found
+
+
+def code_error(found):
+    return max(abs(code - ideal) for _, code, ideal in found)
+
+
+def missing_codes(found):
+    return CODES - len({code for _, code, _ in found})
+
+
+def dnl(found, vrl, vrh):
+    """Largest absolute DNL of codes 1 to 6 from the code density of a ramp."""
+    lsb = (vrh - vrl) / CODES
+    inputs = [vin for vin, _, _ in found]
+    if inputs[0] > vrl + lsb or inputs[-1] < vrh - lsb:
+        raise RampError("the ramp does not span the first and last transitions")
+    step = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
+    counts = [0] * CODES
+    for _, code, _ in found:
+        counts[code] += 1
+    return max(abs(counts[code] * step / lsb - 1) for code in range(1, CODES - 1))
+
+
+def hold_margin(columns, vdd, hold):
+    """Least time from CLK falling to the first slice output leaving its
+    decision, less the input register's hold, in ns."""
+    need(columns, "clk", "rst_n", *(f"t{bit}" for bit in range(1, 8)))
+    time, half = columns["time"], vdd / 2
+    released = crossings(time, columns["rst_n"], half, True)
+    if not released:
+        raise RampError("RST_N is never released")
+    falls = [edge for edge in crossings(time, columns["clk"], half, False) if edge > released[-1]]
+    if len(falls) < 2:
+        raise RampError("the run holds fewer than two CLK falling edges")
+    period = falls[1] - falls[0]
+    edges = []
+    for bit in range(1, 8):
+        values = columns[f"t{bit}"]
+        edges += crossings(time, values, half, True) + crossings(time, values, half, False)
+    delays = [edge - fall for fall in falls for edge in edges if fall <= edge < fall + period / 2]
+    if not delays:
+        raise RampError("no slice output moves after a CLK falling edge")
+    return min(delays) * 1e9 - hold
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def corner_settings(environ):
+    try:
+        corner = environ["SIGNOFF_CORNER"]
+        vdd, vrl, vrh = (float(environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VRL", "SIGNOFF_VRH"))
+    except KeyError as error:
+        raise RampError(f"{error.args[0]} is not set") from None
+    except ValueError:
+        raise RampError("a corner setting is not a number") from None
+    if corner not in HOLD_NS:
+        raise RampError(f"no flip-flop hold is known for corner {corner}")
+    return corner, vdd, vrl, vrh
+
+
+def figures(mode, columns, corner, vdd, vrl, vrh):
+    found = conversions(columns, vdd, vrl, vrh)
+    result = {"conversions": len(found)}
+    if mode == "slow":
+        result["codes"] = CODES - missing_codes(found)
+        result["dnl_lsb"] = dnl(found, vrl, vrh)
+    elif mode == "ramp":
+        result["error_lsb"] = code_error(found)
+        result["missing_codes"] = missing_codes(found)
+        result["hold_margin_ns"] = hold_margin(columns, vdd, HOLD_NS[corner])
+    else:
+        raise RampError(f"unknown mode {mode}")
+    return result
+
+
+def main(argv, environ):
+    if len(argv) not in (2, 3) or argv[1] not in ("slow", "ramp"):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        corner, vdd, vrl, vrh = corner_settings(environ)
+        path = argv[2] if len(argv) == 3 else os.path.join(environ.get("SIGNOFF_DIR", "."), "ramp.dat")
+        result = figures(argv[1], read_table(path), corner, vdd, vrl, vrh)
+    except RampError as error:
+        print(f"ramp_codes: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv, os.environ))

@@ -1,0 +1,81 @@
+* ============================================================================
+* atrex_slice_p.spice        pfet-input comparator slice, taps 1 to 3
+* ============================================================================
+
+* Q is high when VIN is above VREF, from regeneration until CK falls, and
+* low while CK is low. Junction areas use 0.29 um of diffusion per side.
+
+.subckt atrex_slice_p VIN VREF CK VBP Q VDD VSS
+
+* ----------------------------------------------------------------------------
+* Preamp
+* ----------------------------------------------------------------------------
+
+* tail, 20 uA from VBP; an exact copy of the VBP diode in atrex_bias, so it
+* mirrors 1:1 and keeps that device's standard threshold
+xtail  CSP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8
++ ad=18.56 as=23.2 pd=130.32 ps=162.9
+
+* input pair, wells tied to CSP; WL = 11.9 um2 holds the pair sigma to 4.5 mV
+xpin   DIN  VIN  CSP  CSP  sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35
++ ad={34*0.29} as={34*0.29} pd={2*(34+0.29)} ps={2*(34+0.29)}
+xpref  DREF VREF CSP  CSP  sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35
++ ad={34*0.29} as={34*0.29} pd={2*(34+0.29)} ps={2*(34+0.29)}
+
+* diode loads; W/L sets the output common mode near 0.75 V, which keeps the
+* tap 1 pair closest to saturation at ff_hot, and WL = 4 um2 keeps their
+* mismatch near 2 mV at the input
+xlin   DIN  DIN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* ----------------------------------------------------------------------------
+* StrongARM latch, fires on CK rising
+* ----------------------------------------------------------------------------
+
+* clocked tail; short and wide for a fast start
+xclk   TL   CK   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* input pair; WL = 2 um2 for a latch sigma under 8 mV
+xm1    X1   DREF TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xm2    X2   DIN  TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* cross-coupled pairs; small, since they act only once the inputs have split
+xm3    OA   OB   X1   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xm4    OB   OA   X2   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xm5    OA   OB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xm6    OB   OA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* reset switches, outputs and inner nodes to VDD while CK is low
+xr1    OA   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xr2    OB   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xr3    X1   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xr4    X2   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* ----------------------------------------------------------------------------
+* Output inverters
+* ----------------------------------------------------------------------------
+
+* one on each latch output so that both see the same load; QB is unused
+xqn    Q    OA   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xqp    Q    OA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xqbn   QB   OB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xqbp   QB   OB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+.ends atrex_slice_p

@@ -1,0 +1,71 @@
+# ============================================================================
+# test_encoder_spice.py        tests of the encoder netlist writer
+# ============================================================================
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import encoder_spice  # noqa: E402
+
+KIT = {
+    "sky130_fd_sc_hd__dfrtn_1": ["CLK_N", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+    "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+}
+
+
+def design(cells):
+    ports = {
+        "clk": {"direction": "input", "bits": [2]},
+        "rst_n": {"direction": "input", "bits": [3]},
+        "therm": {"direction": "input", "bits": [4, 5, 6, 7, 8, 9, 10]},
+        "code": {"direction": "output", "bits": [11, 12, 13]},
+    }
+    return {"modules": {"atrex_encoder": {"ports": ports, "cells": cells}}}
+
+
+def test_pins_follow_the_kit_order():
+    cells = {"a": {"type": "sky130_fd_sc_hd__dfrtn_1", "connections": {"Q": [11], "D": [4], "CLK_N": [2], "RESET_B": [3]}}}
+    text = encoder_spice.subcircuit(design(cells), KIT)
+    assert "x0 CLK T1 RST_N VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfrtn_1" in text
+    assert ".subckt atrex_encoder CLK RST_N T7 T6 T5 T4 T3 T2 T1 D2 D1 D0 VDD VSS" in text
+
+
+def test_inner_nets_and_constants():
+    cells = {"b": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": ["1"], "Y": [20]}}}
+    assert "x0 VDD VSS VSS VDD VDD n20 sky130_fd_sc_hd__inv_1" in encoder_spice.subcircuit(design(cells), KIT)
+
+
+def test_unknown_cell_fails():
+    cells = {"a": {"type": "sky130_fd_sc_hd__nokit_1", "connections": {}}}
+    with pytest.raises(encoder_spice.NetlistError, match="not in the kit"):
+        encoder_spice.subcircuit(design(cells), KIT)
+
+
+def test_open_pin_fails():
+    cells = {"a": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [4]}}}
+    with pytest.raises(encoder_spice.NetlistError, match="not connected"):
+        encoder_spice.subcircuit(design(cells), KIT)
+
+
+def test_undefined_value_fails():
+    cells = {"a": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": ["x"], "Y": [11]}}}
+    with pytest.raises(encoder_spice.NetlistError, match="undefined"):
+        encoder_spice.subcircuit(design(cells), KIT)
+
+
+def test_missing_module_and_empty_netlist_fail():
+    with pytest.raises(encoder_spice.NetlistError, match="no module"):
+        encoder_spice.subcircuit({"modules": {}}, KIT)
+    with pytest.raises(encoder_spice.NetlistError, match="no cell"):
+        encoder_spice.subcircuit(design({}), KIT)
+
+
+def test_garbled_file_fails(tmp_path):
+    broken = tmp_path / "broken.json"
+    broken.write_text("{ not json")
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    assert encoder_spice.main(["encoder_spice", str(broken), str(kit), str(tmp_path / "out.spice")]) == 1
