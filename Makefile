@@ -11,7 +11,7 @@ PYTHON   ?= /usr/bin/python3
 export LIBERTY
 export TMPDIR := /tmp
 
-.PHONY: all encoder test unit signoff ramp clean
+.PHONY: all encoder test unit signoff ramp crossings clean
 
 all: encoder
 
@@ -44,9 +44,20 @@ signoff: all
 
 test: all unit signoff
 
-# Main job: a slow ramp converted at the typical corner
+# Main job: a slow ramp converted at the typical corner, codes listed
+RAMP_OUT := build/signoff/ramp_main
+
 ramp: all
-	signoff sim signoff/atrex.toml ramp_slow --corner tt
+	signoff sim signoff/atrex.toml ramp_slow --corner tt --out $(RAMP_OUT)
+	SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_VRL=0.5 SIGNOFF_VRH=1.3 \
+	  $(PYTHON) scripts/ramp_codes.py list $(RAMP_OUT)/spec/ramp_slow/tt/ramp.dat
+
+# Shortest benches at the corner crossings outside CI, recorded in doc/
+CROSSINGS := fs_cold,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high
+
+crossings: all
+	signoff sim sweeps/crossings.toml startup noise headroom ramp --corner $(CROSSINGS) \
+	  --samples 0 --out build/signoff/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

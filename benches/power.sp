@@ -35,14 +35,18 @@ xload0 d0 0 0 vdrv vdrv dl0 sky130_fd_sc_hd__inv_1
 xload1 d1 0 0 vdrv vdrv dl1 sky130_fd_sc_hd__inv_1
 xload2 d2 0 0 vdrv vdrv dl2 sky130_fd_sc_hd__inv_1
 
-* ten cycles after four of settling
-.meas tran power_vdd avg par('-v(vdd)*i(vdd)') from={4*tclk} to={14*tclk}
-.meas tran power_vrh avg par('-v(vrh)*i(vrh)') from={4*tclk} to={14*tclk}
-.meas tran power_vrl avg par('-v(vrl)*i(vrl)') from={4*tclk} to={14*tclk}
-
 .control
 set num_threads=1
 tran 20p 280n
+
+* ten cycles after four of settling
+let supply_power = -v(vdd) * i(vdd)
+let high_power = -v(vrh) * i(vrh)
+let low_power = -v(vrl) * i(vrl)
+meas tran power_vdd avg supply_power from=80n to=280n
+meas tran power_vrh avg high_power from=80n to=280n
+meas tran power_vrl avg low_power from=80n to=280n
+
 let total_mw = (power_vdd + power_vrh + power_vrl) * 1e3
 let vdd_mw = power_vdd * 1e3
 let ladder_mw = (power_vrh + power_vrl) * 1e3

@@ -9,7 +9,7 @@ Atrex ramp at 50 MS/s
 
 .control
 set num_threads=1
-tran 20p 1.36u 0 200p
+tran 20p 1.34u 0 200p
 linearize
 set wr_singlescale
 set wr_vecnames

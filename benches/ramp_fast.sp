@@ -9,7 +9,7 @@ Atrex ramp at 100 MS/s
 
 .control
 set num_threads=1
-tran 20p 0.68u
+tran 20p 0.67u 0 200p
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -9,7 +9,7 @@ Atrex slow ramp at 50 MS/s
 
 .control
 set num_threads=1
-tran 100p 5.08u 0 20p
+tran 100p 5.04u 0 200p
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -4,9 +4,10 @@
 # ============================================================================
 """Read the waveforms that a ramp deck wrote and print its figures.
 
-Usage: ramp_codes.py slow|ramp [FILE]
+Usage: ramp_codes.py slow|ramp|list [FILE]
 
-FILE defaults to $SIGNOFF_DIR/ramp.dat. The corner comes from SIGNOFF_CORNER,
+slow and ramp print the bench's figures, list prints every conversion.
+FILE defaults to $SIGNOFF_DIR/ramp.dat. The corner comes from SIGNOFF_PROCESS,
 SIGNOFF_VDD, SIGNOFF_VRL and SIGNOFF_VRH.
 """
 
@@ -17,10 +18,11 @@ import sys
 CODES = 8
 
 # Hold of sky130_fd_sc_hd__dfrtn_1 (D against CLK_N falling), ns, from the
-# kit's Liberty at 0.1 ns clock and data transitions, larger of rise and fall:
-# tt_025C_1v80 0.094, ss_n40C_1v60 0.214, ff_100C_1v95 0.058. The kit has no
-# sf Liberty, so sf_cold takes the slow value.
-HOLD_NS = {"tt": 0.094, "ss_cold": 0.214, "sf_cold": 0.214, "ff_hot": 0.058}
+# kit's Liberty at 0.1 ns clock and data transitions, the larger of rise and
+# fall and of the two temperatures: tt_025C_1v80 0.094 (tt_100C 0.083),
+# ss_n40C_1v60 0.214 (ss_100C 0.154), ff_n40C_1v95 0.073 (ff_100C 0.058).
+# The kit has no sf or fs Liberty, so those take the slow value.
+HOLD_NS = {"tt": 0.094, "ss": 0.214, "sf": 0.214, "fs": 0.214, "ff": 0.073}
 
 
 class RampError(Exception):
@@ -181,18 +183,18 @@ def hold_margin(columns, vdd, hold):
 
 def corner_settings(environ):
     try:
-        corner = environ["SIGNOFF_CORNER"]
+        process = environ["SIGNOFF_PROCESS"]
         vdd, vrl, vrh = (float(environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VRL", "SIGNOFF_VRH"))
     except KeyError as error:
         raise RampError(f"{error.args[0]} is not set") from None
     except ValueError:
         raise RampError("a corner setting is not a number") from None
-    if corner not in HOLD_NS:
-        raise RampError(f"no flip-flop hold is known for corner {corner}")
-    return corner, vdd, vrl, vrh
+    if process not in HOLD_NS:
+        raise RampError(f"no flip-flop hold is known for process {process}")
+    return process, vdd, vrl, vrh
 
 
-def figures(mode, columns, corner, vdd, vrl, vrh):
+def figures(mode, columns, process, vdd, vrl, vrh):
     found = conversions(columns, vdd, vrl, vrh)
     result = {"conversions": len(found)}
     if mode == "slow":
@@ -201,20 +203,31 @@ def figures(mode, columns, corner, vdd, vrl, vrh):
     elif mode == "ramp":
         result["error_lsb"] = code_error(found)
         result["missing_codes"] = missing_codes(found)
-        result["hold_margin_ns"] = hold_margin(columns, vdd, HOLD_NS[corner])
+        result["hold_margin_ns"] = hold_margin(columns, vdd, HOLD_NS[process])
     else:
         raise RampError(f"unknown mode {mode}")
     return result
 
 
+def listing(columns, vdd, vrl, vrh):
+    lines = [f"{'sample':>6} {'vin_v':>8} {'code':>4} {'ideal':>5}"]
+    for index, (vin, code, ideal) in enumerate(conversions(columns, vdd, vrl, vrh)):
+        lines.append(f"{index:6d} {vin:8.4f} {code:4d} {ideal:5d}")
+    return "\n".join(lines)
+
+
 def main(argv, environ):
-    if len(argv) not in (2, 3) or argv[1] not in ("slow", "ramp"):
+    if len(argv) not in (2, 3) or argv[1] not in ("slow", "ramp", "list"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        corner, vdd, vrl, vrh = corner_settings(environ)
+        process, vdd, vrl, vrh = corner_settings(environ)
         path = argv[2] if len(argv) == 3 else os.path.join(environ.get("SIGNOFF_DIR", "."), "ramp.dat")
-        result = figures(argv[1], read_table(path), corner, vdd, vrl, vrh)
+        columns = read_table(path)
+        if argv[1] == "list":
+            print(listing(columns, vdd, vrl, vrh))
+            return 0
+        result = figures(argv[1], columns, process, vdd, vrl, vrh)
     except RampError as error:
         print(f"ramp_codes: {error}", file=sys.stderr)
         return 1

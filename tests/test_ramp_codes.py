@@ -100,7 +100,7 @@ def test_hold_margin(tmp_path):
     columns = columns_of(tmp_path, waveform(staircase(12), t_reset=0.5e-9))
     margin = ramp_codes.hold_margin(columns, VDD, ramp_codes.HOLD_NS["tt"])
     assert margin == pytest.approx(0.5 - 0.094, abs=0.03)
-    slow = ramp_codes.hold_margin(columns, VDD, ramp_codes.HOLD_NS["ss_cold"])
+    slow = ramp_codes.hold_margin(columns, VDD, ramp_codes.HOLD_NS["ss"])
     assert slow == pytest.approx(0.5 - 0.214, abs=0.03)
 
 
@@ -154,7 +154,7 @@ def test_error_takes_the_largest(tmp_path, order):
 # ----------------------------------------------------------------------------
 
 def test_missing_file_fails(tmp_path):
-    environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VRL": "0.5", "SIGNOFF_VRH": "1.3"}
+    environ = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VRL": "0.5", "SIGNOFF_VRH": "1.3"}
     assert ramp_codes.main(["ramp_codes", "ramp", str(tmp_path / "none.dat")], environ) == 1
 
 
@@ -179,14 +179,14 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_unknown_corner_fails():
-    environ = {"SIGNOFF_CORNER": "nokit", "SIGNOFF_VDD": "1.8", "SIGNOFF_VRL": "0.5", "SIGNOFF_VRH": "1.3"}
-    with pytest.raises(ramp_codes.RampError, match="corner"):
+    environ = {"SIGNOFF_PROCESS": "nokit", "SIGNOFF_VDD": "1.8", "SIGNOFF_VRL": "0.5", "SIGNOFF_VRH": "1.3"}
+    with pytest.raises(ramp_codes.RampError, match="process"):
         ramp_codes.corner_settings(environ)
 
 
 def test_missing_setting_fails():
     with pytest.raises(ramp_codes.RampError, match="SIGNOFF_VRH"):
-        ramp_codes.corner_settings({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VRL": "0.5"})
+        ramp_codes.corner_settings({"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_VRL": "0.5"})
 
 
 def test_no_reset_release_fails(tmp_path):
@@ -194,3 +194,11 @@ def test_no_reset_release_fails(tmp_path):
     rows = [text[0]] + [" ".join(words[:2] + ["0"] + words[3:]) for words in (line.split() for line in text[1:])]
     with pytest.raises(ramp_codes.RampError, match="RST_N"):
         ramp_codes.figures("ramp", columns_of(tmp_path, "\n".join(rows) + "\n"), "tt", VDD, VRL, VRH)
+
+
+def test_listing_shows_each_conversion(tmp_path):
+    columns = columns_of(tmp_path, waveform(staircase(12)))
+    lines = ramp_codes.listing(columns, VDD, VRL, VRH).splitlines()
+    assert len(lines) == 1 + len(ramp_codes.conversions(columns, VDD, VRL, VRH))
+    assert lines[1].split()[2] == lines[1].split()[3] == "0"
+    assert lines[-1].split()[2] == "7"

@@ -1,0 +1,79 @@
+# Atrex
+
+Atrex is a 3-bit, 50 MS/s flash ADC for the SkyWater SKY130 process. It is the coarse quantizer of a two-step readout ADC in a sensor-interface chip, and runs from 1.7 V to 1.9 V over -20 C to 85 C. Seven comparators compare the input with the taps of a resistor ladder between VRL (0.5 V) and VRH (1.3 V), so one LSB is 100 mV. A clocked encoder turns the thermometer code into Gray code and then binary, and registers it. The main figure of the converter is its worst threshold error without trim, which must stay within 0.35 LSB (35 mV).
+
+The lower three comparators have pfet_01v8_lvt input pairs and the upper four nfet_01v8_lvt pairs, because no single input polarity keeps its tail current source saturated over the whole tap span at the slow, cold, 1.7 V corner. Each preamp drives a StrongARM latch of the opposite polarity, where its output common mode gives the latch the most overdrive.
+
+## 1 Block diagram
+
+```
+           VRH                        CLK --> clkgen --> CK (P slices), CKB (N slices)
+            |                          |
+         ladder -- tap7 --> slice_n 7 -+ T7
+            |   -- tap6 --> slice_n 6 -+ T6
+            |   -- tap5 --> slice_n 5 -+ T5         +------------------+
+            |   -- tap4 --> slice_n 4 -+-- T[7:1] ->| encoder          |--> D[2:0]
+            |   -- tap3 --> slice_p 3 -+ T3         | T reg on CLK fall |
+            |   -- tap2 --> slice_p 2 -+ T2         | Gray, binary     |
+            |   -- tap1 --> slice_p 1 -+ T1         | D reg on CLK rise |
+           VRL          VIN (every slice)           +------------------+
+         bias --> VBN (N tails), VBP (P tails)            RST_N, CLK
+```
+
+The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed below.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.7 V to 1.9 V | analog and logic supply |
+| VSS | ground | 0 V | ground and substrate |
+| VIN | input | 0.5 V to 1.3 V | signal, from a 200 ohm source |
+| VRH, VRL | reference | 1.3 V, 0.5 V | ladder ends, 100 uA |
+| CLK | input | CMOS, 50 % duty | the rising edge samples VIN |
+| RST_N | input | CMOS, active low | asynchronous reset of the encoder registers |
+| D2, D1, D0 | output | CMOS | binary code, valid one cycle after its sample |
+
+## 2 Results
+
+Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire loads, the encoder as a Yosys netlist of sky130_fd_sc_hd cells), run by `signoff run signoff/atrex.toml` on this tree. No layout is drawn yet, so no figure comes from an extracted layout, and the model is not written yet. The table gives the worst value over the corners that each row runs at.
+
+| row | limit | worst | corner | bench |
+|---|---|---|---|---|
+| codes on a slow ramp | 8 | 8 | tt | ramp_slow |
+| DNL of codes 1 to 6 | at most 0.3 LSB | 0.024 LSB | tt | ramp_slow |
+| code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all four | ramp |
+| missing codes, 50 MS/s ramp | 0 | 0 | all four | ramp |
+| hold margin of the encoder input register | at least 0.15 ns | 0.72 ns | ff_hot | ramp |
+| threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 23.8 mV (tap 4) | ss_cold | threshold |
+| input-referred noise (estimate) | at most 1 mV rms | 0.82 mV | ff_hot | noise |
+| total power at 50 MS/s | at most 1.2 mW | 0.54 mW | tt | power |
+| tail VDS minus VDSAT | at least 0 | 188 mV | ss_cold | headroom |
+| bias settling after a supply ramp | at most 5 us | 0.13 us | ss_cold | startup |
+| code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all four | ramp_fast |
+
+The threshold rows are the specification's rows for the extracted array, run here on the schematic. The noise figure is an estimate from .noise of the preamp and kT/C of the latch, because ngspice has no periodic noise analysis. What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md.
+
+## 3 Use
+
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Yosys and the sky130A PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Convert a slow ramp at the typical corner and print its codes:
+
+    make ramp
+
+Build everything from source and run every test and sign-off configuration:
+
+    make test
+
+.ci/run installs what the tests need and then runs `make test`.
+
+## 4 Files
+
+| folder | contents |
+|---|---|
+| spice/ | hand-written blocks and the two levels above them |
+| rtl/ | the encoder in SystemVerilog |
+| benches/ | ngspice testbenches |
+| scripts/ | encoder synthesis and netlist writer, ramp measurement |
+| tests/ | tests of the scripts, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |

@@ -1,0 +1,13 @@
+# Testbench design notes
+
+## 1 Design
+
+The converter testbenches are plain ngspice decks run by `signoff`. The ramps feed VIN through 200 ohm, drive CLK and RST_N through kit buffers powered apart from the converter, and load D[2:0] with kit inverters. scripts/ramp_codes.py reads the waveforms that a ramp deck writes and prints its figures. The threshold testbench bisects each comparator threshold inside one ngspice run. The notes below record the failures met while writing them, with the cause and the fix.
+
+## 2 Notes
+
+**2.1 The first ramp took 5 minutes for 64 conversions.** The transient step was capped at 20 ps, which forced about 69,000 steps through some 500 transistors at about 4 ms each. The cap is now 200 ps and ngspice's truncation error control sets the step at the clock and latch edges. At tt the 64-conversion ramp takes about 1 minute and the 250-conversion slow ramp under 4, against about 19 minutes before. At ff_hot the delay from CLK falling to the first slice output leaving its decision reads 0.779 ns with the 200 ps cap and 0.796 ns with a 20 ps cap, so the coarser run errs 17 ps low, on the safe side of the hold margin.
+
+**2.2 A ramp whose samples fall on the taps reads a code error of 1.** The first 50 MS/s ramp stepped 12.5 mV per conversion from 0.5 V, so every eighth sample lay within 0.1 mV of a tap and any offset flipped its code. The error figure was 1 LSB at tt and carried no information. The ramp now starts 4.2 mV higher, so a sample lies at least 4.2 mV from every tap, and the figure reads 0 unless a threshold moves by more than that.
+
+**2.3 Netlist .meas results were not visible in the control block.** The first power testbench put its .meas lines in the netlist and computed the total in the control block, which ngspice rejected because those measures run only after the control block ends. The measures are now control-block meas commands on vectors of supply power.
