@@ -9,31 +9,10 @@ Atrex power with a busy input at 50 MS/s
 * register toggles.
 
 .param tclk=20n
-.include ../spice/atrex.spice
+.include converter_rig.sp
 
-* converter
-xdut vdd 0 vin vrh vrl clk rst_n d2 d1 d0 atrex
-
-* supplies and references
-vdd  vdd  0 {vdd}
-vrh  vrh  0 {vrh}
-vrl  vrl  0 {vrl}
-vdrv vdrv 0 {vdd}
-
-* busy input from a 200 ohm source
+* busy input
 vsig sig 0 sin(0.9 0.38 {0.47/tclk} 0 0 0)
-rsig sig vin 200
-
-* clock and reset drivers, powered apart from the converter
-vclk clk_src 0 pulse(0 {vdd} {tclk} 100p 100p {tclk/2-100p} {tclk})
-xclkbuf clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__clkbuf_4
-vrst rst_src 0 pwl(0 0 {1.25*tclk} 0 {1.25*tclk+100p} {vdd})
-xrstbuf rst_src 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
-
-* output loads
-xload0 d0 0 0 vdrv vdrv dl0 sky130_fd_sc_hd__inv_1
-xload1 d1 0 0 vdrv vdrv dl1 sky130_fd_sc_hd__inv_1
-xload2 d2 0 0 vdrv vdrv dl2 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

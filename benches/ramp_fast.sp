@@ -5,7 +5,10 @@ Atrex ramp at 100 MS/s
 * ============================================================================
 
 .param tclk=10n conversions=64 vlow=0.5042 vhigh=1.3042
-.include ramp_rig.sp
+.include converter_rig.sp
+
+* input ramp
+vsig sig 0 pwl(0 {vlow} {2*tclk} {vlow} {(2+conversions)*tclk} {vhigh})
 
 .control
 set num_threads=1

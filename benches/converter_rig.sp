@@ -1,5 +1,5 @@
 * ============================================================================
-* ramp_rig.sp        converter, sources and loads of the ramp benches
+* converter_rig.sp        converter, supplies, drivers and loads
 * ============================================================================
 
 .include ../spice/atrex.spice
@@ -13,8 +13,7 @@ vrh  vrh  0 {vrh}
 vrl  vrl  0 {vrl}
 vdrv vdrv 0 {vdd}
 
-* input ramp from a 200 ohm source
-vsig sig 0 pwl(0 {vlow} {2*tclk} {vlow} {(2+conversions)*tclk} {vhigh})
+* 200 ohm source resistance, driven by each testbench
 rsig sig vin 200
 
 * clock and reset drivers

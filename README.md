@@ -42,7 +42,7 @@ Every figure below comes from the schematic (hand-written SPICE with junction ar
 | DNL of codes 1 to 6 | at most 0.3 LSB | 0.024 LSB | tt | ramp_slow |
 | code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all four | ramp |
 | missing codes, 50 MS/s ramp | 0 | 0 | all four | ramp |
-| hold margin of the encoder input register | at least 0.15 ns | 0.72 ns | ff_hot | ramp |
+| hold margin of the encoder input register | at least 0.15 ns | 0.71 ns | ff_hot | ramp |
 | threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 23.8 mV (tap 4) | ss_cold | threshold |
 | input-referred noise (estimate) | at most 1 mV rms | 0.82 mV | ff_hot | noise |
 | total power at 50 MS/s | at most 1.2 mW | 0.54 mW | tt | power |
@@ -64,7 +64,7 @@ Build everything from source and run every test and sign-off configuration:
 
     make test
 
-.ci/run installs what the tests need and then runs `make test`.
+.ci/run installs what the tests need and then runs `make test`. `make crossings` runs the shortest benches at the corner crossings outside CI, recorded in doc/crossings.md.
 
 ## 4 Files
 
