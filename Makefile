@@ -11,7 +11,7 @@ PYTHON   ?= /usr/bin/python3
 export LIBERTY
 export TMPDIR := /tmp
 
-.PHONY: all encoder test unit signoff ramp crossings clean
+.PHONY: all encoder test unit signoff ramp crossings plots clean
 
 all: encoder
 
@@ -51,6 +51,11 @@ ramp: all
 	signoff sim signoff/atrex.toml ramp_slow --corner tt --out $(RAMP_OUT)
 	SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_VRL=0.5 SIGNOFF_VRH=1.3 \
 	  $(PYTHON) scripts/ramp_codes.py list $(RAMP_OUT)/spec/ramp_slow/tt/ramp.dat
+
+# Datasheet plots from the last make ramp and signoff run
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(RAMP_OUT)/spec/ramp_slow/tt/ramp.dat \
+	  build/signoff/atrex/spec/values.csv doc
 
 # Shortest benches at the corner crossings outside CI, recorded in doc/
 CROSSINGS := fs_cold,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high

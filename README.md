@@ -73,7 +73,8 @@ Build everything from source and run every test and sign-off configuration:
 | spice/ | hand-written blocks and the two levels above them |
 | rtl/ | the encoder in SystemVerilog |
 | benches/ | ngspice testbenches |
-| scripts/ | encoder synthesis and netlist writer, ramp measurement |
+| scripts/ | encoder synthesis and netlist writer, ramp measurement, datasheet plots |
 | tests/ | tests of the scripts, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| sweeps/ | configuration of the corner crossings run outside CI |
 | doc/ | datasheet, design review and design notes |

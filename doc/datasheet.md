@@ -51,7 +51,15 @@ The converter's figures at each corner are given in the table below. The thresho
 | tail VDS - VDSAT (mV) | at least 0 | | 188 | 222 | | headroom |
 | bias settling (us) | at most 5 | 0.10 | 0.13 | 0.10 | 0.05 | startup |
 
-At tt the slow ramp of 250 conversions shows all 8 codes with a DNL of 0.024 LSB at most (ramp_slow), and the converter draws 0.54 mW from VDD, VRH and VRL with a busy input at 50 MS/s (power). Of this, the ladder takes 0.08 mW and VDD 0.46 mW.
+At tt the slow ramp of 249 conversions shows all 8 codes with a DNL of 0.024 LSB at most (ramp_slow), and the converter draws 0.54 mW from VDD, VRH and VRL with a busy input at 50 MS/s (power). Of this, the ladder takes 0.08 mW and VDD 0.46 mW.
+
+The slow ramp at tt is plotted below (`make ramp`, schematic), with the ideal transfer in grey.
+
+![Slow ramp transfer at tt](ramp_slow_tt.png)
+
+The threshold error of each comparator at each corner is plotted below (`signoff run signoff/atrex.toml`, schematic, drawn by `make plots`).
+
+![Threshold error of each tap](threshold_error.png)
 
 The worst threshold error of each comparator over the four corners is given in the table below.
 
@@ -110,7 +118,7 @@ The testbenches are plain ngspice decks in benches/, run by `signoff`. Each feed
 
 | bench | circuit | conversions or steps | CPU time a run |
 |---|---|---|---|
-| ramp_slow | atrex | 250 conversions | 3.7 min |
+| ramp_slow | atrex | 249 conversions | 3.7 min |
 | ramp | atrex | 64 conversions | 1.0 min |
 | ramp_fast | atrex | 64 conversions at 100 MS/s | 45 s |
 | threshold | atrex_core | 9 searches of 7 halvings | 33 s |
@@ -119,7 +127,7 @@ The testbenches are plain ngspice decks in benches/, run by `signoff`. Each feed
 | headroom | atrex_core | .dc over 7 taps | 3 s |
 | startup | atrex_bias and tails | two 120 us ramps | 2 s |
 
-A whole `signoff run signoff/atrex.toml` took 10.7 minutes on 7 cores, about 68 CPU minutes.
+A whole `signoff run signoff/atrex.toml` took 10.7 minutes on 7 cores (about 68 CPU minutes), and the whole of .ci/run on a clean clone took 10.7 minutes on 8 cores.
 
 ## 8 Open items
 
