@@ -61,7 +61,7 @@ plots:
 CROSSINGS := fs_cold,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high
 
 crossings: all
-	signoff sim sweeps/crossings.toml startup noise headroom ramp --corner $(CROSSINGS) \
+	signoff sim sweeps/crossings.toml startup noise headroom clkgen ramp --corner $(CROSSINGS) \
 	  --samples 0 --out build/signoff/crossings | tee build/crossings.log
 
 clean:

@@ -50,8 +50,8 @@ The findings on the plan are given in the table below, most severe first.
      - A hold miss at the encoder input register reads the latch reset levels and gives code 7 for any input.
      - high
      - t_ck of at least 0.5 ns at ff_hot by design; hold margin of at least 0.15 ns printed by the ramps; flow input delay from the measured reset path.
-     - project row ramp_hold_margin at every corner; encoder flow hold slack
-     - Row met, worst 0.72 ns at ff_hot. The flow is not built yet.
+     - project rows ramp_hold_margin and clock_delay at every corner; encoder flow hold slack
+     - Rows met. Hold margin 0.71 ns and t_ck 0.74 ns at ff_hot, and 0.65 ns and 0.58 ns at the ff, -20 C, 1.9 V crossing. The flow is not built yet.
    * - R6
      - At sf, -20 C, 1.7 V and res low the pfet tail margin at tap 3 is about -35 mV.
      - high

@@ -6,16 +6,14 @@ atrex_bias is a beta multiplier with a 4:1 nfet pair and a 2.64 kohm res_high_po
 
 atrex_clkgen delays CLK through one long-channel inverter, restores the edge, and then splits it into CK (two inverters) and CKB (a transmission gate and one inverter). A minimum-size cross-coupled pair between CK and CKB aligns the firing edges.
 
-The figures in the table below come from the schematic through `signoff sim`, using benches/startup.sp for the bias. The clock generator figures come from short development decks that are not part of the project, with CLK from a 200 ohm source with 100 ps edges and the real slices, ladder and bias as the load.
+The figures in the table below come from the schematic in `signoff run signoff/atrex.toml`. The bias figures come from benches/startup.sp. The clock figures come from benches/clkgen.sp, which measures from CLK at the core's pin with the real slices, ladder and bias as the load, and takes the slowest 10 to 90 % edge of CK and CKB.
 
-| corner | tail current N, P (uA) | bias supply (uA) | settle_us | t_ck of CK rising, falling (ps) | skew of CKB to CK, firing and reset (ps) | slowest 10-90 % edge (ps) |
+| corner | tail current N, P (uA) | bias supply (uA) | settle_us | t_ck of CK rising, falling (ps) | skew of CKB to CK, firing and reset (ps) | slowest edge (ps) |
 |---|---|---|---|---|---|---|
-| tt | 19.7, 19.5 | 39.9 | 0.10 | 805, 817 | 4, 7 | 111 |
-| ss_cold | 14.9, 14.8 | 30.3 | 0.13 | 918, 1038 | 18, 6 | 120 |
-| sf_cold | 20.3, 20.1 | 41.3 | 0.10 | 757, 1037 | 4, 6 | 117 |
-| ff_hot | 27.1, 26.5 | 54.3 | 0.05 | 703, 677 | -4, 4 | 113 |
-
-The clock generator draws 53 uW at tt and 50 MHz with the real slices on CK and CKB.
+| tt | 19.7, 19.5 | 39.9 | 0.10 | 839, 830 | 3, 7 | 113 |
+| ss_cold | 14.8, 14.8 | 30.3 | 0.13 | 952, 1063 | 17, 5 | 121 |
+| sf_cold | 20.4, 20.1 | 41.3 | 0.10 | 795, 1048 | 3, 5 | 119 |
+| ff_hot | 27.1, 26.5 | 54.3 | 0.05 | 745, 692 | -5, 4 | 116 |
 
 ## 2 Notes
 
@@ -29,4 +27,4 @@ The clock generator draws 53 uW at tt and 50 MHz with the real slices on CK and 
 
 **2.5 A two-finger nfet fails the kit's parameter check at ff and -20 C.** nfet_01v8 with W = 5.5 um, nf = 2 and L = 0.15 um aborts the transient with a negative u0 at ff, -20 C. It runs at ff_hot, so the lock's corners do not show it. The CK pull-down (xa2n) is now a single finger.
 
-**2.6 ff_hot is not the fastest clock corner.** At ff, -20 C and 1.9 V with the estimated loads, CKB fires 557 ps after CLK and CK resets 645 ps after it. At ff_hot the same testbench gives 691 ps and 678 ps. Both stay above 0.5 ns, but the hold margin of the encoder input register should be checked at ff and -20 C as well, since the lock's corners do not include that case.
+**2.6 ff_hot is not the fastest clock corner.** At ff, -20 C and 1.9 V with the estimated loads, a development testbench in plain ngspice gave CKB firing 557 ps after CLK and CK resetting 645 ps after it, against 691 ps and 678 ps at ff_hot. Both stay above 0.5 ns. The hold margin of the encoder input register at that crossing is 0.65 ns in `make crossings` (doc/crossings.md), against 0.71 ns at ff_hot, so the margin holds.

@@ -2,7 +2,7 @@
 
 ## 1 Runs
 
-The shortest bench of each block was run once at the crossings that the specification's ranges allow but CI does not run, by `make crossings` (sweeps/crossings.toml, schematic, no mismatch). The slices and the ladder are covered by the noise and headroom benches, the bias by the startup bench, and the clock generator with the encoder by the 50 MS/s ramp. The crossings are given in the table below.
+The shortest bench of each block was run once at the crossings that the specification's ranges allow but CI does not run, by `make crossings` (sweeps/crossings.toml, schematic, no mismatch). The slices and the ladder are covered by the noise and headroom benches, the bias by the startup bench, and the clock generator by the clkgen bench and, with the encoder, by the 50 MS/s ramp. The crossings are given in the table below.
 
 | corner | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -24,6 +24,8 @@ The figures of each crossing are given in the table below.
 | code error, 50 MS/s ramp (LSB) | 0 | 0 | 0 | 0 | 0 | 0 |
 | missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
 | hold margin (ns) | 0.80 | 1.00 | 0.90 | 0.65 | 0.87 | 0.83 |
+| CLK to the first latch clock edge (ns) | 0.83 | 1.21 | 0.87 | 0.58 | 0.84 | 0.84 |
+| CKB less CK at the firing edge (ps) | 12 | 12 | 2 | -15 | 3 | 3 |
 | input-referred noise, estimate (mV rms) | 0.54 | 0.56 | 0.80 | 0.51 | 0.53 | 0.55 |
 | P preamp gain | 1.56 | 1.85 | 1.17 | 1.70 | 1.83 | 1.70 |
 | N preamp gain | 3.37 | 3.10 | 3.50 | 3.39 | 3.36 | 3.15 |

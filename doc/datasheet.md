@@ -45,6 +45,8 @@ The converter's figures at each corner are given in the table below. The thresho
 | code error, 50 MS/s ramp (LSB) | at most 1 | 0 | 0 | 0 | 0 | ramp |
 | missing codes, 50 MS/s ramp | 0 | 0 | 0 | 0 | 0 | ramp |
 | hold margin of the input register (ns) | at least 0.15 | 0.87 | 0.98 | 0.91 | 0.71 | ramp |
+| CLK to the first latch clock edge (ns) | at least 0.5 | 0.84 | 0.95 | 0.80 | 0.74 | clkgen |
+| CKB less CK at the firing edge (ps) | within 50 | 3 | 17 | 3 | -5 | clkgen |
 | code error, 100 MS/s ramp (LSB), stretch | at most 1 | 0 | 0 | 0 | 0 | ramp_fast |
 | threshold error (mV), worst tap | at most 35 | 22.8 | 23.8 | 23.7 | 23.4 | threshold |
 | input-referred noise, estimate (mV rms) | at most 1 | 0.54 | 0.49 | 0.46 | 0.82 | noise |
@@ -126,6 +128,7 @@ The testbenches are plain ngspice decks in benches/, run by `signoff`. Each feed
 | power | atrex | 14 cycles | 79 s |
 | headroom | atrex_core | .dc over 7 taps | 3 s |
 | startup | atrex_bias and tails | two 120 us ramps | 2 s |
+| clkgen | atrex_core | two clock cycles | 12 s |
 
 A whole `signoff run signoff/atrex.toml` took 10.7 minutes on 7 cores (about 68 CPU minutes), and the whole of .ci/run on a clean clone took 10.7 minutes on 8 cores.
 
