@@ -43,6 +43,7 @@ Every figure below comes from the schematic (hand-written SPICE with junction ar
 | code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all four | ramp |
 | missing codes, 50 MS/s ramp | 0 | 0 | all four | ramp |
 | hold margin of the encoder input register | at least 0.15 ns | 0.71 ns | ff_hot | ramp |
+| CLK to the first latch clock edge | at least 0.5 ns | 0.74 ns | ff_hot | clkgen |
 | threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 23.8 mV (tap 4) | ss_cold | threshold |
 | input-referred noise (estimate) | at most 1 mV rms | 0.82 mV | ff_hot | noise |
 | total power at 50 MS/s | at most 1.2 mW | 0.54 mW | tt | power |
