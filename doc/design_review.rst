@@ -115,7 +115,7 @@ The cases raised later are given in the table below.
      - high
      - Each step changes the input source with alter and runs a fresh transient, with no reset, so parameters are never evaluated again.
      - project row threshold_repeat: taps 1 and 7 are searched twice in each sample and must agree
-     - Met. 0 mV difference in all 80 samples.
+     - Met. 0 mV difference in all 80 samples. No case that makes this row fail has been run, so it shows that the search repeats, not that a redraw would be caught.
    * - S2
      - A bias stuck at zero current settles to its own leakage at once, so a settling-time row alone passes.
      - high

@@ -1,4 +1,4 @@
-# Testbench design notes
+# Testbench and build notes
 
 ## 1 Design
 
@@ -11,3 +11,5 @@ The converter testbenches are plain ngspice decks run by `signoff`. The ramps fe
 **2.2 A ramp whose samples fall on the taps reads a code error of 1.** The first 50 MS/s ramp stepped 12.5 mV per conversion from 0.5 V, so every eighth sample lay within 0.1 mV of a tap and any offset flipped its code. The error figure was 1 LSB at tt and carried no information. The ramp now starts 4.2 mV higher, so a sample lies at least 4.2 mV from every tap, and the figure reads 0 unless a threshold moves by more than that.
 
 **2.3 Netlist .meas results were not visible in the control block.** The first power testbench put its .meas lines in the netlist and computed the total in the control block, which ngspice rejected because those measures run only after the control block ends. The measures are now control-block meas commands on vectors of supply power.
+
+**2.4 Yosys reported the encoder outputs as undriven.** The synthesis script ran `check -assert` after mapping to kit flip-flops without reading the kit's Liberty for cell pin directions, so Yosys saw no driver on code[2:0] and stopped the build. The script now reads the Liberty with `read_liberty -lib` before synthesis, and the check passes.

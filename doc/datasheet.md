@@ -130,6 +130,8 @@ The testbenches are plain ngspice decks in benches/, run by `signoff`. Each feed
 | startup | atrex_bias and tails | two 120 us ramps | 2 s |
 | clkgen | atrex_core | two clock cycles | 12 s |
 
+The converter has no feedback amplifier, so no stability row applies. Its one self-biased block, atrex_bias, has its start-up shown by the startup bench, which starts every node at 0 V and fails unless both supply ramps end at the conducting-state current.
+
 A whole `signoff run signoff/atrex.toml` took 10.7 minutes on 7 cores (about 68 CPU minutes), and the whole of .ci/run on a clean clone took 10.7 minutes on 8 cores.
 
 ## 8 Open items

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none. Figures are from the schematic with the real atrex_bias and ladder, 200 ohm source, through benches/noise.sp and short transient decks.
+Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none. Figures are from the schematic with the real atrex_bias and ladder and a 200 ohm source. Gains, common modes and noise come from benches/noise.sp in `signoff run signoff/atrex.toml`. The load sweeps, offsets and regeneration times come from development decks run while sizing, which are not kept in the project, so those figures cannot be rerun from this tree.
 
 ## 2 Notes
 
