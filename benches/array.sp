@@ -33,9 +33,9 @@ xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=1
 * Clock drivers
 * ----------------------------------------------------------------------------
 
-* CK rises and CKB falls at 1 ns, each from its own kit buffer
-vck  ck_src  0 pulse(0 {vdd} 1n 100p 100p 10n 40n)
-vckb ckb_src 0 pulse({vdd} 0 1n 100p 100p 10n 40n)
+* CK rises and CKB falls at 0.3 ns, each from its own kit buffer
+vck  ck_src  0 pulse(0 {vdd} 0.3n 100p 100p 10n 40n)
+vckb ckb_src 0 pulse({vdd} 0 0.3n 100p 100p 10n 40n)
 xckbuf  ck_src  0 0 vdrv vdrv ck  sky130_fd_sc_hd__clkbuf_4
 xckbbuf ckb_src 0 0 vdrv vdrv ckb sky130_fd_sc_hd__clkbuf_4
 

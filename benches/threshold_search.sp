@@ -3,10 +3,11 @@
 * ============================================================================
 
 * The including deck defines the source vsig, which sets VIN, a single
-* sampling edge at 1 ns, and outputs t1 to t7. Each step reads its decision
-* at 4 ns, about 0.7 ns after the slowest decision at 0.1 mV: clock edge
-* 1.1 ns, t_ck 0.95 ns (clkgen bench) and latch 1.23 ns (decision bench, P
-* slice), both at ss_cold. Each step changes only vsig with alter and runs
+* sampling edge at 0.3 ns, and outputs t1 to t7. Each step reads its
+* decision at 3.3 ns, about 0.7 ns after the slowest decision at 0.1 mV:
+* clock edge 0.4 ns, t_ck 0.95 ns (clkgen bench) and latch 1.23 ns (decision
+* bench, P slice), both at ss_cold. The edge comes early because every
+* step starts from its operating point, so time before it buys nothing. Each step changes only vsig with alter and runs
 * a fresh transient, with no reset, so the mismatch sample stays the same
 * for every step. Working vectors live in the const plot, which every
 * transient plot sees.
@@ -51,7 +52,7 @@ while pass < 7
     while count < halvings
       let middle = (below + above) / 2
       alter vsig dc = $&middle
-      tran 100p 4n
+      tran 100p 3.3n
       let decision = v(t$&tap)[length(time) - 1]
       set high = 0
       if decision > half_supply
@@ -94,7 +95,7 @@ let repeat_flips = 0
 foreach again 0 6
   let level = last_level[$again]
   alter vsig dc = $&level
-  tran 100p 4n
+  tran 100p 3.3n
   let tap = $again + 1
   let decision = v(t$&tap)[length(time) - 1]
   set high = 0
