@@ -84,10 +84,11 @@ ramp: all
 	SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.8 SIGNOFF_VRL=0.5 SIGNOFF_VRH=1.3 \
 	  $(PYTHON) scripts/ramp_codes.py list $(RAMP_OUT)/spec/ramp_slow/tt/ramp.dat
 
-# Datasheet plots from the last make ramp and make threshold-compare
+# Datasheet plots from the last sign-off run of the converter
+RUN ?= build/signoff/atrex
+
 plots:
-	$(PYTHON) scripts/plot_datasheet.py $(RAMP_OUT)/spec/ramp_slow/tt/ramp.dat \
-	  build/signoff/threshold_extracted/spec/values.csv doc
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc
 
 # Shortest benches at the corner crossings outside CI, recorded in doc/
 CROSSINGS := fs_cold,fs_hot,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high

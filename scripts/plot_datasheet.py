@@ -4,12 +4,11 @@
 # ============================================================================
 """Draw the datasheet's plots.
 
-Usage: plot_datasheet.py RAMP.dat VALUES.csv OUTPUT_FOLDER
+Usage: plot_datasheet.py RUN_FOLDER OUTPUT_FOLDER
 
-RAMP.dat is the waveform file of a slow ramp run at tt, VALUES.csv the
-spec/values.csv of a run of the threshold bench at the four corners. Both
-runs simulate the extracted array, with the bias, clock generator and
-encoder as schematic.
+RUN_FOLDER is the output folder of a sign-off run of signoff/atrex.toml,
+which holds the waveforms of the slow ramp and the 50 MS/s ramp at tt and
+spec/values.csv with the threshold rows of the four corners.
 """
 
 import collections
@@ -69,16 +68,54 @@ def threshold_errors(values_file, output):
     figure.savefig(output)
 
 
+def timing(ramp_file, output, cycles=3):
+    """Three cycles of a 50 MS/s ramp at tt around VIN crossing tap 4."""
+    columns = ramp_codes.read_table(ramp_file)
+    ramp_codes.need(columns, "clk", "vin", "d0", "d1", "d2", *(f"t{bit}" for bit in range(1, 8)))
+    time, half = columns["time"], 1.8 / 2
+    rises = ramp_codes.crossings(time, columns["clk"], half, True)
+    above = [index for index, edge in enumerate(rises)
+             if ramp_codes.value_at(time, columns["vin"], edge) > 0.9]
+    if not above or above[0] < 1 or len(rises) < above[0] + cycles:
+        raise ramp_codes.RampError("the ramp does not cross tap 4 with cycles to spare")
+    first_edge = above[0] - 1
+    start, stop = rises[first_edge] - 2e-9, rises[first_edge + cycles] + 2e-9
+    window = [index for index, moment in enumerate(time) if start <= moment <= stop]
+    moments = [(time[index] - rises[first_edge]) * 1e9 for index in window]
+
+    # one trace per logic signal, stacked
+    traces = [("CLK", columns["clk"])]
+    traces += [(f"T{bit}", columns[f"t{bit}"]) for bit in range(7, 0, -1)]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    for row, (name, values) in enumerate(traces):
+        level = len(traces) - 1 - row
+        upper.plot(moments, [level + 0.8 * values[index] / 1.8 for index in window], color="C0" if row else "k")
+        upper.text(moments[0] - 0.3, level + 0.3, name, ha="right", fontsize=8)
+    upper.set_yticks([])
+    upper.set_title("CLK, slice outputs and code, 50 MS/s ramp at tt")
+    code = [sum((columns[f"d{bit}"][index] > half) << bit for bit in range(3)) for index in window]
+    lower.step(moments, code, where="post", color="C1")
+    lower.set_ylabel("D[2:0]")
+    lower.set_xlabel("time from a CLK rising edge (ns)")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 3:
         print(__doc__.strip(), file=sys.stderr)
         return 2
+    run, output = argv[1], argv[2]
     try:
-        transfer(argv[1], os.path.join(argv[3], "ramp_slow_tt.png"))
+        transfer(os.path.join(run, "spec", "ramp_slow", "tt", "ramp.dat"), os.path.join(output, "ramp_slow_tt.png"))
+        timing(os.path.join(run, "spec", "ramp", "tt", "ramp.dat"), os.path.join(output, "timing_tt.png"))
     except ramp_codes.RampError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
-    threshold_errors(argv[2], os.path.join(argv[3], "threshold_error.png"))
+    threshold_errors(os.path.join(run, "spec", "values.csv"), os.path.join(output, "threshold_error.png"))
     return 0
 
 
