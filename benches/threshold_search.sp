@@ -29,7 +29,23 @@ let half_supply = op1.supply_level / 2
 
 * A search brackets the ideal tap by +-32 mV and halves it 6 times, to
 * 1 mV. A result within one step of the bracket's edge is searched again
-* over +-128 mV in 8 halvings, so a large error is never clipped.
+* over +-128 mV in 8 halvings, so a large error is never clipped. A deck
+* with no mismatch can narrow the first bracket by setting search_window
+* (V) and search_halvings in a control block of its own before this file,
+* and skip the repeat below with search_repeat = 0.
+let first_window = 0.032
+let first_halvings = 6
+let repeat = 1
+if $?search_window
+  let first_window = $search_window
+end
+if $?search_halvings
+  let first_halvings = $search_halvings
+end
+if $?search_repeat
+  let repeat = $search_repeat
+end
+
 let found = vector(9)
 let wide_searches = 0
 
@@ -41,8 +57,8 @@ let pass = 0
 while pass < 7
   let tap = pass + 1
   let ideal = low_ref + tap * lsb
-  let window = 0.032
-  let halvings = 6
+  let window = first_window
+  let halvings = first_halvings
   let attempt = 0
   while attempt < 2
     let below = ideal - window
@@ -91,18 +107,20 @@ end
 * mismatch sample changed between steps, about half of these decisions
 * would flip.
 let repeat_flips = 0
-foreach again 0 6
-  let level = last_level[$again]
-  alter vsig dc = $&level
-  tran 100p 4n
-  let tap = $again + 1
-  let decision = v(t$&tap)[length(time) - 1]
-  set high = 0
-  if decision > half_supply
-    set high = 1
+if repeat > 0
+  foreach again 0 6
+    let level = last_level[$again]
+    alter vsig dc = $&level
+    tran 100p 4n
+    let tap = $again + 1
+    let decision = v(t$&tap)[length(time) - 1]
+    set high = 0
+    if decision > half_supply
+      set high = 1
+    end
+    setplot const
+    let repeat_flips = repeat_flips + abs($high - last_high[$again])
   end
-  setplot const
-  let repeat_flips = repeat_flips + abs($high - last_high[$again])
 end
 
 * ----------------------------------------------------------------------------
@@ -128,5 +146,8 @@ while index < 7
 end
 
 print error_t1_mv error_t2_mv error_t3_mv error_t4_mv error_t5_mv error_t6_mv error_t7_mv
-print repeat_flips worst_error_mv wide_searches
+print worst_error_mv wide_searches
+if repeat > 0
+  print repeat_flips
+end
 .endc
