@@ -1129,16 +1129,19 @@ proc draw_dummy_tile {kind} {
 # Ladder column
 # ----------------------------------------------------------------------------
 
+# Bar lengths from the bottom dummy up, as the segments of atrex_ladder
+set ladder_lengths {16.37 16.37 16.37 16.37 16.37 16.37 16.37 16.37 16.37 16.37}
+
 # Ten res_high_po bars of W = 5.73 um turned to lie along x and stacked in y:
 # a dummy, R1 (VRL to TAP1) up to R8 (TAP7 to VRH), and a dummy. The chain
 # snakes, so odd taps join on the right and even taps on the left. Every
 # guard ring has m1 on its left side, joined into one VSS spine.
 # Returns a dict: tap k -> {x y} of the joint, plus vrl, vrh and the span.
 proc draw_ladder {x0 y0} {
-    set length 16.37
     set pitch  7.43
     set joints [dict create]
     for {set i 0} {$i < 10} {incr i} {
+        set length [lindex $::ladder_lengths $i]
         set y [expr {$y0 + $i * $pitch}]
         box [expr {$x0 + 0.085}]um [expr {$y + 0.085}]um [expr {$x0 + 0.085}]um [expr {$y + 0.085}]um
         magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 ladder_r$i w 5.73 l $length guard 1 viagb 100
@@ -1146,9 +1149,9 @@ proc draw_ladder {x0 y0} {
         rotate 90
         select clear
 
-        # terminal pads of this bar, in um
+        # terminal pads of this bar, in um; the right one moves with the length
         set left  [list [expr {$x0 + 0.71}] [expr {$y + 0.67}] [expr {$x0 + 2.755}] [expr {$y + 6.36}]]
-        set right [list [expr {$x0 + 19.075}] [expr {$y + 0.67}] [expr {$x0 + 21.12}] [expr {$y + 6.36}]]
+        set right [list [expr {$x0 + $length + 2.705}] [expr {$y + 0.67}] [expr {$x0 + $length + 4.75}] [expr {$y + 6.36}]]
         dict set joints pad$i [list $left $right]
     }
 
@@ -1173,7 +1176,9 @@ proc draw_ladder {x0 y0} {
         set lower [lindex [dict get $joints pad$i] $side]
         set upper [lindex [dict get $joints pad[expr {$i + 1}]] $side]
         lassign $lower px0 py0 px1 py1
-        rect m1 $px0 [expr {$py1 - 1.0}] $px1 [expr {[lindex $upper 1] + 1.0}]
+        set jx0 [expr {min($px0, [lindex $upper 0])}]
+        set jx1 [expr {max($px1, [lindex $upper 2])}]
+        rect m1 $jx0 [expr {$py1 - 1.0}] $jx1 [expr {[lindex $upper 1] + 1.0}]
         dict set joints tap$i [list [expr {($px0 + $px1) / 2.0}] [expr {($py1 + [lindex $upper 1]) / 2.0}]]
     }
 
@@ -1181,7 +1186,7 @@ proc draw_ladder {x0 y0} {
     dict set joints vrl [lindex [dict get $joints pad1] 0]
     dict set joints vrh [lindex [dict get $joints pad8] 0]
     dict set joints top [expr {$y0 + 9 * $pitch + 7.03}]
-    dict set joints right [expr {$x0 + 21.83}]
+    dict set joints right [expr {$x0 + [tcl::mathfunc::max {*}$::ladder_lengths] + 5.46}]
     return $joints
 }
 
