@@ -1,0 +1,114 @@
+// ============================================================================
+// atrex_model_search.sv        bisection of the model's seven thresholds
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module atrex_model_search #(
+    parameter real SUPPLY    = 1.8,
+    parameter real LOW_REF   = 0.5,
+    parameter real HIGH_REF  = 1.3,
+    parameter real TAP_1     = 1.0 / 8.0,
+    parameter real TAP_2     = 2.0 / 8.0,
+    parameter real TAP_3     = 3.0 / 8.0,
+    parameter real TAP_4     = 4.0 / 8.0,
+    parameter real TAP_5     = 5.0 / 8.0,
+    parameter real TAP_6     = 6.0 / 8.0,
+    parameter real TAP_7     = 7.0 / 8.0,
+    parameter real OFFSET_1  = 0.0,
+    parameter real OFFSET_2  = 0.0,
+    parameter real OFFSET_3  = 0.0,
+    parameter real OFFSET_4  = 0.0,
+    parameter real OFFSET_5  = 0.0,
+    parameter real OFFSET_6  = 0.0,
+    parameter real OFFSET_7  = 0.0,
+    parameter int  HALVINGS  = 12
+);
+
+    localparam real PERIOD = 20.0;
+
+    real  vin = 0.0;
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic d2, d1, d0;
+
+    atrex_model #(
+        .TAP_1 (TAP_1), .TAP_2 (TAP_2), .TAP_3 (TAP_3), .TAP_4 (TAP_4),
+        .TAP_5 (TAP_5), .TAP_6 (TAP_6), .TAP_7 (TAP_7),
+        .OFFSET_1 (OFFSET_1), .OFFSET_2 (OFFSET_2), .OFFSET_3 (OFFSET_3),
+        .OFFSET_4 (OFFSET_4), .OFFSET_5 (OFFSET_5), .OFFSET_6 (OFFSET_6),
+        .OFFSET_7 (OFFSET_7)
+    ) dut (
+        .VDD   (SUPPLY),
+        .VSS   (0.0),
+        .VIN   (vin),
+        .VRH   (HIGH_REF),
+        .VRL   (LOW_REF),
+        .CLK   (clk),
+        .RST_N (rst_n),
+        .D2    (d2),
+        .D1    (d1),
+        .D0    (d0)
+    );
+
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    // One conversion
+    // VIN moves on the falling edge, half a cycle from the sampling edge,
+    // and the code is read just after the edge that registers it.
+    task automatic convert(input real level, output int code);
+        @(negedge clk);
+        vin = level;
+        @(posedge clk);
+        @(posedge clk);
+        #1;
+        // Icarus 13 reads $isunknown of a concatenation as 1, so the
+        // reduction is compared with x instead.
+        if ((^{d2, d1, d0}) === 1'bx) begin
+            $display("error: unknown code at VIN = %.6f V", level);
+            $finish;
+        end
+        code = {d2, d1, d0};
+    endtask
+
+    // Search
+    // Each bracket runs half an LSB either side of the ideal tap, so the
+    // neighbouring thresholds stay out of it unless one moves by 50 mV.
+    real lsb, below, above, middle;
+    int  code;
+
+    initial begin
+        // reset pulse away from the clock edges
+        #(PERIOD / 8.0) rst_n = 1'b0;
+        #(PERIOD / 8.0) rst_n = 1'b1;
+        lsb = (HIGH_REF - LOW_REF) / 8.0;
+
+        for (int tap = 1; tap <= 7; tap++) begin
+            below = LOW_REF + (tap - 0.5) * lsb;
+            above = LOW_REF + (tap + 0.5) * lsb;
+
+            convert(below, code);
+            if (code >= tap) begin
+                $display("error: threshold %0d lies below %.6f V", tap, below);
+                $finish;
+            end
+            convert(above, code);
+            if (code < tap) begin
+                $display("error: threshold %0d lies above %.6f V", tap, above);
+                $finish;
+            end
+
+            for (int step = 0; step < HALVINGS; step++) begin
+                middle = (below + above) / 2.0;
+                convert(middle, code);
+                if (code >= tap)
+                    above = middle;
+                else
+                    below = middle;
+            end
+            $display("model_t%0d_v = %.7f", tap, (below + above) / 2.0);
+        end
+        $finish;
+    end
+
+endmodule
