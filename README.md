@@ -34,7 +34,7 @@ The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed bel
 
 ## 2 Results
 
-The figures below come from the last run of .ci/run on this tree (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its Yosys netlist of sky130_fd_sc_hd cells. "Schematic" figures simulate the hand-written slices alone. The model is not written yet, so no figure comes from it. The table gives the worst value over the corners that each row runs at.
+The figures below come from the last run of .ci/run on this tree (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its Yosys netlist of sky130_fd_sc_hd cells. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
 
 | row | limit | worst | corner | netlist | bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) 
 
 ## 3 Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Yosys, Magic, Netgen, KLayout (and its Python module in $PYTHON_EXE) and the sky130A PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout (and its Python module in $PYTHON_EXE) and the sky130A PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Convert a slow ramp at the typical corner and print its codes:
 
@@ -79,9 +79,10 @@ Build everything from source and run every test and sign-off configuration:
 |---|---|
 | spice/ | hand-written blocks and the levels above them |
 | layout/ | Magic Tcl script that draws the comparator array |
-| rtl/ | the encoder in SystemVerilog |
+| rtl/ | the encoder and the real-number model in SystemVerilog |
+| tb/ | SystemVerilog testbenches of the model |
 | benches/ | ngspice testbenches |
-| scripts/ | encoder synthesis and netlist writer, ramp and threshold measurements, datasheet and layout plots |
+| scripts/ | encoder synthesis and netlist writer, ramp and threshold measurements, the model's benches, datasheet and layout plots |
 | tests/ | tests of the scripts, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configuration of the corner crossings run outside CI |
