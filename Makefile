@@ -11,7 +11,8 @@ PYTHON   ?= /usr/bin/python3
 export LIBERTY
 export TMPDIR := /tmp
 
-.PHONY: all encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots clean
+.PHONY: all encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots \
+        model-cases model-linearity model-spectrum model-plots clean
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
@@ -112,6 +113,31 @@ threshold-compare: all
 	  --out build/signoff/threshold_extracted | tee build/threshold_extracted.log
 	$(PYTHON) scripts/threshold_stats.py build/signoff/threshold_schematic/spec/threshold \
 	  build/signoff/threshold_extracted/spec/threshold
+
+# ----------------------------------------------------------------------------
+# Model records outside CI, recorded in doc/model_records.md
+# ----------------------------------------------------------------------------
+
+# The cases are the nominal thresholds and every sample of make threshold-200,
+# each sample's threshold errors loaded as slice offsets on ideal taps.
+# MODEL_CASES=FILE runs another threshold file instead.
+MODEL_OUT      := build/model_records
+THRESHOLD_RUNS := build/signoff/threshold_200/spec/threshold
+MODEL_CASES    ?= $(MODEL_OUT)/cases.txt
+
+model-cases:
+	mkdir -p $(MODEL_OUT)
+	$(PYTHON) scripts/model_records.py cases $(MODEL_OUT)/cases.txt --threshold $(THRESHOLD_RUNS)
+
+model-linearity: model-cases
+	$(PYTHON) scripts/model_records.py linearity $(MODEL_CASES) $(MODEL_OUT)/linearity
+
+model-spectrum: model-cases
+	$(PYTHON) scripts/model_records.py spectrum $(MODEL_CASES) $(MODEL_OUT)/spectrum
+
+# Datasheet plots from the last make model-linearity and make model-spectrum
+model-plots:
+	$(PYTHON) scripts/plot_model_records.py $(MODEL_OUT) doc
 
 clean:
 	rm -rf build
