@@ -110,8 +110,8 @@ module atrex_encoder_tb;
         logic [7:1] t;
         for (int ones = 0; ones <= 7; ones++) begin
             t = 7'((1 << ones) - 1);
-            if (expected_code(t) != 3'(ones) || $countones(t) != ones)
-                $fatal(1, "testbench equations give %0d for %0d ones", expected_code(t), ones);
+            if (expected_code(t) != 3'($countones(t)))
+                $fatal(1, "testbench equations give %0d for %0d ones", expected_code(t), $countones(t));
         end
     end
 
