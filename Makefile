@@ -12,7 +12,7 @@ export LIBERTY
 export TMPDIR := /tmp
 
 .PHONY: all encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots \
-        model-cases model-linearity model-spectrum model-plots clean
+        model-corners model-cases model-linearity model-spectrum model-plots clean
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
@@ -119,16 +119,23 @@ threshold-compare: all
 # Model records outside CI, recorded in doc/model_records.md
 # ----------------------------------------------------------------------------
 
-# The cases are the nominal thresholds and every sample of make threshold-200,
-# each sample's threshold errors loaded as slice offsets on ideal taps.
-# MODEL_CASES=FILE runs another threshold file instead.
+# The cases are the ideal thresholds, each corner's taps and offsets from the
+# model bench, and every sample of make threshold-200, each sample's threshold
+# errors loaded as slice offsets on ideal taps. MODEL_CASES=FILE runs another
+# threshold file instead.
 MODEL_OUT      := build/model_records
+MODEL_RUNS     := build/signoff/model_corners/spec/model
 THRESHOLD_RUNS := build/signoff/threshold_200/spec/threshold
 MODEL_CASES    ?= $(MODEL_OUT)/cases.txt
 
+model-corners: all
+	signoff sim signoff/atrex.toml model --corner $(LOCK_CORNERS) \
+	  --out build/signoff/model_corners | tee build/model_corners.log
+
 model-cases:
 	mkdir -p $(MODEL_OUT)
-	$(PYTHON) scripts/model_records.py cases $(MODEL_OUT)/cases.txt --threshold $(THRESHOLD_RUNS)
+	$(PYTHON) scripts/model_records.py cases $(MODEL_OUT)/cases.txt \
+	  --model $(MODEL_RUNS) --threshold $(THRESHOLD_RUNS)
 
 model-linearity: model-cases
 	$(PYTHON) scripts/model_records.py linearity $(MODEL_CASES) $(MODEL_OUT)/linearity

@@ -13,7 +13,7 @@ cases writes a threshold file: the nominal case (ideal taps, no offset), one
 case per mismatch sample of a threshold run (RUNS holds CORNER_sample_N
 folders, each with a run.log printing error_t1_mv to error_t7_mv), and one
 case per corner of a model bench run (RUNS holds CORNER folders, each with a
-run.log printing tap_t1_v to tap_t7_v and offset_t1_mv to offset_t7_mv).
+command.log printing tap_t1_v to tap_t7_v and offset_t1_mv to offset_t7_mv).
 
 A threshold file has one line per case: its name, the set that it belongs
 to, the seven tap voltages (V) and the seven slice offsets (mV). Lines
@@ -146,7 +146,7 @@ def model_cases(folder):
         raise RecordError(f"no run folder {folder}")
     cases = []
     for corner in sorted(os.listdir(folder)):
-        path = os.path.join(folder, corner, "run.log")
+        path = os.path.join(folder, corner, "command.log")
         if not os.path.isfile(path):
             continue
         with open(path) as stream:

@@ -41,7 +41,7 @@ def read_results(path):
 
 def linearity(results, output):
     nominal = [row for row in results if row["set"] == "nominal"]
-    samples = [row for row in results if row["set"] != "nominal"]
+    samples = [row for row in results if row["set"].endswith("_samples")]
     if len(nominal) != 1 or not samples:
         raise SystemExit("plot_model_records: the linearity results need the nominal case and samples")
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=100)
@@ -54,7 +54,7 @@ def linearity(results, output):
         axis.plot(codes, numpy.percentile(spread, 5, axis=0), "--", color="C0", linewidth=0.8,
                   label="5 % and 95 %")
         axis.plot(codes, [float(nominal[0][f"{name}_{code}"]) for code in codes], "o-", color="C3",
-                  markersize=3, label="nominal")
+                  markersize=3, label="ideal thresholds")
         axis.set_xlabel("code")
         axis.set_ylabel(f"{name.upper()} (LSB)")
         axis.set_xticks(codes)

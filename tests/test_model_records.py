@@ -187,12 +187,12 @@ def test_model_run_gives_taps_and_offsets(tmp_path):
     (tmp_path / "ss_cold").mkdir()
     lines = [f"tap_t{tap}_v = {0.5 + 0.1 * tap + 0.001:.6f}" for tap in range(1, 8)]
     lines += [f"offset_t{tap}_mv = {-tap:.3f}" for tap in range(1, 8)]
-    (tmp_path / "ss_cold" / "run.log").write_text("\n".join(lines) + "\n")
+    (tmp_path / "ss_cold" / "command.log").write_text("\n".join(lines) + "\n")
     [(name, group, taps, offsets)] = model_records.model_cases(str(tmp_path))
     assert (name, group) == ("ss_cold", "ss_cold")
     assert taps[3] == pytest.approx(0.901)
     assert offsets == pytest.approx([-1, -2, -3, -4, -5, -6, -7])
-    (tmp_path / "ss_cold" / "run.log").write_text("\n".join(lines[:-1]) + "\n")
+    (tmp_path / "ss_cold" / "command.log").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(model_records.RecordError, match="offset_t7"):
         model_records.model_cases(str(tmp_path))
 

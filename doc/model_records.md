@@ -6,19 +6,19 @@ The real-number model (rtl/atrex_model.sv) compares VIN with seven thresholds on
 
 | command | what it runs | output | CPU time |
 |---|---|---|---|
-| `make model-linearity` | code density of a 65,536-sample ramp, 201 cases | build/model_records/linearity | 751 s |
-| `make model-spectrum` | 8192-point spectrum of a 24.98 MHz sine, 201 cases | build/model_records/spectrum | 117 s |
+| `make model-linearity` | code density of a 65,536-sample ramp, 205 cases | build/model_records/linearity | about 800 s |
+| `make model-spectrum` | 8192-point spectrum of a 24.98 MHz sine, 205 cases | build/model_records/spectrum | about 120 s |
 | `make model-plots` | the two plots of section 4 from the runs above | doc/model_linearity.png, doc/model_spectrum.png | 1.1 s |
 
-The cases are read from a threshold file, build/model_records/cases.txt, which `scripts/model_records.py cases` writes. Each line holds a case name, the set that it belongs to, the seven tap voltages (V) and the seven slice offsets (mV). The first case is the nominal one, with ideal taps at VRL + k LSB and no offset, which are the model's default parameters. The other 200 are the samples of `make threshold-200` (extracted array, sf_cold, mismatch, build/signoff/threshold_200, recorded in the threshold records). Each sample's threshold errors error_t1_mv to error_t7_mv are loaded as OFFSET_1 to OFFSET_7 on ideal taps, which gives the same seven thresholds. The threshold bench finds each threshold by bisection to 1 mV, so these thresholds are known to about 0.5 mV.
+The cases are read from a threshold file, build/model_records/cases.txt, which `scripts/model_records.py cases` writes. Each line holds a case name, the set that it belongs to, the seven tap voltages (V) and the seven slice offsets (mV). The first case is the ideal one, with ideal taps at VRL + k LSB and no offset, which are the model's default parameters. Four are the corners below, and the other 200 are the samples of `make threshold-200` (extracted array, sf_cold, mismatch, build/signoff/threshold_200, recorded in the threshold records). Each sample's threshold errors error_t1_mv to error_t7_mv are loaded as OFFSET_1 to OFFSET_7 on ideal taps, which gives the same seven thresholds. The threshold bench finds each threshold by bisection to 1 mV, so these thresholds are known to about 0.5 mV.
 
-Nominal cases for each corner will come from the model's command bench. `scripts/model_records.py cases FILE --model FOLDER` reads tap_t1_v to tap_t7_v and offset_t1_mv to offset_t7_mv from the run.log of each corner folder of that bench's run (build/signoff/RUN/spec/model). The run's spec/values.csv holds only the values of the specification's rows, so it can't supply them. `make model-linearity MODEL_CASES=FILE` runs any threshold file. No corner case has been run yet, because the model bench is not in this tree.
+Four more cases hold each corner's nominal thresholds, as the model's command bench found them with no mismatch (`make model-corners`, which runs the model bench at tt, ss_cold, sf_cold and ff_hot into build/signoff/model_corners, extracted array). `scripts/model_records.py cases FILE --model FOLDER` reads tap_t1_v to tap_t7_v and offset_t1_mv to offset_t7_mv from the command.log of each corner folder of that run. The run's spec/values.csv holds only the values of the specification's rows, so it can't supply them. `make model-linearity MODEL_CASES=FILE` runs any other threshold file.
 
 ## 2 Linearity
 
-The linearity record is a code-density histogram of a linear ramp, chosen over a sine because the model has no input noise and no bandwidth limit. An ideal ramp then maps each code's count straight to its width, with no arcsine correction and no fit of the sine's amplitude and offset. The ramp runs from 0.45 V to 1.35 V, half an LSB beyond each end of the range, in 65,536 samples of 13.7 uV (1.4e-4 LSB) each. Transition k lies at the ramp's start plus one step for each sample with a code below k. DNL is the width of each inner code (1 to 6) against the ideal 100 mV LSB, and INL of code k (1 to 7) is the distance of its lower transition from VRL + k LSB, in LSB. No gain or offset is taken out, because the fine stage sees the absolute error. In all 201 cases every transition lies within 0.0068 mV of its loaded threshold, so the model and encoder quantize at exactly the thresholds that they are given.
+The linearity record is a code-density histogram of a linear ramp, chosen over a sine because the model has no input noise and no bandwidth limit. An ideal ramp then maps each code's count straight to its width, with no arcsine correction and no fit of the sine's amplitude and offset. The ramp runs from 0.45 V to 1.35 V, half an LSB beyond each end of the range, in 65,536 samples of 13.7 uV (1.4e-4 LSB) each. Transition k lies at the ramp's start plus one step for each sample with a code below k. DNL is the width of each inner code (1 to 6) against the ideal 100 mV LSB, and INL of code k (1 to 7) is the distance of its lower transition from VRL + k LSB, in LSB. No gain or offset is taken out, because the fine stage sees the absolute error. In all 205 cases every transition lies within 0.0068 mV of its loaded threshold, so the model and encoder quantize at exactly the thresholds that they are given.
 
-The nominal case gives the DNL and INL in the table below.
+The ideal case gives the DNL and INL in the table below.
 
 | code | DNL (LSB) | INL (LSB) |
 |---|---|---|
@@ -29,6 +29,15 @@ The nominal case gives the DNL and INL in the table below.
 | 5 | +0.0000 | +0.0000 |
 | 6 | -0.0001 | +0.0001 |
 | 7 | | -0.0000 |
+
+The nominal thresholds of the four corners give the worst DNL and INL in the table below. The slice offsets are found to 1 mV, so these figures are known to about 0.01 LSB.
+
+| corner | worst abs(DNL) (LSB) | worst abs(INL) (LSB) |
+|---|---|---|
+| tt | 0.020 | 0.015 |
+| ss_cold | 0.010 | 0.005 |
+| sf_cold | 0.010 | 0.005 |
+| ff_hot | 0.020 | 0.015 |
 
 The 200 mismatch samples spread each code's DNL and INL as given in the table below, with sigma taken with n - 1.
 
@@ -55,13 +64,22 @@ One sample of 200 (sample 195) has a DNL above 0.3 LSB, +0.310 LSB at code 4, wh
 
 The spectrum record converts a sine of 4093 cycles in 8192 samples (24.98 MHz at 50 MS/s), 0.398 V peak about 0.9 V with a phase of 0.1 rad. The 0.398 V peak is 0.04 dB below the 0.4 V full scale. Sampling is coherent, so no window is used. The one-sided power spectrum of the codes is taken with the signal in its own bin. SNDR counts every other bin but DC as noise or distortion, SFDR is the signal against the largest other bin, and ENOB is (SNDR - 1.76 dB) / 6.02 dB.
 
-The nominal case gives the figures in the table below.
+The ideal case gives the figures in the table below.
 
 | SNDR (dB) | ENOB (bits) | SFDR (dBc) | largest spur (bin) | its lowest harmonic | signal (dBFS) |
 |---|---|---|---|---|---|
 | 19.57 | 2.959 | 27.18 | 4027 (24.58 MHz) | 23 | -0.43 |
 
 The nominal SNDR lies 0.25 dB below 6.02 N + 1.76 dB = 19.82 dB for N = 3, because the error of so coarse a quantizer is not uniform and not independent of the signal. Its fundamental is 0.43 dB below the input for the same reason. Near half the sample rate every harmonic folds close to the signal or to DC, and with 4093 and 8192 coprime each bin holds some harmonic, so the spectrum has no clean floor.
+
+The nominal thresholds of the four corners give the figures in the table below.
+
+| corner | SNDR (dB) | ENOB (bits) | SFDR (dBc) |
+|---|---|---|---|
+| tt | 19.62 | 2.966 | 27.24 |
+| ss_cold | 19.60 | 2.963 | 27.21 |
+| sf_cold | 19.60 | 2.963 | 27.21 |
+| ff_hot | 19.62 | 2.966 | 27.24 |
 
 The 200 mismatch samples spread the figures as given in the table below. Here the worst is the lowest, and the percentiles count from the lowest.
 
