@@ -11,22 +11,31 @@ PYTHON   ?= /usr/bin/python3
 export LIBERTY
 export TMPDIR := /tmp
 
-.PHONY: all encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots clean
+.PHONY: all flow encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots clean
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 
-all: encoder layout
+all: flow encoder layout
 
 # ----------------------------------------------------------------------------
-# Encoder netlist
+# Encoder flow and netlist
 # ----------------------------------------------------------------------------
+
+FLOW_RESULTS := build/flow/results/sky130hd/atrex_encoder/base
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+# The stock flow tracks its own stages only, so any change starts it afresh
+$(FLOW_RESULTS)/6_final.v: rtl/atrex_encoder.sv $(wildcard flow/*)
+	rm -rf build/flow
+	mkdir -p build/logs
+	flow/run.sh > build/logs/flow.log 2>&1 || { tail -30 build/logs/flow.log; rm -f $@; exit 1; }
 
 encoder: build/atrex_encoder.spice
 
-build/atrex_encoder.json: rtl/atrex_encoder.sv scripts/encoder_synth.tcl
-	mkdir -p build
-	yosys -q -c scripts/encoder_synth.tcl
+build/atrex_encoder.json: $(FLOW_RESULTS)/6_final.v
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -check -top atrex_encoder; write_json $@"
 
 build/atrex_encoder.spice: build/atrex_encoder.json scripts/encoder_spice.py
 	$(PYTHON) scripts/encoder_spice.py $< $(KIT_SPICE) $@

@@ -2,9 +2,11 @@
 # ============================================================================
 # encoder_spice.py        gate netlist to transistor-level SPICE subcircuit
 # ============================================================================
-"""Write the synthesised encoder as a SPICE subcircuit of kit cells.
+"""Write the routed encoder as a SPICE subcircuit of kit cells.
 
 Usage: encoder_spice.py NETLIST.json KIT_CELLS.spice OUTPUT.spice
+
+NETLIST.json is the flow's final Verilog as read by Yosys.
 """
 
 import json
@@ -13,6 +15,7 @@ import sys
 
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 PORTS = {"clk": ["CLK"], "rst_n": ["RST_N"], "therm": [f"T{k}" for k in range(1, 8)], "code": [f"D{k}" for k in range(3)]}
+OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
 ORDER = ["CLK", "RST_N", "T7", "T6", "T5", "T4", "T3", "T2", "T1", "D2", "D1", "D0", "VDD", "VSS"]
 
 
@@ -20,17 +23,44 @@ class NetlistError(Exception):
     pass
 
 
-def kit_ports(text):
-    """Port order of every .subckt in the kit's cell netlist."""
-    found = {}
+def kit_cells(text):
+    """Port order and device count of every .subckt in the kit's cell netlist."""
+    lines = []
     for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            found[words[1]] = words[2:]
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1]
+            found[current] = (words[2:], 0)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] in "xm":
+            ports, devices = found[current]
+            found[current] = (ports, devices + 1)
     return found
 
 
-def subcircuit(design, ports_of, top="atrex_encoder"):
+def clock_leaves(module, port_bits):
+    """CLK_LEAF1 and on for the tree's nets at the input register, whose
+    flip-flops capture on the falling edge, in order of their first register."""
+    leaves = {}
+    for _, cell in sorted(module["cells"].items()):
+        bits = cell["connections"].get("CLK_N")
+        if bits and len(bits) == 1 and bits[0] not in port_bits and bits[0] not in leaves:
+            leaves[bits[0]] = f"CLK_LEAF{len(leaves) + 1}"
+    return leaves
+
+
+def subcircuit(design, ports_of, top="atrex_encoder", empty=()):
+    """The subcircuit text. Cells named in empty hold no device and are left out."""
     module = design.get("modules", {}).get(top)
     if module is None:
         raise NetlistError(f"no module {top} in the netlist")
@@ -43,6 +73,8 @@ def subcircuit(design, ports_of, top="atrex_encoder"):
             raise NetlistError(f"port {port} with {len(spec['bits'])} bits is not a port of the encoder")
         for bit, name in zip(spec["bits"], wanted):
             names[bit] = name
+    leaves = clock_leaves(module, set(names))
+    names.update(leaves)
 
     def net(bit):
         if isinstance(bit, str) and bit not in names:
@@ -53,10 +85,13 @@ def subcircuit(design, ports_of, top="atrex_encoder"):
 
     # Cells
     lines = []
-    for index, (_, cell) in enumerate(sorted(module["cells"].items())):
+    index = 0
+    for _, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in ports_of:
             raise NetlistError(f"cell {kind} is not in the kit's netlist")
+        if kind in empty:
+            continue
         nodes = []
         for pin in ports_of[kind]:
             if pin in SUPPLIES:
@@ -66,16 +101,20 @@ def subcircuit(design, ports_of, top="atrex_encoder"):
                 if len(bits) != 1:
                     raise NetlistError(f"pin {pin} of {kind} has {len(bits)} bits")
                 nodes.append(net(bits[0]))
+            elif pin in OUTPUTS:
+                # a dummy load of the clock tree drives nothing
+                nodes.append(f"open{index}_{pin.lower()}")
             else:
                 raise NetlistError(f"pin {pin} of {kind} is not connected")
         lines.append(f"x{index} {' '.join(nodes)} {kind}")
+        index += 1
     if not lines:
         raise NetlistError("the netlist holds no cell")
 
-    header = [
-        "* atrex_encoder, written by scripts/encoder_spice.py from the Yosys netlist",
-        f".subckt {top} {' '.join(ORDER)}",
-    ]
+    header = ["* atrex_encoder, written by scripts/encoder_spice.py from the encoder flow's routed netlist"]
+    if leaves:
+        header.append(f"* clock tree leaves at the input register: {', '.join(leaves.values())}")
+    header.append(f".subckt {top} {' '.join(ORDER)}")
     return "\n".join(header + lines + [f".ends {top}", ""])
 
 
@@ -87,8 +126,10 @@ def main(argv):
         with open(argv[1]) as stream:
             design = json.load(stream)
         with open(argv[2]) as stream:
-            ports_of = kit_ports(stream.read())
-        text = subcircuit(design, ports_of)
+            cells = kit_cells(stream.read())
+        ports_of = {name: ports for name, (ports, _) in cells.items()}
+        empty = {name for name, (_, devices) in cells.items() if devices == 0}
+        text = subcircuit(design, ports_of, empty=empty)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"encoder_spice: {error}", file=sys.stderr)
         return 1

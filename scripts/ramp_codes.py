@@ -13,9 +13,11 @@ SIGNOFF_VDD, SIGNOFF_VRL and SIGNOFF_VRH.
 
 import math
 import os
+import re
 import sys
 
 CODES = 8
+LEAF = re.compile(r"clk_leaf[1-9]\d*")
 
 # Hold of sky130_fd_sc_hd__dfrtn_1 (D against CLK_N falling), ns, from the
 # kit's Liberty at 0.1 ns clock and data transitions, the larger of rise and
@@ -155,26 +157,65 @@ def dnl(found, vrl, vrh):
     return max(abs(counts[code] * step / lsb - 1) for code in range(1, CODES - 1))
 
 
-def hold_margin(columns, vdd, hold):
-    """Least time from CLK falling to the first slice output leaving its
-    decision, less the input register's hold, in ns."""
-    need(columns, "clk", "rst_n", *(f"t{bit}" for bit in range(1, 8)))
+def clock_leaves(columns):
+    """The encoder's clock tree leaves at its input register, clk_leaf1 and on."""
+    names = sorted((name for name in columns if LEAF.fullmatch(name)), key=lambda name: int(name[8:]))
+    if not names:
+        raise RampError("the waveform has no clock leaf of the encoder (clk_leaf1 and on)")
+    return names
+
+
+def slice_delays(columns, vdd, rising, leaves=()):
+    """Delays to the slice output edges in the half period after each CLK edge
+    of one direction after reset, in s. With leaves, each counts from the
+    latest edge of those clock nets in that half period instead."""
+    need(columns, "clk", "rst_n", *leaves, *(f"t{bit}" for bit in range(1, 8)))
     time, half = columns["time"], vdd / 2
+    direction = "rising" if rising else "falling"
     released = crossings(time, columns["rst_n"], half, True)
     if not released:
         raise RampError("RST_N is never released")
-    falls = [edge for edge in crossings(time, columns["clk"], half, False) if edge > released[-1]]
-    if len(falls) < 2:
-        raise RampError("the run holds fewer than two CLK falling edges")
-    period = falls[1] - falls[0]
+    clocks = [edge for edge in crossings(time, columns["clk"], half, rising) if edge > released[-1]]
+    if len(clocks) < 2:
+        raise RampError(f"the run holds fewer than two CLK {direction} edges")
+    period = clocks[1] - clocks[0]
+    leaf_edges = [crossings(time, columns[name], half, rising) for name in leaves]
     edges = []
     for bit in range(1, 8):
         values = columns[f"t{bit}"]
         edges += crossings(time, values, half, True) + crossings(time, values, half, False)
-    delays = [edge - fall for fall in falls for edge in edges if fall <= edge < fall + period / 2]
+    delays = []
+    for clock in clocks:
+        end = clock + period / 2
+        start = clock
+        if leaves:
+            if end > time[-1]:
+                continue
+            for name, found in zip(leaves, leaf_edges):
+                inside = [edge for edge in found if clock <= edge < end]
+                if not inside:
+                    raise RampError(f"{name} has no {direction} edge within half a period of CLK at {clock * 1e9:.3f} ns")
+                start = max(start, inside[0])
+        delays += [edge - start for edge in edges if clock <= edge < end]
     if not delays:
-        raise RampError("no slice output moves after a CLK falling edge")
-    return min(delays) * 1e9 - hold
+        raise RampError(f"no slice output moves after a CLK {direction} edge")
+    return delays
+
+
+def decision_time(columns, vdd):
+    """Latest slice output edge after CLK rising, in ns."""
+    return max(slice_delays(columns, vdd, True)) * 1e9
+
+
+def reset_time(columns, vdd):
+    """Earliest slice output edge after CLK falling, in ns."""
+    return min(slice_delays(columns, vdd, False)) * 1e9
+
+
+def hold_margin(columns, vdd, hold):
+    """Least time from CLK falling at the input register's clock pins to the
+    first slice output leaving its decision, less the register's hold, in ns."""
+    return min(slice_delays(columns, vdd, False, clock_leaves(columns))) * 1e9 - hold
 
 
 # ----------------------------------------------------------------------------
@@ -204,6 +245,8 @@ def figures(mode, columns, process, vdd, vrl, vrh):
         result["error_lsb"] = code_error(found)
         result["missing_codes"] = missing_codes(found)
         result["hold_margin_ns"] = hold_margin(columns, vdd, HOLD_NS[process])
+        result["t_decide_ns"] = decision_time(columns, vdd)
+        result["t_reset_ns"] = reset_time(columns, vdd)
     else:
         raise RampError(f"unknown mode {mode}")
     return result

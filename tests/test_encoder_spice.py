@@ -13,6 +13,8 @@ import encoder_spice  # noqa: E402
 KIT = {
     "sky130_fd_sc_hd__dfrtn_1": ["CLK_N", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
     "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__clkbuf_1": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "sky130_fd_sc_hd__tapvpwrvgnd_1": ["VGND", "VPWR"],
 }
 
 
@@ -38,14 +40,61 @@ def test_inner_nets_and_constants():
     assert "x0 VDD VSS VSS VDD VDD n20 sky130_fd_sc_hd__inv_1" in encoder_spice.subcircuit(design(cells), KIT)
 
 
+def test_clock_leaves_are_named():
+    # registers a and c share the leaf of net 30, b has a leaf of its own
+    cells = {
+        "tree1": {"type": "sky130_fd_sc_hd__clkbuf_1", "connections": {"A": [2], "X": [30]}},
+        "tree2": {"type": "sky130_fd_sc_hd__clkbuf_1", "connections": {"A": [2], "X": [31]}},
+        "a": {"type": "sky130_fd_sc_hd__dfrtn_1", "connections": {"Q": [20], "D": [4], "CLK_N": [30], "RESET_B": [3]}},
+        "b": {"type": "sky130_fd_sc_hd__dfrtn_1", "connections": {"Q": [21], "D": [5], "CLK_N": [31], "RESET_B": [3]}},
+        "c": {"type": "sky130_fd_sc_hd__dfrtn_1", "connections": {"Q": [22], "D": [6], "CLK_N": [30], "RESET_B": [3]}},
+    }
+    text = encoder_spice.subcircuit(design(cells), KIT)
+    assert "x0 CLK_LEAF1 T1 RST_N VSS VSS VDD VDD n20 sky130_fd_sc_hd__dfrtn_1" in text
+    assert "x1 CLK_LEAF2 T2 RST_N VSS VSS VDD VDD n21 sky130_fd_sc_hd__dfrtn_1" in text
+    assert "x2 CLK_LEAF1 T3 RST_N VSS VSS VDD VDD n22 sky130_fd_sc_hd__dfrtn_1" in text
+    assert "x3 CLK VSS VSS VDD VDD CLK_LEAF1 sky130_fd_sc_hd__clkbuf_1" in text
+
+
+def test_register_on_the_pin_keeps_clk():
+    cells = {"a": {"type": "sky130_fd_sc_hd__dfrtn_1", "connections": {"Q": [20], "D": [4], "CLK_N": [2], "RESET_B": [3]}}}
+    text = encoder_spice.subcircuit(design(cells), KIT)
+    assert "CLK_LEAF" not in text
+
+
+def test_dummy_load_and_empty_cells():
+    cells = {
+        "load": {"type": "sky130_fd_sc_hd__clkbuf_1", "connections": {"A": [2]}},
+        "tap": {"type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}},
+    }
+    text = encoder_spice.subcircuit(design(cells), KIT, empty={"sky130_fd_sc_hd__tapvpwrvgnd_1"})
+    assert "x0 CLK VSS VSS VDD VDD open0_x sky130_fd_sc_hd__clkbuf_1" in text
+    assert "tapvpwrvgnd" not in text
+
+
+def test_kit_cells_count_devices():
+    text = """
+.subckt sky130_fd_sc_hd__fill_1 VGND VNB VPB VPWR
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB
++ VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+    cells = encoder_spice.kit_cells(text)
+    assert cells["sky130_fd_sc_hd__fill_1"] == (["VGND", "VNB", "VPB", "VPWR"], 0)
+    assert cells["sky130_fd_sc_hd__inv_1"] == (["A", "VGND", "VNB", "VPB", "VPWR", "Y"], 2)
+
+
 def test_unknown_cell_fails():
     cells = {"a": {"type": "sky130_fd_sc_hd__nokit_1", "connections": {}}}
     with pytest.raises(encoder_spice.NetlistError, match="not in the kit"):
         encoder_spice.subcircuit(design(cells), KIT)
 
 
-def test_open_pin_fails():
-    cells = {"a": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [4]}}}
+def test_open_input_fails():
+    cells = {"a": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"Y": [11]}}}
     with pytest.raises(encoder_spice.NetlistError, match="not connected"):
         encoder_spice.subcircuit(design(cells), KIT)
 

@@ -19,29 +19,34 @@ def ideal(vin):
     return min(max(math.floor((vin - VRL) / 0.1), 0), 7)
 
 
-def waveform(inputs, quantize=ideal, latency=1, t_reset=0.6e-9, path=None):
+def waveform(inputs, quantize=ideal, latency=1, t_reset=0.6e-9, t_decide=0.0, leaves=(0.0,), path=None):
     """A converter run: CLK from t = 0, reset released at 1.5 periods, one
     input level a period changing on the falling edge, D registered latency
-    rising edges after its sample, T at the decision until t_reset after CLK
-    falls and at the reset levels 1111000 after."""
+    rising edges after its sample, T at the decision from t_decide after CLK
+    rises until t_reset after CLK falls and at the reset levels 1111000 else,
+    and one clock leaf for each of the given latencies."""
     per = round(PERIOD / STEP)
     count = len(inputs)
+    shifts = [round(delay / STEP) for delay in leaves]
     rows = []
     for index in range((count + latency + 3) * per):
         time = index * STEP
         clk = VDD if index % per < per // 2 else 0.0
+        tree = [VDD if index >= shift and (index - shift) % per < per // 2 else 0.0 for shift in shifts]
         rst_n = VDD if index > 3 * per // 2 else 0.0
         sample = min(max((index - 3 * per // 2) // per, 0), count - 1)
         vin = inputs[sample]
         shown = min((index - 2 * per) // per - latency, count - 1)
         code = quantize(inputs[shown]) if shown >= 0 else 0
         taken = (index - 2 * per) // per
-        in_decision = 0 <= taken < count and index - (2 + taken) * per < per // 2 + round(t_reset / STEP)
+        offset = index - (2 + taken) * per
+        in_decision = 0 <= taken < count and round(t_decide / STEP) <= offset < per // 2 + round(t_reset / STEP)
         thermometer = [1 if in_decision and inputs[taken] > VRL + 0.1 * bit else 0 for bit in range(1, 8)]
         if not in_decision:
             thermometer = [0, 0, 0, 1, 1, 1, 1]
-        rows.append([time, clk, rst_n, vin] + [VDD * ((code >> bit) & 1) for bit in range(3)] + [VDD * bit for bit in thermometer])
+        rows.append([time, clk, rst_n, vin] + [VDD * ((code >> bit) & 1) for bit in range(3)] + [VDD * bit for bit in thermometer] + tree)
     names = ["time", "v(clk)", "v(rst_n)", "v(vin)", "v(d0)", "v(d1)", "v(d2)"] + [f"v(xdut.t{bit})" for bit in range(1, 8)]
+    names += [f"v(xdut.xencoder.clk_leaf{number})" for number in range(1, len(leaves) + 1)]
     text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
     if path is not None:
         path.write_text(text)
@@ -104,6 +109,32 @@ def test_hold_margin(tmp_path):
     assert slow == pytest.approx(0.5 - 0.214, abs=0.03)
 
 
+def test_hold_counts_from_the_clock_leaf(tmp_path):
+    columns = columns_of(tmp_path, waveform(staircase(12), t_reset=0.8e-9, leaves=(0.3e-9,)))
+    assert ramp_codes.hold_margin(columns, VDD, 0.1) == pytest.approx(0.8 - 0.3 - 0.1, abs=0.03)
+    assert ramp_codes.reset_time(columns, VDD) == pytest.approx(0.8, abs=0.03)
+
+
+def test_hold_miss_is_negative(tmp_path):
+    columns = columns_of(tmp_path, waveform(staircase(12), t_reset=0.4e-9, leaves=(0.6e-9,)))
+    assert ramp_codes.hold_margin(columns, VDD, 0.1) == pytest.approx(0.4 - 0.6 - 0.1, abs=0.03)
+
+
+def test_decision_and_reset_times(tmp_path):
+    columns = columns_of(tmp_path, waveform(staircase(12), t_reset=0.5e-9, t_decide=2.0e-9))
+    assert ramp_codes.decision_time(columns, VDD) == pytest.approx(2.0, abs=0.03)
+    assert ramp_codes.reset_time(columns, VDD) == pytest.approx(0.5, abs=0.03)
+    fast = ramp_codes.figures("ramp", columns, "tt", VDD, VRL, VRH)
+    assert fast["t_decide_ns"] == pytest.approx(2.0, abs=0.03)
+    assert fast["t_reset_ns"] == pytest.approx(0.5, abs=0.03)
+
+
+def test_reset_edges_are_not_decisions(tmp_path):
+    # the reset edges lie 10.5 ns after CLK rising, outside its half period
+    columns = columns_of(tmp_path, waveform(staircase(12), t_reset=0.5e-9, t_decide=1.0e-9))
+    assert ramp_codes.decision_time(columns, VDD) == pytest.approx(1.0, abs=0.03)
+
+
 # ----------------------------------------------------------------------------
 # Worst of unequal values, in both orders
 # ----------------------------------------------------------------------------
@@ -117,6 +148,23 @@ def test_hold_takes_the_least(tmp_path, first, second):
     columns = columns_of(tmp_path, "\n".join(rows[:middle] + other[middle:]) + "\n")
     margin = ramp_codes.hold_margin(columns, VDD, 0.0)
     assert margin == pytest.approx(0.3, abs=0.03)
+
+
+@pytest.mark.parametrize("first, second", [(0.2e-9, 0.5e-9), (0.5e-9, 0.2e-9)])
+def test_hold_takes_the_latest_leaf(tmp_path, first, second):
+    columns = columns_of(tmp_path, waveform(staircase(12), t_reset=0.9e-9, leaves=(first, second)))
+    assert ramp_codes.hold_margin(columns, VDD, 0.0) == pytest.approx(0.9 - 0.5, abs=0.03)
+
+
+@pytest.mark.parametrize("first, second", [(1.0e-9, 3.0e-9), (3.0e-9, 1.0e-9)])
+def test_decision_takes_the_latest(tmp_path, first, second):
+    text = waveform(staircase(12), t_decide=first)
+    late = waveform(staircase(12), t_decide=second)
+    rows, other = text.splitlines(), late.splitlines()
+    middle = len(rows) // 2
+    columns = columns_of(tmp_path, "\n".join(rows[:middle] + other[middle:]) + "\n")
+    assert ramp_codes.decision_time(columns, VDD) == pytest.approx(3.0, abs=0.03)
+    assert ramp_codes.reset_time(columns, VDD) == pytest.approx(0.6, abs=0.03)
 
 
 @pytest.mark.parametrize("narrow, wide", [(2, 5), (5, 2)])
@@ -194,6 +242,30 @@ def test_no_reset_release_fails(tmp_path):
     rows = [text[0]] + [" ".join(words[:2] + ["0"] + words[3:]) for words in (line.split() for line in text[1:])]
     with pytest.raises(ramp_codes.RampError, match="RST_N"):
         ramp_codes.figures("ramp", columns_of(tmp_path, "\n".join(rows) + "\n"), "tt", VDD, VRL, VRH)
+
+
+def test_no_slice_edge_fails(tmp_path):
+    text = waveform(staircase(12)).splitlines()
+    rows = [text[0]] + [" ".join(words[:7] + ["0"] * 7 + words[14:]) for words in (line.split() for line in text[1:])]
+    columns = columns_of(tmp_path, "\n".join(rows) + "\n")
+    with pytest.raises(ramp_codes.RampError, match="no slice output"):
+        ramp_codes.decision_time(columns, VDD)
+    with pytest.raises(ramp_codes.RampError, match="no slice output"):
+        ramp_codes.reset_time(columns, VDD)
+
+
+def test_missing_leaf_fails(tmp_path):
+    columns = columns_of(tmp_path, waveform(staircase(12), leaves=()))
+    with pytest.raises(ramp_codes.RampError, match="clock leaf"):
+        ramp_codes.hold_margin(columns, VDD, 0.1)
+
+
+def test_stuck_leaf_fails(tmp_path):
+    text = waveform(staircase(12)).splitlines()
+    rows = [text[0]] + [" ".join(line.split()[:-1] + ["0"]) for line in text[1:]]
+    columns = columns_of(tmp_path, "\n".join(rows) + "\n")
+    with pytest.raises(ramp_codes.RampError, match="clk_leaf1 has no falling edge"):
+        ramp_codes.hold_margin(columns, VDD, 0.1)
 
 
 def test_listing_shows_each_conversion(tmp_path):

@@ -57,7 +57,7 @@ The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) 
 
 ## 3 Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Yosys, Magic, Netgen, KLayout (and its Python module in $PYTHON_EXE) and the sky130A PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Yosys, OpenROAD and the kit's stock OpenROAD flow under FLOW_HOME (default /opt/orfs/flow), Magic, Netgen, KLayout (and its Python module in $PYTHON_EXE) and the sky130A PDK under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Convert a slow ramp at the typical corner and print its codes:
 
@@ -66,6 +66,10 @@ Convert a slow ramp at the typical corner and print its codes:
 Draw the comparator array (build/layout/atrex_array.gds and doc/atrex_array.png):
 
     make layout
+
+Place and route the encoder in build/flow and write its routed netlist as build/atrex_encoder.spice (doc/flow_notes.md):
+
+    make flow encoder
 
 Build everything from source and run every test and sign-off configuration:
 
@@ -80,8 +84,9 @@ Build everything from source and run every test and sign-off configuration:
 | spice/ | hand-written blocks and the levels above them |
 | layout/ | Magic Tcl script that draws the comparator array |
 | rtl/ | the encoder in SystemVerilog |
+| flow/ | the encoder's configuration of the stock OpenROAD flow and its run script |
 | benches/ | ngspice testbenches |
-| scripts/ | encoder synthesis and netlist writer, ramp and threshold measurements, datasheet and layout plots |
+| scripts/ | encoder netlist writer and flow figures, ramp and threshold measurements, datasheet and layout plots |
 | tests/ | tests of the scripts, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configuration of the corner crossings run outside CI |
