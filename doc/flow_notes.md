@@ -84,7 +84,7 @@ The ramp testbenches save the clock tree's leaves at the input register (v(xdut.
 | sf_cold | 0.823 | 0 | 0 | 0.220 |
 | ff_hot | 0.631 | 0 | 0 | 0.151 |
 
-The hold margin at ff_hot is 0.631 ns against the specification's 0.15 ns. With the Yosys netlist and CLK straight to the registers it read 0.804 ns there (`signoff sim signoff/atrex.toml ramp --corner tt,ss_cold,sf_cold,ff_hot --out build/signoff/ramp_corners`), so the tree costs about 0.15 ns and the lighter input load of the port buffers moves the reset edge 21 ps earlier. The subcircuit holds the routed cells but not the routed wires' resistance and capacitance, which the flow extracts into 6_final.spef and the transistor-level runs do not read. The margin is measured at the encoder's pins, so the port buffer's delay before each input register adds to it.
+The 100 MS/s ramp at tt reads a hold margin of 0.737 ns with no code error and no missing code (`signoff sim signoff/atrex.toml ramp_fast --corner tt --out build/signoff/ramp_fast_routed`). ramp_slow and power were not run with the routed netlist here. The hold margin at ff_hot is 0.631 ns against the specification's 0.15 ns. With the Yosys netlist and CLK straight to the registers it read 0.804 ns there (`signoff sim signoff/atrex.toml ramp --corner tt,ss_cold,sf_cold,ff_hot --out build/signoff/ramp_corners`), so the tree costs about 0.15 ns and the lighter input load of the port buffers moves the reset edge 21 ps earlier. The subcircuit holds the routed cells but not the routed wires' resistance and capacitance, which the flow extracts into 6_final.spef and the transistor-level runs do not read. The margin is measured at the encoder's pins, so the port buffer's delay before each input register adds to it.
 
 ## 6 Run time
 
