@@ -51,7 +51,7 @@ The findings on the plan are given in the table below, most severe first.
      - high
      - t_ck of at least 0.5 ns at ff_hot by design; hold margin of at least 0.15 ns printed by the ramps; flow input delay from the measured reset path.
      - project rows ramp_hold_margin and clock_delay at every corner; encoder flow hold slack
-     - Rows met. Hold margin 0.71 ns and t_ck 0.74 ns at ff_hot, and 0.65 ns and 0.58 ns at the ff, -20 C, 1.9 V crossing. The flow is not built yet.
+     - Met. With the routed encoder and its clock tree the hold margin is 0.63 ns at ff_hot (ramp bench), and the flow's hold slack is 0.33 ns with the minimum input delay from CLK falling taken from the ramps (encoder_flow bench). t_ck is 0.74 ns at ff_hot, and 0.58 ns at the ff, -20 C, 1.9 V crossing.
    * - R6
      - At sf, -20 C, 1.7 V and res low the pfet tail margin at tap 3 is about -35 mV.
      - high
@@ -81,7 +81,7 @@ The findings on the plan are given in the table below, most severe first.
      - medium
      - W = 5.73 um segments.
      - model bench prints the taps it takes from the ladder
-     - Sized. The model bench is not built yet.
+     - Met. The ladder and model benches read every tap within 1 uV of ideal at the four corners (extracted array, capacitance only), and the planted fault ladder_segment_length, one segment drawn 2 um long, fails the ladder_inl row.
    * - R11
      - A slice of 20 devices has no room for dummies.
      - medium
@@ -127,7 +127,7 @@ The cases raised later are given in the table below.
      - high
      - Run the ramps with the routed encoder netlist, and constrain T by a minimum input delay from CLK falling in the flow.
      - ramp rows and ramp_hold_margin on the routed netlist; encoder flow hold slack
-     - Not built yet, since the flow comes later (encoder_clock_tree).
+     - Met. The ramps simulate the flow's routed netlist with its two clock leaves, and ramp_codes.py counts the hold margin from the later leaf, 0.63 ns at ff_hot against 0.80 ns without the tree. The flow takes the input delays from the same ramps and reports 0.33 ns of hold slack (doc/flow_notes.md).
 
 4 Review of the built converter
 ===============================
@@ -174,10 +174,16 @@ The cases below were found by reading the first cut's netlists and benches and b
      - The ceiling is set by the pfet latch's decision time, and the floor by the tap 7 pair margin at sf_cold.
      - decision_time and pair_headroom_t7 rows at every corner
      - Met. N decision at 1 mV 0.68 ns worst (ss_cold), tap 7 margin 83 mV at sf_cold. preamp_cm_n was taken off the pending list.
+   * - V3
+     - The model was an ideal quantizer. Its taps came from an equal ladder and its offsets from a symmetric schematic slice, so its linearity record would show a DNL near 0.02 LSB where mismatch gives about 0.2 LSB, and the agreement row compared ideal taps with a nominal core.
+     - medium
+     - Each threshold is a parameter of the model (tap plus offset). The model bench takes the taps from a DC run of the extracted array and the offsets from the array's own bench, and the linearity and spectrum records run once for each corner's nominal thresholds and once for each sample of the 200-sample threshold run.
+     - model_agreement row at every corner; ``make model-linearity`` and ``make model-spectrum``
+     - Met. The model's thresholds lie within 2.0 mV of the core's at every corner (ss_cold worst, ``make model-corners``, extracted array and model). Over the 200 samples the worst DNL is 0.31 LSB and the worst INL 0.215 LSB (doc/model_records.md).
    * - V4
      - The CPU budget did not add up once the array is extracted.
      - medium
-     - Each threshold search brackets its ideal tap by +-32 mV in 6 halvings, and searches again over +-128 mV in 8 halvings only when a result lands on the bracket's edge, so an error is never clipped (benches/threshold_search.sp prints wide_searches). Each step is a 4 ns transient with a 100 ps step cap, which reads the decision about 0.7 ns after the slowest decision at 0.1 mV. The threshold and array benches share that search.
+     - Each threshold search brackets its ideal tap by +-32 mV in 6 halvings, and searches again over +-128 mV in 8 halvings only when a result lands on the bracket's edge, so an error is never clipped (benches/threshold_search.sp prints wide_searches). Each step is a 3.3 ns transient with a 100 ps step cap and its clock edge at 0.3 ns, which reads the decision about 0.7 ns after the slowest decision at 0.1 mV. The model bench narrows the first bracket to +-8 mV in 4 halvings, since it runs with no mismatch. The threshold and array benches share that search.
      - datasheet table of CPU time per bench; wall time of .ci/run
      - See the datasheet's verification section.
 
