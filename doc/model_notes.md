@@ -62,18 +62,18 @@ The decks are built from the project's own decks at run time. The title line and
 
 The bench prints threshold_delta_mv, the largest |model threshold - core threshold| over the seven taps, and for each tap k tap_tk_v, offset_tk_mv, model_tk_v and core_tk_v. The specification's model_agreement row holds threshold_delta_mv at 10 mV at every corner. The search steps of both decks are 1 mV, so the figure moves in steps of 1 mV.
 
-The figures at the four corners are given in the table below (`signoff sim signoff/atrex.toml model --corner tt` and `--corner ss_cold,sf_cold,ff_hot`). The taps and offsets come from the extracted array, the core thresholds from the extracted array with the schematic bias and clock generator, and the model thresholds from the model.
+The figures at the four corners are given in the table below (`make model-corners`, which runs `signoff sim signoff/atrex.toml model` at the four corners into build/signoff/model_corners). The taps and offsets come from the extracted array, the core thresholds from the extracted array with the schematic bias and clock generator, and the model thresholds from the model.
 
 | figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
 | taps 1 to 7 (V) | 0.6 to 1.2, ideal within 1 uV | same | same | same |
 | offsets, taps 1 to 3 (mV) | -0.5 | -0.5 | -0.5 | -0.5 |
 | offsets, taps 4 to 7 (mV) | 1.5 | 0.5 | 0.5 | 1.5 |
-| core threshold errors, taps 1 to 3 (mV) | -0.5 | 1.5, 1.5, 2.5 | -0.5 | -0.5 |
+| core threshold errors, taps 1 to 3 (mV) | -0.5 | 1.5 | -0.5 | -0.5 |
 | core threshold errors, taps 4 to 7 (mV) | 0.5 | 0.5 | 0.5 | 1.5 |
-| threshold_delta_mv | 1.002 | 3.000 | 0.001 | 0.001 |
+| threshold_delta_mv | 1.002 | 2.000 | 0.001 | 0.001 |
 
-The row is met at every corner. The largest difference, 3 mV at tap 3 at ss_cold, is the P slices' threshold moving up by 2 mV to 3 mV between the bench drivers and the real bias and clock generator.
+The row is met at every corner. The largest difference, 2 mV on the P taps at ss_cold, is the P slices' threshold moving up by 2 mV between the bench drivers and the real bias and clock generator. An earlier run of the same bench, with the searches' clock edge at 1 ns instead of 0.3 ns, read 3 mV at tap 3 there, one search step more.
 
 ## 5 Ladder bench
 
@@ -90,7 +90,7 @@ The CPU time of each bench run is given in the table below, measured on this mac
 | bench | corner | CPU time |
 |---|---|---|
 | model | tt | 65 s to 120 s |
-| model | ss_cold, sf_cold and ff_hot, run together | 281 s, about 94 s a corner |
+| model | tt, ss_cold, sf_cold and ff_hot, run together on five cores (`make model-corners`) | 518 s, about 130 s a corner |
 | ladder | tt, ss_cold, sf_cold and ff_hot, run together | 13 s, about 3 s a corner |
 
 The spread at tt comes from separate runs of the same bench on the shared machine.
