@@ -125,19 +125,24 @@ threshold-compare: all
 	  build/signoff/threshold_extracted/spec/threshold
 
 # Recorded attempts outside CI. Each patch in sweeps/attempts/ is applied to
-# a copy of the committed tree, whose benches then run on the schematic at the
-# lock's corners and at the fs_hot crossing, with no mismatch.
+# a copy of the committed tree, whose benches then run at the lock's corners
+# and at the fs_hot crossing, with no mismatch.
 ATTEMPT_BENCHES ?= noise headroom startup
+
+# The headroom bench probes the drawn array's flattened net names, so a patch
+# that leaves the array alone runs with ATTEMPT_VIEW= on this tree's GDS
+ATTEMPT_VIEW ?= --schematic
 
 attempt-%:
 	rm -rf build/attempts/$*
 	mkdir -p build/attempts/$*
 	git archive HEAD | tar -x -C build/attempts/$*
 	patch -d build/attempts/$* -p1 < sweeps/attempts/$*.patch
+	$(if $(ATTEMPT_VIEW),,mkdir -p build/attempts/$*/build/layout && cp build/layout/atrex_array.gds build/attempts/$*/build/layout/)
 	cd build/attempts/$* && signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) --corner $(LOCK_CORNERS) \
-	  --schematic --samples 0 --out build/signoff/attempt | tee ../$*.log
+	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt | tee ../$*.log
 	cd build/attempts/$* && signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) --corner fs_hot \
-	  --schematic --samples 0 --out build/signoff/attempt_crossing | tee -a ../$*.log
+	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt_crossing | tee -a ../$*.log
 
 # ----------------------------------------------------------------------------
 # Model records outside CI, recorded in doc/model_records.md
