@@ -28,3 +28,62 @@ The figures in the table below come from the schematic in `signoff run signoff/a
 **2.5 A two-finger nfet fails the kit's parameter check at ff and -20 C.** nfet_01v8 with W = 5.5 um, nf = 2 and L = 0.15 um aborts the transient with a negative u0 at ff, -20 C. It runs at ff_hot, so the lock's corners do not show it. The CK pull-down (xa2n) is now a single finger.
 
 **2.6 ff_hot is not the fastest clock corner.** At ff, -20 C and 1.9 V with the estimated loads, a development testbench in plain ngspice gave CKB firing 557 ps after CLK and CK resetting 645 ps after it, against 691 ps and 678 ps at ff_hot. Both stay above 0.5 ns. The hold margin of the encoder input register at that crossing is 0.65 ns in `make crossings` (doc/crossings.md), against 0.71 ns at ff_hot, so the margin holds.
+
+## 3 Recorded attempts on the bias supply current
+
+The plan gives atrex_bias 40 uA at every corner, and the design in section 1 draws 41.3 uA at sf_cold and 54.3 uA at ff_hot. Each attempt below is a patch in sweeps/attempts/ that `make attempt-NAME` applies to a copy of the committed tree. The copy then runs the noise, headroom and startup benches at the lock's four corners and at the fs_hot crossing, with no mismatch. With `ATTEMPT_VIEW=` the bias and the slices are simulated as schematics and the headroom bench takes this tree's drawn array, extracted, as in CI. Each run takes about 27 s of wall time and 40 s of CPU time on two cores.
+
+The reference figures of the design in section 1 come from `taskset -c 3 signoff sim signoff/atrex.toml noise headroom startup --corner tt,ss_cold,sf_cold,ff_hot --samples 0 --out build/signoff/bias_reference`, listed in the table below. Tail currents are those of the conducting state, and the tail margin is the smallest of the seven slices.
+
+| corner | bias_ua | tail N, P (uA) | start_ok | settle_us | tail margin (mV) | gain P, N |
+|---|---|---|---|---|---|---|
+| tt | 39.9 | 19.7, 19.5 | 1 | 0.10 | 200.5 | 1.90, 3.24 |
+| ss_cold | 30.3 | 14.9, 14.8 | 1 | 0.13 | 181.4 | 1.80, 2.90 |
+| sf_cold | 41.3 | 20.3, 20.1 | 1 | 0.10 | 190.4 | 1.99, 3.04 |
+| ff_hot | 54.3 | 27.1, 26.5 | 1 | 0.05 | 211.3 | 1.90, 3.54 |
+
+### 3.1 Recorded attempt: half-current branches with 2:1 tail mirrors
+
+Both diodes are cut to half the tail width (nfet 24 um, pfet 64 um, L = 1 um) and run at 10 uA, so they keep the tails' current density and VGS, and every tail mirrors its diode 2:1. The nfet pair stays 4:1 (96 um), and the res_high_po length goes from 21.9 um to 45.0 um for the same tail currents. The figures come from `taskset -c 3-4 make attempt-bias_half_branches ATTEMPT_VIEW=` (build/attempts/bias_half_branches.log) and are listed in the table below.
+
+| corner | bias_ua | tail N, P (uA) | start_ok | settle_us | tail margin (mV) | gain P, N |
+|---|---|---|---|---|---|---|
+| tt | 20.0 | 19.8, 19.5 | 1 | 0.13 | 200.4 | 1.90, 3.24 |
+| ss_cold | 15.2 | 14.9, 14.9 | 1 | 0.14 | 181.0 | 1.81, 2.90 |
+| sf_cold | 20.6 | 20.2, 20.2 | 1 | 0.11 | 190.3 | 2.00, 3.04 |
+| ff_hot | 27.1 | 27.0, 26.5 | 1 | 0.08 | 211.4 | 1.90, 3.54 |
+| fs_hot | 26.7 | 26.6, 26.2 | 1 | 0.15 | 154.6 | 1.37, 3.61 |
+
+The attempt meets 40 uA at all four corners with 12.9 uA to spare at ff_hot, and at the fs_hot crossing too. The tail currents, tail margins and preamp gains match the reference within 0.6 %, start-up holds and settling stays under 0.15 us. The device count is unchanged. What it gives up is the exact copy of each tail. The half-width diodes have a threshold sigma larger by sqrt(2), which moves every tail of one polarity together and so changes no comparator offset, and the larger resistor takes about twice the area. The mismatch spread of the tail current was not simulated.
+
+### 3.2 Recorded attempt: quarter-current VBP branch
+
+The VBN branch keeps its exact N tail copy at 20 uA. The VBP diode is a quarter of the P tail (pfet 32 um) at 5 uA, and the full-width xmp2 mirrors it 4:1 into the VBN diode, so the P tails mirror VBP 4:1. The nfet pair becomes two equal 48 um devices, which sees the same 4:1 current density, and the resistor grows to 91.4 um. The figures come from `taskset -c 3-4 make attempt-bias_quarter_vbp ATTEMPT_VIEW=` (build/attempts/bias_quarter_vbp.log) and are listed in the table below.
+
+| corner | bias_ua | tail N, P (uA) | start_ok | settle_us | tail margin (mV) | gain P, N |
+|---|---|---|---|---|---|---|
+| tt | 25.0 | 19.7, 19.5 | 1 | 0.29 | 200.6 | 1.90, 3.24 |
+| ss_cold | 19.0 | 14.9, 14.8 | 1 | 119.88 | 181.3 | 1.80, 2.90 |
+| sf_cold | 26.1 | 20.6, 20.4 | 1 | 119.85 | 189.4 | 2.00, 3.05 |
+| ff_hot | 34.0 | 27.0, 26.5 | 1 | 0.13 | 211.3 | 1.90, 3.54 |
+| fs_hot | 33.1 | 26.2, 25.9 | 1 | 0.12 | 155.9 | 1.38, 3.60 |
+
+The supply current meets 40 uA everywhere, but the attempt fails start-up. After the fast supply ramp at ss_cold and sf_cold, the N tail is still outside its 5 % band at the end of the 120 us run, so settle_us exceeds the 5 us limit, although the final currents lie within 4 % of the conducting state. The cause of the slow tail was not traced further, since attempt 3.1 reaches a lower current without the asymmetric branch.
+
+### 3.3 Recorded attempt: diffusion degeneration resistor at 1:1
+
+Both diodes stay exact tail copies with 1:1 mirrors. The res_high_po degeneration is replaced by an N diffusion resistor (res_generic_nd, W = 1 um, L = 24.6 um), whose positive temperature coefficient takes out part of the PTAT rise, and its length is set for 40 uA at ff_hot. The figures come from `taskset -c 3-4 make attempt-bias_diffusion_resistor ATTEMPT_VIEW=` (build/attempts/bias_diffusion_resistor.log) and are listed in the table below.
+
+| corner | bias_ua | tail N, P (uA) | start_ok | settle_us | tail margin (mV) | gain P, N |
+|---|---|---|---|---|---|---|
+| tt | 36.0 | 17.8, 17.6 | 1 | 0.10 | 207.8 | 1.85, 3.17 |
+| ss_cold | 31.2 | 15.3, 15.2 | 1 | 0.13 | 179.8 | 1.82, 2.92 |
+| sf_cold | 36.9 | 18.2, 18.0 | 1 | 0.10 | 199.8 | 1.93, 2.96 |
+| ff_hot | 42.0 | 21.0, 20.5 | 1 | 0.08 | 233.1 | 1.83, 3.37 |
+| fs_hot | 43.0 | 21.3, 21.1 | 1 | 0.14 | 173.5 | 1.51, 3.47 |
+
+The spread over the lock's corners drops from 1.79:1 to 1.35:1, but the attempt misses on both sides. It still draws 42.0 uA at ff_hot, so a length for 40 uA would lower the tails further, and the tt tail already falls from 19.7 uA to 17.8 uA, which costs 0.05 of P gain at tt and 0.07 at ff_hot. With 1:1 mirrors the bias always draws twice the tail current, so the tails can never exceed 20 uA at ff_hot, and a flatter reference alone cannot hold the slices' currents inside the budget.
+
+### 3.4 Whether the budget is reachable
+
+The budget is reachable. The note in 2.1 took the two branches at the full tail current as given, because each diode was an exact tail copy. The tails need only the diode's VGS, so the diodes can run at a fraction of the tail current at the same current density, and the bias current then falls by the mirror ratio while every tail stays where it was. Attempt 3.1 does this at 2:1 and draws 27.1 uA at ff_hot. A ratio above 2:1 would save more, at the cost of a larger resistor and a larger systematic spread of the tails. The other two attempts show what does not work. An asymmetric 5 uA VBP branch settles too slowly at cold corners, and a temperature-compensated resistor cannot bring a 1:1 design under 40 uA without lowering the tails. The product netlist is unchanged, and attempt 3.1 stands as the candidate.
