@@ -22,12 +22,12 @@ rsig sig vin 200
 * Bias drivers
 * ----------------------------------------------------------------------------
 
-* 20 uA into copies of the bias block's two diodes, so every tail mirrors
-* its nominal current at each corner
-ibn vdd vbn 20u
-xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-ibp vbp 0 20u
-xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+* 10 uA into copies of the bias block's two half-width diodes, so every
+* tail mirrors its nominal 20 uA at each corner
+ibn vdd vbn 10u
+xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+ibp vbp 0 10u
+xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 
 * ----------------------------------------------------------------------------
 * Clock drivers

@@ -3,10 +3,10 @@
 * ============================================================================
 
 * Beta multiplier with a 4:1 nfet pair and a res_high_po degeneration. Both
-* diodes are exact copies of the preamp tails, so every tail mirrors its
-* diode 1:1. The loop runs in weak to moderate inversion, where the branch
-* current is about n UT ln 4 / R, so it moves less over the corners than a
-* square-law constant-gm bias would.
+* diodes are half-width copies of the preamp tails at the same current
+* density, so every tail mirrors its diode 2:1. The loop runs in weak to
+* moderate inversion, where the branch current is about n UT ln 4 / R, so it
+* moves less over the corners than a square-law constant-gm bias would.
 *
 * The start-up pull-down on VBP is enabled through a pfet whose source is
 * VBP and whose gate is VBN. Once the loop runs, VBP - VBN stays more than
@@ -19,17 +19,17 @@
 * Core loop
 * ----------------------------------------------------------------------------
 
-* N tail copy, 20 uA diode that sets VBN
-xmn1 VBN  VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=48  l=1 nf=4  ad=6.96  as=10.44 pd=49.16  ps=73.74
-* four tail copies in one device, same 12 um fingers as xmn1
-xmn2 VBP  VBN  deg  VSS sky130_fd_pr__nfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
-* P tail copy, 20 uA diode that sets VBP
-xmp1 VBP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8  ad=18.56 as=23.2  pd=130.32 ps=162.9
-* 1:1 mirror feeding xmn1
-xmp2 VBN  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8  ad=18.56 as=23.2  pd=130.32 ps=162.9
+* half N tail, 10 uA diode that sets VBN
+xmn1 VBN  VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=24  l=1 nf=2  ad=3.48  as=6.96  pd=24.58  ps=49.16
+* four half tails in one device, same 12 um fingers as xmn1
+xmn2 VBP  VBN  deg  VSS sky130_fd_pr__nfet_01v8 w=96  l=1 nf=8  ad=13.92 as=17.4  pd=98.32  ps=122.9
+* half P tail, 10 uA diode that sets VBP
+xmp1 VBP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=64  l=1 nf=4  ad=9.28  as=13.92 pd=65.16  ps=97.74
+* 1:1 mirror feeding xmn1, 10 uA
+xmp2 VBN  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 w=64  l=1 nf=4  ad=9.28  as=13.92 pd=65.16  ps=97.74
 
-* 2.64 kohm at tt, l set for 19.9 uA per branch (39.9 uA in all)
-xr1  deg  VSS  VSS      sky130_fd_pr__res_high_po w=2.85 l=21.9
+* about 5.4 kohm at tt, l set for tails of 19.7 uA (10 uA per branch)
+xr1  deg  VSS  VSS      sky130_fd_pr__res_high_po w=2.85 l=45.0
 
 * ----------------------------------------------------------------------------
 * Start-up

@@ -11,8 +11,8 @@
 * Preamp
 * ----------------------------------------------------------------------------
 
-* tail, 20 uA from VBN; an exact copy of the VBN diode in atrex_bias, so it
-* mirrors 1:1 and keeps that device's standard threshold
+* tail, 20 uA from VBN; twice the VBN diode of atrex_bias at the same current
+* density, so it mirrors 2:1 and keeps that device's standard threshold
 xtail  CSN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4
 + ad=6.96 as=10.44 pd=49.16 ps=73.74
 

@@ -11,8 +11,8 @@
 * Preamp
 * ----------------------------------------------------------------------------
 
-* tail, 20 uA from VBP; an exact copy of the VBP diode in atrex_bias, so it
-* mirrors 1:1 and keeps that device's standard threshold
+* tail, 20 uA from VBP; twice the VBP diode of atrex_bias at the same current
+* density, so it mirrors 2:1 and keeps that device's standard threshold
 xtail  CSP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8
 + ad=18.56 as=23.2 pd=130.32 ps=162.9
 

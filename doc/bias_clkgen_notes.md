@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-atrex_bias is a beta multiplier with a 4:1 nfet pair and a 2.64 kohm res_high_po degeneration resistor. Its two diodes are exact copies of the preamp tails (nfet_01v8 W = 48 um, pfet_01v8 W = 128 um, L = 1 um), so every tail mirrors 1:1. The loop runs in weak to moderate inversion, so the current follows n UT ln 4 / R and spreads less over the corners than a square-law constant-gm bias. Three devices form the start-up branch, which pulls VBP down only while VBN is low.
+atrex_bias is a beta multiplier with a 4:1 nfet pair and a res_high_po degeneration resistor of about 5.4 kohm (W = 2.85 um, L = 45 um). Its two diodes are half-width copies of the preamp tails (nfet_01v8 W = 24 um, pfet_01v8 W = 64 um, L = 1 um) at 10 uA, the tails' current density, so every tail mirrors 2:1 and the block draws about 20 uA at tt. The loop runs in weak to moderate inversion, so the current follows n UT ln 4 / R and spreads less over the corners than a square-law constant-gm bias. Three devices form the start-up branch, which pulls VBP down only while VBN is low.
 
 atrex_clkgen delays CLK through one long-channel inverter, restores the edge, and then splits it into CK (two inverters) and CKB (a transmission gate and one inverter). A minimum-size cross-coupled pair between CK and CKB aligns the firing edges.
 
@@ -17,7 +17,7 @@ The figures in the table below come from the schematic in `signoff run signoff/a
 
 ## 2 Notes
 
-**2.1 Both tail copies cannot share one branch.** The pfet copy needs 1.03 V of VSG at 20 uA at tt and 1.16 V at sf_cold, and the nfet copy needs 0.61 V. A single branch holding both diodes and a pass device would have left the bias near 22 uA, but it has no headroom at 1.7 V. The bias therefore runs two 20 uA branches, and the start-up branch must draw no static current to stay inside 40 uA. The start-up pfet sees VBP - VBN of at most 0.38 V against a threshold of 1.05 V to 1.31 V once the loop runs, and its branch carries under 2 pA at all four corners.
+**2.1 Both tail copies cannot share one branch.** The pfet copy needs 1.03 V of VSG at 20 uA at tt and 1.16 V at sf_cold, and the nfet copy needs 0.61 V. A single branch holding both diodes and a pass device would have left the bias near 22 uA, but it has no headroom at 1.7 V. The bias therefore runs two branches, and the start-up branch must draw no static current. The first cut ran both at the full 20 uA of a tail and drew 54.3 uA at ff_hot. The branches now run at 10 uA with half-width diodes (3.1). The start-up pfet sees VBP - VBN of at most 0.38 V against a threshold of 1.05 V to 1.31 V once the loop runs, and its branch carries under 2 pA at all four corners.
 
 **2.2 A nodeset became an initial condition under uic.** The first startup bench used a plain nodeset for the conducting-state operating point. With uic, ngspice applied it at t = 0, so VBN started at 0.65 V and a bias without start-up would have passed. The nodeset is now scaled by a parameter that is set to 0 before the ramps. A copy of atrex_bias with the start-up gate tied to VSS gives start_ok = 0 and settle_us = 120 at tt and ss_cold.
 
@@ -86,4 +86,4 @@ The spread over the lock's corners drops from 1.79:1 to 1.35:1, but the attempt 
 
 ### 3.4 Whether the budget is reachable
 
-The budget is reachable. The note in 2.1 took the two branches at the full tail current as given, because each diode was an exact tail copy. The tails need only the diode's VGS, so the diodes can run at a fraction of the tail current at the same current density, and the bias current then falls by the mirror ratio while every tail stays where it was. Attempt 3.1 does this at 2:1 and draws 27.1 uA at ff_hot. A ratio above 2:1 would save more, at the cost of a larger resistor and a larger systematic spread of the tails. The other two attempts show what does not work. An asymmetric 5 uA VBP branch settles too slowly at cold corners, and a temperature-compensated resistor cannot bring a 1:1 design under 40 uA without lowering the tails. The product netlist is unchanged, and attempt 3.1 stands as the candidate.
+The budget is reachable. The note in 2.1 took the two branches at the full tail current as given, because each diode was an exact tail copy. The tails need only the diode's VGS, so the diodes can run at a fraction of the tail current at the same current density, and the bias current then falls by the mirror ratio while every tail stays where it was. Attempt 3.1 does this at 2:1 and draws 27.1 uA at ff_hot. A ratio above 2:1 would save more, at the cost of a larger resistor and a larger systematic spread of the tails. The other two attempts show what does not work. An asymmetric 5 uA VBP branch settles too slowly at cold corners, and a temperature-compensated resistor cannot bring a 1:1 design under 40 uA without lowering the tails. Attempt 3.1 was taken into spice/atrex_bias.spice, and benches/array.sp drives the same half-width diodes at 10 uA. The figures of the design in section 1 above are those of the first cut.
