@@ -31,9 +31,9 @@ The figures in the table below come from the schematic in `signoff run signoff/a
 
 ## 3 Recorded attempts on the bias supply current
 
-The plan gives atrex_bias 40 uA at every corner, and the design in section 1 draws 41.3 uA at sf_cold and 54.3 uA at ff_hot. Each attempt below is a patch in sweeps/attempts/ that `make attempt-NAME` applies to a copy of the committed tree. The copy then runs the noise, headroom and startup benches at the lock's four corners and at the fs_hot crossing, with no mismatch. With `ATTEMPT_VIEW=` the bias and the slices are simulated as schematics and the headroom bench takes this tree's drawn array, extracted, as in CI. Each run takes about 27 s of wall time and 40 s of CPU time on two cores.
+The plan gives atrex_bias 40 uA at every corner, and the first cut, with both diodes exact tail copies at 20 uA, drew 41.3 uA at sf_cold and 54.3 uA at ff_hot. Each attempt below is a patch in sweeps/attempts/ that `make attempt-NAME` applies to a copy of the committed tree. The copy then runs the noise, headroom and startup benches at the lock's four corners and at the fs_hot crossing, with no mismatch. With `ATTEMPT_VIEW=` the bias and the slices are simulated as schematics and the headroom bench takes this tree's drawn array, extracted, as in CI. Each run takes about 27 s of wall time and 40 s of CPU time on two cores.
 
-The reference figures of the design in section 1 come from `taskset -c 3 signoff sim signoff/atrex.toml noise headroom startup --corner tt,ss_cold,sf_cold,ff_hot --samples 0 --out build/signoff/bias_reference`, listed in the table below. Tail currents are those of the conducting state, and the tail margin is the smallest of the seven slices.
+The reference figures of the first cut come from `taskset -c 3 signoff sim signoff/atrex.toml noise headroom startup --corner tt,ss_cold,sf_cold,ff_hot --samples 0 --out build/signoff/bias_reference`, listed in the table below. Tail currents are those of the conducting state, and the tail margin is the smallest of the seven slices.
 
 | corner | bias_ua | tail N, P (uA) | start_ok | settle_us | tail margin (mV) | gain P, N |
 |---|---|---|---|---|---|---|
@@ -86,4 +86,4 @@ The spread over the lock's corners drops from 1.79:1 to 1.35:1, but the attempt 
 
 ### 3.4 Whether the budget is reachable
 
-The budget is reachable. The note in 2.1 took the two branches at the full tail current as given, because each diode was an exact tail copy. The tails need only the diode's VGS, so the diodes can run at a fraction of the tail current at the same current density, and the bias current then falls by the mirror ratio while every tail stays where it was. Attempt 3.1 does this at 2:1 and draws 27.1 uA at ff_hot. A ratio above 2:1 would save more, at the cost of a larger resistor and a larger systematic spread of the tails. The other two attempts show what does not work. An asymmetric 5 uA VBP branch settles too slowly at cold corners, and a temperature-compensated resistor cannot bring a 1:1 design under 40 uA without lowering the tails. Attempt 3.1 was taken into spice/atrex_bias.spice, and benches/array.sp drives the same half-width diodes at 10 uA. The figures of the design in section 1 above are those of the first cut.
+The budget is reachable. The note in 2.1 took the two branches at the full tail current as given, because each diode was an exact tail copy. The tails need only the diode's VGS, so the diodes can run at a fraction of the tail current at the same current density, and the bias current then falls by the mirror ratio while every tail stays where it was. Attempt 3.1 does this at 2:1 and draws 27.1 uA at ff_hot. A ratio above 2:1 would save more, at the cost of a larger resistor and a larger systematic spread of the tails. The other two attempts show what does not work. An asymmetric 5 uA VBP branch settles too slowly at cold corners, and a temperature-compensated resistor cannot bring a 1:1 design under 40 uA without lowering the tails. Attempt 3.1 was taken into spice/atrex_bias.spice, and benches/array.sp drives the same half-width diodes at 10 uA.
