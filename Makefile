@@ -126,7 +126,9 @@ threshold-compare: all
 
 # Recorded attempts outside CI. Each patch in sweeps/attempts/ is applied to
 # a copy of the committed tree, whose benches then run on the schematic at the
-# lock's corners and at the fs_hot crossing, with no mismatch.
+# lock's corners and at the fs_hot crossing, with no mismatch. The headroom
+# bench probes the extraction's flat names (xslice1_csp), so the copy's bench
+# is given the schematic's names (xslice1.csp) instead.
 ATTEMPT_BENCHES ?= noise headroom startup
 
 attempt-%:
@@ -134,10 +136,12 @@ attempt-%:
 	mkdir -p build/attempts/$*
 	git archive HEAD | tar -x -C build/attempts/$*
 	patch -d build/attempts/$* -p1 < sweeps/attempts/$*.patch
-	cd build/attempts/$* && signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) --corner $(LOCK_CORNERS) \
-	  --schematic --samples 0 --out build/signoff/attempt | tee ../$*.log
-	cd build/attempts/$* && signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) --corner fs_hot \
-	  --schematic --samples 0 --out build/signoff/attempt_crossing | tee -a ../$*.log
+	sed -i '/^e/ s/xslice\([0-9]\)_\(cs[pn]\|din\)/xslice\1.\2/' build/attempts/$*/benches/headroom.sp
+	! grep -n '^e.*xslice[0-9]_' build/attempts/$*/benches/headroom.sp
+	cd build/attempts/$* && bash -o pipefail -c 'signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) \
+	  --corner $(LOCK_CORNERS) --schematic --samples 0 --out build/signoff/attempt | tee ../$*.log'
+	cd build/attempts/$* && bash -o pipefail -c 'signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) \
+	  --corner fs_hot --schematic --samples 0 --out build/signoff/attempt_crossing | tee -a ../$*.log'
 
 # ----------------------------------------------------------------------------
 # Model records outside CI, recorded in doc/model_records.md
