@@ -128,7 +128,9 @@ threshold-compare: all
 # a copy of the committed tree, whose benches then run on the schematic at the
 # lock's corners and at the fs_hot crossing, with no mismatch. The headroom
 # bench probes the extraction's flat names (xslice1_csp), so the copy's bench
-# is given the schematic's names (xslice1.csp) instead.
+# is given the schematic's names (xslice1.csp) instead. A missed row is the
+# expected outcome of an attempt and does not stop the target, but a run that
+# gives no value does.
 ATTEMPT_BENCHES ?= noise headroom startup
 
 attempt-%:
@@ -138,10 +140,13 @@ attempt-%:
 	patch -d build/attempts/$* -p1 < sweeps/attempts/$*.patch
 	sed -i '/^e/ s/xslice\([0-9]\)_\(cs[pn]\|din\)/xslice\1.\2/' build/attempts/$*/benches/headroom.sp
 	! grep -n '^e.*xslice[0-9]_' build/attempts/$*/benches/headroom.sp
-	cd build/attempts/$* && bash -o pipefail -c 'signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) \
-	  --corner $(LOCK_CORNERS) --schematic --samples 0 --out build/signoff/attempt | tee ../$*.log'
-	cd build/attempts/$* && bash -o pipefail -c 'signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) \
-	  --corner fs_hot --schematic --samples 0 --out build/signoff/attempt_crossing | tee -a ../$*.log'
+	-cd build/attempts/$* && signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) --corner $(LOCK_CORNERS) \
+	  --schematic --samples 0 --out build/signoff/attempt > ../$*.log 2>&1
+	-cd build/attempts/$* && signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) --corner fs_hot \
+	  --schematic --samples 0 --out build/signoff/attempt_crossing >> ../$*.log 2>&1
+	cat build/attempts/$*.log
+	@if grep -Eq '^[a-z_]+ [a-z_]+: (ngspice|error)|not measured' build/attempts/$*.log; then \
+	  echo "attempt-$*: a simulation failed, see build/attempts/$*.log"; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Model records outside CI, recorded in doc/model_records.md
