@@ -32,7 +32,7 @@ The noise figures are estimates, because ngspice has no periodic noise analysis.
 
 ## 3 Notes
 
-**3.1 The P preamp cannot reach a gain of 2.5.** The pfet_01v8_lvt pair at L = 0.35 um runs in moderate inversion, so a gain of 2.5 needs an nfet load overdrive near 0.45 V and an output common mode near 0.95 V. The pair's source at tap 1 sits only a few hundred millivolts above its gate, because the kit's pfet_01v8_lvt threshold moves from about 0.12 V (ff_hot) to 0.61 V (sf_cold), so no load size gives 2.5 without pushing the tap 1 pair into triode at ff_hot. With the n-well on VDD (3.3) the gain is 1.80 to 1.99 at the four corners and 1.38 at the fs_hot crossing. The loads stay at W = 2 um, L = 2 um, which hold the common mode between 0.72 V (sf_cold) and 0.76 V (ff_hot) (noise bench cm_p), above the 0.7 V floor of the nfet latch. The row stays on the pending list, and the threshold rows are held with a small latch offset instead.
+**3.1 The P preamp cannot reach a gain of 2.5.** The pfet_01v8_lvt pair at L = 0.35 um runs in moderate inversion, so a gain of 2.5 needs an nfet load overdrive near 0.45 V and an output common mode near 0.95 V. The pair's source at tap 1 sits only a few hundred millivolts above its gate, because the kit's pfet_01v8_lvt threshold moves from about 0.12 V (ff_hot) to 0.61 V (sf_cold), so no load size gives 2.5 without pushing the tap 1 pair into triode at ff_hot. With the n-well on VDD (3.3) the gain is 1.80 to 1.99 at the four corners and 1.38 at the fs_hot crossing. The loads stay at W = 2 um, L = 2 um, which hold the common mode between 0.72 V (sf_cold) and 0.76 V (ff_hot) (noise bench cm_p), above the 0.7 V floor of the nfet latch. The row stays on the pending list, and the threshold rows are held with a small latch offset instead. This holds for the pair at L = 0.35 um only. A pair at L = 1 um reaches the gain at the four corners on the schematic (3.10).
 
 **3.2 The tap 1 pair left saturation at ff_hot.** With the n-well on the source, the tap 1 pair was 91 mV short of saturation at ff_hot and 181 mV at the fs_hot crossing (headroom bench), and the gain at tap 2 fell to 1.15 (ff_hot) and 0.45 (fs_hot) (noise bench). The n-well is now on VDD (3.3), which gives 51 mV of margin at ff_hot. The fs_hot crossing is still 66 mV short and is listed in signoff/pending, with a gain of 1.38 and a noise estimate of 0.90 mV there. At the ff, 1.7 V, 85 C crossing the margin is now 31 mV (headroom bench, sweeps/crossings.toml).
 
@@ -74,3 +74,40 @@ The sigma of tap 1 at ff_hot falls from 6.9 mV to 3.8 mV, from the higher gain a
 **3.7 The N slice misses the 0.1 mV decision at sf_cold.** With VIN 0.1 mV below tap 7 at sf_cold, the N slice still decides high, so Q never falls and the decision bench prints no edge (1e9 ns). A one-off copy of the decision deck with VIN 0.2 mV below the tap, not kept in the project, decided low. The slice's own systematic offset at tap 7 is therefore above 0.1 mV there, and about 0.2 mV at most. Its cause was not separated, and kickback on the taps and VIN and the unequal loads on Q (the flip-flop) and QB (nothing) are the candidates. This is far inside the 6 mV systematic budget, and the 0.1 mV figure carries no row.
 
 **3.8 The tails did not match the bias diodes.** atrex_bias mirrors 1:1 from standard-threshold diodes (nfet_01v8 W = 48 um, pfet_01v8 W = 128 um, L = 1 um), while the first tails were lvt devices. Each tail is now an exact copy of its bias diode, including fingers and junction areas.
+
+**3.9 Recorded attempt: a wider pair and longer loads at L = 0.35 um.** The input pair was widened from 34 um to 68 um, for more gm / I_D, and the nfet diode loads were lengthened from 2 um to 3 um, for less load gm. The patch is sweeps/attempts/wide_pair_long_loads.patch, and `make attempt-wide_pair_long_loads` ran the noise, headroom and startup benches on the schematic of a patched copy at the four lock corners (signoff/atrex.toml) and at the fs_hot crossing (sweeps/crossings.toml). The figures are given in the table below, against the present slice. The present figures come from section 2 and 3.3, except the time constants of 3.10, which come from the same noise bench run on the present tree (`signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot --schematic`, and make crossings for fs_hot). The P tail margin of the present slice was recorded at ss_cold and sf_cold only, because the headroom bench now simulates the extracted array.
+
+| figure | variant | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| P preamp gain | present | 1.90 | 1.80 | 1.99 | 1.90 | 1.38 |
+| P preamp gain | attempt | 2.29 | 2.23 | 2.46 | 1.80 | 0.59 |
+| P output common mode (V) | attempt | 0.79 | 0.77 | 0.76 | 0.84 | 0.90 |
+| tap 1 pair VSD - VDSAT (mV) | present | 245 | 403 | 469 | 51 | -66 |
+| tap 1 pair VSD - VDSAT (mV) | attempt | 170 | 340 | 399 | -32 | -137 |
+| P tail VDS - VDSAT (mV) | present | not recorded | 249 | 192 | not recorded | not recorded |
+| P tail VDS - VDSAT (mV) | attempt | 489 | 278 | 221 | 679 | 479 |
+| P noise, total (mV rms) | present | 0.53 | 0.45 | 0.43 | 0.74 | 0.90 |
+| P noise, total (mV rms) | attempt | 0.40 | 0.32 | 0.30 | 0.72 | 1.82 |
+| P preamp time constant (ns) | attempt | 0.82 | 0.96 | 0.81 | 0.55 | 0.22 |
+
+The attempt is not kept. The longer loads lift the common mode by 40 mV to 80 mV (noise bench cm_p), and at ff_hot that pushes the tap 1 pair 32 mV into triode, where its gm falls and the gain drops below the present slice. At the fs_hot crossing the gain falls to 0.59 and the noise estimate rises to 1.82 mV. The gain at the three other corners stays below 2.5 even with the pair doubled, because the pair already runs near weak inversion, where a wider device adds little gm / I_D. The startup bench gives the same bias figures in both attempts, since the bias is not touched.
+
+**3.10 Recorded attempt: a longer pair and longer loads.** The input pair was lengthened from 0.35 um to 1 um and widened from 34 um to 68 um, and the nfet diode loads were lengthened from 2 um to 3.5 um. The patch is sweeps/attempts/long_pair.patch, run by `make attempt-long_pair` as in 3.9, and the figures are given in the table below.
+
+| figure | variant | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| P preamp gain | present | 1.90 | 1.80 | 1.99 | 1.90 | 1.38 |
+| P preamp gain | attempt | 2.94 | 2.61 | 2.86 | 3.25 | 2.54 |
+| P output common mode (V) | attempt | 0.82 | 0.79 | 0.79 | 0.88 | 0.94 |
+| tap 1 pair VSD - VDSAT (mV) | present | 245 | 403 | 469 | 51 | -66 |
+| tap 1 pair VSD - VDSAT (mV) | attempt | 314 | 475 | 535 | 106 | -29 |
+| P tail VDS - VDSAT (mV) | present | not recorded | 249 | 192 | not recorded | not recorded |
+| P tail VDS - VDSAT (mV) | attempt | 295 | 108 | 44 | 483 | 342 |
+| P noise, total (mV rms) | present | 0.53 | 0.45 | 0.43 | 0.74 | 0.90 |
+| P noise, total (mV rms) | attempt | 0.34 | 0.29 | 0.28 | 0.45 | 0.50 |
+| P preamp time constant (ns) | present | 0.49 | 0.55 | 0.46 | 0.42 | 0.33 |
+| P preamp time constant (ns) | attempt | 1.23 | 1.30 | 1.10 | 1.14 | 0.96 |
+
+The attempt meets the gain of 2.5 at the four lock corners on the schematic, with the tap 1 pair and the P tails saturated and the noise estimate below 0.5 mV. It also halves the fs_hot shortfall of the tap 1 pair, from 66 mV to 29 mV, but does not close it. The longer channel raises the pfet_01v8_lvt threshold, so the pair's source sits higher above VIN and the tap 1 pair gains 37 mV to 72 mV of drain headroom, which pays for the loads' higher common mode. The same rise takes 150 mV of P tail margin at sf_cold and leaves 44 mV there. The costs are the preamp time constant, which rises from 0.49 ns to 1.23 ns at tt and now exceeds the N slice's by 0.6 ns to 0.7 ns at the four corners (noise bench tau_p and tau_n), and the gate area, which grows from 11.9 um2 to 68 um2 per pair device on VIN and on each tap. The decision, threshold, ramp and power benches were not run on the attempt, and the drawn array still holds the present pair, so there are no extracted figures. The slice itself is unchanged.
+
+**3.11 Why the L = 0.35 um pair falls short.** With both branches at the same current, the gain of a diode-loaded pair is gm_in / gm_load = (gm / I_D)_in / (gm / I_D)_load. The pair sits near weak inversion, so widening it adds little (3.9), and the gain has to come from a load overdrive, which raises the output common mode by the same amount. The tap 1 pair's drain is that common mode, and its source sits one VSG above tap 1, so the common mode may rise only as far as the pair's threshold allows. At L = 0.35 um that threshold is lowest at ff_hot and at the fs_hot crossing, where the fast pfet sets the source low while the slow nfet loads set the drain high. The n-well tie (3.3) lifted the source by the body effect, and a longer load (3.9) spent that headroom at once. Only a longer pair (3.10) raises the source enough to pay for a load overdrive that gives 2.5, at the cost of P tail margin at sf_cold, preamp speed and input capacitance. No device can be added within the 20 of a slice, so a level shift, a cascode or a common-mode feedback load is not available.
