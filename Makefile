@@ -126,23 +126,30 @@ threshold-compare: all
 
 # Recorded attempts outside CI. Each patch in sweeps/attempts/ is applied to
 # a copy of the committed tree, whose benches then run at the lock's corners
-# and at the fs_hot crossing, with no mismatch.
+# and at the fs_hot crossing, with no mismatch. They run on the schematic, and
+# the headroom bench, which probes the extraction's flat names (xslice1_csp),
+# is given the schematic's names (xslice1.csp) in the copy. With ATTEMPT_VIEW
+# empty they run on this tree's drawn array instead, for a patch that leaves
+# the array alone. A missed row is the expected outcome of an attempt and does
+# not stop the target, but a run that gives no value does.
 ATTEMPT_BENCHES ?= noise headroom startup
-
-# The headroom bench probes the drawn array's flattened net names, so a patch
-# that leaves the array alone runs with ATTEMPT_VIEW= on this tree's GDS
-ATTEMPT_VIEW ?= --schematic
+ATTEMPT_VIEW    ?= --schematic
 
 attempt-%:
 	rm -rf build/attempts/$*
 	mkdir -p build/attempts/$*
 	git archive HEAD | tar -x -C build/attempts/$*
 	patch -d build/attempts/$* -p1 < sweeps/attempts/$*.patch
+	$(if $(ATTEMPT_VIEW),sed -i '/^e/ s/xslice\([0-9]\)_\(cs[pn]\|din\)/xslice\1.\2/' build/attempts/$*/benches/headroom.sp)
+	$(if $(ATTEMPT_VIEW),! grep -n '^e.*xslice[0-9]_' build/attempts/$*/benches/headroom.sp)
 	$(if $(ATTEMPT_VIEW),,mkdir -p build/attempts/$*/build/layout && cp build/layout/atrex_array.gds build/attempts/$*/build/layout/)
-	cd build/attempts/$* && signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) --corner $(LOCK_CORNERS) \
-	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt | tee ../$*.log
-	cd build/attempts/$* && signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) --corner fs_hot \
-	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt_crossing | tee -a ../$*.log
+	-cd build/attempts/$* && signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) --corner $(LOCK_CORNERS) \
+	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt > ../$*.log 2>&1
+	-cd build/attempts/$* && signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) --corner fs_hot \
+	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt_crossing >> ../$*.log 2>&1
+	cat build/attempts/$*.log
+	@if grep -Eq '^[a-z_]+ [a-z_]+: (ngspice|error)|not measured' build/attempts/$*.log; then \
+	  echo "attempt-$*: a simulation failed, see build/attempts/$*.log"; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Model records outside CI, recorded in doc/model_records.md
