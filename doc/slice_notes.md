@@ -108,6 +108,6 @@ The attempt is not kept. The longer loads lift the common mode by 40 mV to 80 mV
 | P preamp time constant (ns) | present | 0.49 | 0.55 | 0.46 | 0.42 | 0.33 |
 | P preamp time constant (ns) | attempt | 1.23 | 1.30 | 1.10 | 1.14 | 0.96 |
 
-The attempt meets the gain of 2.5 at the four lock corners on the schematic, with the tap 1 pair and the P tails saturated and the noise estimate below 0.5 mV. It also halves the fs_hot shortfall of the tap 1 pair, from 66 mV to 29 mV, but does not close it. The longer channel raises the pfet_01v8_lvt threshold, so the pair's source sits higher above VIN and the tap 1 pair gains 37 mV to 72 mV of drain headroom, which pays for the loads' higher common mode. The same rise takes 150 mV of P tail margin at sf_cold and leaves 44 mV there. The costs are the preamp time constant, which rises from 0.49 ns to 1.23 ns at tt and now exceeds the N slice's by 0.6 ns to 0.7 ns at the four corners (noise bench tau_p and tau_n), and the gate area, which grows from 11.9 um2 to 68 um2 per pair device on VIN and on each tap. The decision, threshold, ramp and power benches were not run on the attempt, and the drawn array still holds the present pair, so there are no extracted figures. The slice itself is unchanged.
+The attempt meets the gain of 2.5 at the four lock corners on the schematic, with the tap 1 pair and the P tails saturated and the noise estimate below 0.5 mV. It also halves the fs_hot shortfall of the tap 1 pair, from 66 mV to 29 mV, but does not close it. The longer channel raises the pfet_01v8_lvt threshold, so the pair's source sits higher above VIN and the tap 1 pair gains 37 mV to 72 mV of drain headroom, which pays for the loads' higher common mode. The same rise takes 150 mV of P tail margin at sf_cold and leaves 44 mV there. The costs are the preamp time constant, which rises from 0.49 ns to 1.23 ns at tt and now exceeds the N slice's by 0.6 ns to 0.7 ns at the four corners (noise bench tau_p and tau_n), and the gate area, which grows from 11.9 um2 to 68 um2 per pair device on VIN and on each tap. The decision, threshold, ramp and power benches were not run on the attempt, and the drawn array still holds the present pair, so there are no extracted figures. The slice itself is unchanged. The attempt is not kept, because it trades the gain budget for three others of the plan. The P tail margin of 44 mV at sf_cold is below the 50 mV that the tails are sized for at ss_cold and sf_cold. The P and N time constants differ by 0.6 ns to 0.7 ns against at most 0.3 ns. The VIN load breaks its 0.5 pF budget by an estimate from gate area alone, not simulated: 2/3 WL Cox with Cox about 8.4 fF/um2 (tox 4.1 nm) gives about 0.38 pF for each P pair device on VIN, so about 1.1 pF over the three P slices, against about 0.2 pF today.
 
-**3.11 Why the L = 0.35 um pair falls short.** With both branches at the same current, the gain of a diode-loaded pair is gm_in / gm_load = (gm / I_D)_in / (gm / I_D)_load. The pair sits near weak inversion, so widening it adds little (3.9), and the gain has to come from a load overdrive, which raises the output common mode by the same amount. The tap 1 pair's drain is that common mode, and its source sits one VSG above tap 1, so the common mode may rise only as far as the pair's threshold allows. At L = 0.35 um that threshold is lowest at ff_hot and at the fs_hot crossing, where the fast pfet sets the source low while the slow nfet loads set the drain high. The n-well tie (3.3) lifted the source by the body effect, and a longer load (3.9) spent that headroom at once. Only a longer pair (3.10) raises the source enough to pay for a load overdrive that gives 2.5, at the cost of P tail margin at sf_cold, preamp speed and input capacitance. No device can be added within the 20 of a slice, so a level shift, a cascode or a common-mode feedback load is not available.
+**3.11 Why the L = 0.35 um pair falls short.** With both branches at the same current, the gain of a diode-loaded pair is gm_in / gm_load = (gm / I_D)_in / (gm / I_D)_load. The pair sits near weak inversion, so widening it adds little (3.9), and the gain has to come from a load overdrive, which raises the output common mode by the same amount. The tap 1 pair's drain is that common mode, and its source sits one VSG above tap 1, so the common mode may rise only as far as the pair's threshold allows. At L = 0.35 um that threshold is lowest at ff_hot and at the fs_hot crossing, where the fast pfet sets the source low while the slow nfet loads set the drain high. The n-well tie (3.3) lifted the source by the body effect, and a longer load (3.9) spent that headroom at once. Only a longer pair (3.10) raises the source enough to pay for a load overdrive that gives 2.5, at the cost of P tail margin at sf_cold, preamp speed and input capacitance. No device can be added within the 20 of a slice, so a level shift, a cascode or a common-mode feedback load is not available. The three recorded attempts (3.3, 3.9 and 3.10) therefore show the gain of 2.5 out of reach within the slice's other budgets, and the row preamp_gain_p stays unmet with its best figure of the present slice, 1.80 at ss_cold. The tap 1 pair at the fs_hot crossing stays short in all three, by 66 mV (3.3, schematic), 137 mV (3.9) and 29 mV (3.10).
