@@ -41,3 +41,22 @@ The figures of each crossing are given in the table below. The threshold figure 
 | bias supply current (uA) | 35.0 | 53.3 | 39.1 | 52.9 | 42.8 | 47.4 | 34.7 |
 
 Every block works at every crossing, and every row of the specification that these benches measure holds, with the nominal threshold errors at 1.5 mV or less. ff_cold has the shortest clock delay, so its hold margin of 0.73 ns is the least found. Two figures miss a plan budget and are listed in signoff/pending. The tap 1 pfet pair is 78 mV short of saturation at fs_hot (pair_headroom_t1_fs_hot), where the P preamp gain falls to 1.38 and the noise estimate rises to 0.90 mV. The bias draws more than 40 uA at fs_hot, ff_hot_low, ff_cold and tt_res_low (bias_supply_current). At fs_hot the N slice does not decide 0.1 mV below tap 7 (no edge), as at sf_cold, because its own nominal offset at that tap is larger than 0.1 mV. That figure carries no row.
+
+## 3 Routed encoder and 10 uA bias branches
+
+The table above was made before the encoder was placed and routed and before the bias branches went to 10 uA (doc/bias_clkgen_notes.md 3.1). The ramp and startup benches were run again at the crossings on the present tree by `signoff sim sweeps/crossings.toml ramp startup --corner fs_cold,fs_hot,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high --samples 0 --out build/signoff/crossings_routed`, with the extracted array, the routed encoder with its clock tree and the schematic bias and clock generator. Their figures are given in the table below. The hold margin now counts from the clock tree's later leaf at the input register, and t_decide_ns and t_reset_ns are the latest slice output edge after CLK rising and the earliest after CLK falling.
+
+| figure | fs_cold | fs_hot | ss_hot | ff_hot_low | ff_cold | tt_res_low | tt_res_high |
+|---|---|---|---|---|---|---|---|
+| code error, 50 MS/s ramp (LSB) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| missing codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold margin (ns) | 0.69 | 0.75 | 0.83 | 0.83 | 0.57 | 0.74 | 0.74 |
+| t_decide_ns | 2.17 | 2.07 | 2.49 | 1.84 | 1.71 | 1.90 | 2.22 |
+| t_reset_ns | 1.12 | 1.17 | 1.30 | 1.08 | 0.79 | 1.02 | 1.02 |
+| bias settling (us) | 0.14 | 0.15 | 0.13 | 0.08 | 0.09 | 0.11 | 0.13 |
+| bias started | yes | yes | yes | yes | yes | yes | yes |
+| bias supply current (uA) | 17.6 | 26.7 | 19.6 | 26.5 | 21.4 | 23.7 | 17.4 |
+| N tail current (uA) | 17.3 | 26.6 | 19.4 | 26.3 | 21.0 | 23.5 | 17.2 |
+| P tail current (uA) | 17.2 | 26.2 | 19.2 | 25.9 | 20.9 | 23.2 | 17.0 |
+
+Every ramp converts with no code error and no missing code, and the least hold margin, 0.57 ns at ff_cold, keeps 0.42 ns above the 0.15 ns row. The bias now stays within 40 uA at every crossing. Two slice edges fall outside the input delays that the encoder flow takes from the lock's corners (doc/flow_notes.md). The latest decision at ss_hot comes 25 ps after the 2.47 ns maximum, against 7.3 ns of setup slack on the thermometer paths, and the earliest reset at ff_cold comes 56 ps before the 0.85 ns minimum, against 0.33 ns of hold slack. The ramp's own hold margin at ff_cold, measured on transistors with the tree, is the figure that covers this case.
