@@ -81,7 +81,7 @@ def spectrum(record, output):
     axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBFS)")
-    axes.set_title(f"Model output, {count}-point record, nominal thresholds", fontsize=9)
+    axes.set_title(f"Model output, {count}-point record, ideal thresholds", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
