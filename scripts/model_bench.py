@@ -19,6 +19,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_records  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TAPS = 7
 CODES = 8
@@ -206,7 +209,7 @@ def ngspice(folder, name, text):
     return start(["ngspice", "-b", path], folder, f"{name}.log")
 
 
-def icarus(folder, name, top, parameters):
+def icarus(folder, name, top, parameters, plusargs=()):
     """Compile and run one testbench with its parameters, and return its log."""
     image = os.path.join(folder, f"{name}.vvp")
     command = ["iverilog", "-g2012", "-o", image, "-s", top]
@@ -215,7 +218,7 @@ def icarus(folder, name, top, parameters):
     with open(os.path.join(folder, f"{name}.cmd"), "w") as stream:
         stream.write(" ".join(command) + "\n")
     finish(start(command, folder, f"{name}_compile.log"), folder)
-    return finish(start(["vvp", "-n", image], folder, f"{name}.log"), folder)
+    return finish(start(["vvp", "-n", image, *plusargs], folder, f"{name}.log"), folder)
 
 
 def figures(text, wanted, source):
@@ -337,15 +340,29 @@ def model_bench(settings):
     return lines
 
 
+def ramp_counts(folder, fractions, vrl, vrh, vdd):
+    """Codes of a slow ramp through the model, counted, from the records testbench."""
+    parameters = {"VDD_V": vdd, "VRL_V": vrl, "VRH_V": vrh}
+    for tap in range(1, TAPS + 1):
+        parameters[f"TAP_{tap}"] = fractions[tap - 1]
+        parameters[f"OFFSET_{tap}"] = 0.0
+    record = os.path.join(folder, "density.rec")
+    plusargs = ["+record=ramp", f"+out={record}", f"+samples={RAMP_SAMPLES}",
+                f"+start={vrl!r}", f"+stop={vrh!r}"]
+    icarus(folder, "density", "atrex_model_records_tb", parameters, plusargs)
+    try:
+        _, _, codes = model_records.read_record(record)
+    except model_records.RecordError as error:
+        raise BenchError(str(error)) from None
+    return [int((codes == code).sum()) for code in range(CODES)]
+
+
 def ladder_bench(settings):
     taps = ladder_taps(settings)
     vrl, vrh = settings["vrl"], settings["vrh"]
-    parameters = model_parameters(settings, tap_fractions(taps, vrl, vrh), [0.0] * TAPS)
-    parameters.update({"START": vrl, "STOP": vrh, "SAMPLES": RAMP_SAMPLES})
-    log = icarus(settings["dir"], "density", "atrex_model_density", parameters)
-    counts = figures(log, [f"count_code_{code}" for code in range(CODES)], "density.log")
+    counts = ramp_counts(settings["dir"], tap_fractions(taps, vrl, vrh), vrl, vrh, settings["vdd"])
     if sum(counts) != RAMP_SAMPLES:
-        raise BenchError(f"density.log counts {sum(counts):.0f} samples of {RAMP_SAMPLES}")
+        raise BenchError(f"density.rec counts {sum(counts)} samples of {RAMP_SAMPLES}")
     dnl, inl = density(counts, vrl, vrh, vrl, vrh)
     lines = [f"ladder_dnl_lsb = {dnl:.4f}", f"ladder_inl_lsb = {inl:.4f}"]
     lines += [f"tap_t{tap}_v = {level:.6f}" for tap, level in enumerate(taps, start=1)]

@@ -261,8 +261,8 @@ def test_model_search_finds_tap_plus_offset(tmp_path):
 
 def test_model_density_sees_a_low_tap(tmp_path):
     # tap 3 at 0.79 V: code 2 narrow and code 3 wide by 0.1 LSB
-    parameters = nominal(TAP_3=0.3625, START=0.5, STOP=1.3, SAMPLES=4000)
-    log = model_bench.icarus(str(tmp_path), "density", "atrex_model_density", parameters)
-    counts = model_bench.figures(log, [f"count_code_{code}" for code in range(8)], "density.log")
+    fractions = [tap / 8 for tap in range(1, 8)]
+    fractions[2] = 0.3625
+    counts = model_bench.ramp_counts(str(tmp_path), fractions, 0.5, 1.3, 1.8)
     assert counts == [500, 500, 450, 550, 500, 500, 500, 500]
     assert model_bench.density(counts, 0.5, 1.3, 0.5, 1.3) == pytest.approx((0.1, 0.1))

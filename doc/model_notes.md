@@ -77,7 +77,7 @@ The row is met at every corner. The largest difference, 2 mV on the P taps at ss
 
 ## 5 Ladder bench
 
-The ladder bench (`scripts/model_bench.py ladder`, bench ladder in signoff/atrex.toml) runs the tap deck alone and loads the taps into the model with zero offsets. tb/atrex_model_density.sv then converts a slow ramp of 4000 samples from VRL to VRH (0.2 mV a step) and counts the codes. Transition k lies at VRL plus the width of the codes below it, DNL is each of codes 1 to 6's width in LSB less 1, and INL is each transition's distance from VRL + k LSB, all in the ideal LSB of (VRH - VRL) / 8. The bench prints ladder_dnl_lsb and ladder_inl_lsb, the largest magnitudes, and the taps (tap_tk_v).
+The ladder bench (`scripts/model_bench.py ladder`, bench ladder in signoff/atrex.toml) runs the tap deck alone and loads the taps into the model with zero offsets. The record testbench of the model records (tb/atrex_model_records_tb.sv) then converts a slow ramp of 4000 samples from VRL to VRH (0.2 mV a step), and the bench counts the codes. Transition k lies at VRL plus the width of the codes below it, DNL is each of codes 1 to 6's width in LSB less 1, and INL is each transition's distance from VRL + k LSB, all in the ideal LSB of (VRH - VRL) / 8. The bench prints ladder_dnl_lsb and ladder_inl_lsb, the largest magnitudes, and the taps (tap_tk_v).
 
 The project row ladder_inl holds ladder_inl_lsb at 0.06 LSB (6 mV), the systematic threshold-error budget of the plan's error split, which the ladder shares. On the extracted array (`signoff sim signoff/atrex.toml ladder --corner tt,ss_cold,sf_cold,ff_hot`) the taps are ideal within 1 uV and both figures read 0.0000 LSB at all four corners, against a resolution of 0.001 LSB. The extraction holds no wire resistance, and the eight segments are drawn alike.
 
