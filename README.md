@@ -34,7 +34,7 @@ The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed bel
 
 ## 2 Results
 
-The figures below come from the last run of .ci/run on this tree (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its Yosys netlist of sky130_fd_sc_hd cells. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
+The figures below come from the last run of .ci/run on this tree (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
 
 | row | limit | worst | corner | netlist | bench |
 |---|---|---|---|---|---|
@@ -75,7 +75,21 @@ Build everything from source and run every test and sign-off configuration:
 
     make test
 
-.ci/run installs what the tests need, checks that the tools above are present, and then runs `make test`. signoff/atrex_array.toml signs off the drawn array alone (DRC, LVS, extraction and its own row), and signoff/atrex.toml the converter with the array extracted. The records outside CI are make targets: `make crossings` runs the shortest benches at the corner crossings (doc/crossings.md), `make threshold-compare` runs the threshold bench on the schematic and on the extraction at the four corners, and `make threshold-200` runs 200 mismatch samples at the worst corner (both in doc/thresholds.md). `make plots` draws the datasheet's ramp and threshold plots from `make ramp` and `make threshold-compare`, and needs Debian's python3-matplotlib, which CI does not install.
+.ci/run installs what the tests need, checks that the tools above are present, and then runs `make test`. `make all` runs the encoder through the stock OpenROAD flow (`make flow`), writes its routed netlist as a SPICE subcircuit of kit cells (`make encoder`) and draws the array. signoff/atrex_array.toml signs off the drawn array alone (DRC, LVS, extraction and its own row), and signoff/atrex.toml the converter with the array extracted and the routed encoder, the model's benches, and the encoder's testbench and flow.
+
+The records outside CI are make targets, each recorded in doc/:
+
+| target | record | document |
+|---|---|---|
+| `make crossings` | shortest benches at the corner crossings | doc/crossings.md |
+| `make threshold-compare` | threshold bench on the schematic and on the extraction at the four corners | doc/thresholds.md |
+| `make threshold-200` | 200 mismatch samples at the worst corner | doc/thresholds.md |
+| `make model-corners` | model bench at the four corners | doc/model_notes.md |
+| `make model-linearity`, `make model-spectrum` | code density and spectrum of the model, each corner and each of the 200 samples | doc/model_records.md |
+| `make attempt-NAME` | a recorded design attempt, sweeps/attempts/NAME.patch on a copy of the tree | doc/slice_notes.md, doc/bias_clkgen_notes.md |
+| `make plots`, `make model-plots` | datasheet plots from a sign-off run and from the model records | doc/datasheet.md |
+
+The plot targets need Debian's python3-matplotlib, which CI does not install.
 
 ## 4 Files
 
