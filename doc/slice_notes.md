@@ -55,7 +55,7 @@ The noise figures are estimates, because ngspice has no periodic noise analysis.
 | input noise, estimate (mV rms) | ff_hot | 1.27 | 0.84 |
 | input noise, estimate (mV rms) | fs_hot | 2.75 | 1.03 |
 
-The n-well on VDD is kept. It gains at every corner, brings the tap 1 pair into saturation at all four corners, and costs 45 mV to 55 mV of P tail margin, which leaves 192 mV at sf_cold. The threshold comparison, made after the latch change of 3.4, is in 3.6.
+The tie on the source is kept as sweeps/attempts/pair_nwell_on_source.patch. `make attempt-pair_nwell_on_source` runs it on the present tree, with the 8 um latch pair and the 10 uA bias branches, and gives the same gains, pair margins and P tail margins as the column above to the last digit shown (build/attempts/pair_nwell_on_source.log), since neither change touches the preamp. The n-well on VDD is kept. It gains at every corner, brings the tap 1 pair into saturation at all four corners, and costs 45 mV to 55 mV of P tail margin, which leaves 192 mV at sf_cold. The threshold comparison, made after the latch change of 3.4, is in 3.6.
 
 **3.4 The latch noise estimate failed the noise row at ff_hot.** The first cut took kT/C of the preamp output node as the latch term, which double counts that node and leaves out the latch. With the latch's own input pair integrating on X1, X2, OA and OB, the P slice read 1.27 mV at ff_hot (noise bench, n-well on the source), 1.22 mV of it at the latch input before the preamp gain of 1.15. The integration is short there (about 48 ps), because the latch pair carries 76 uA at a gm / I_D of 6.5 and X moves only 0.55 V before the inner cross-coupled nfet turns on. The n-well on VDD lifted the gain to 1.90 and the total to 0.84 mV, but the fs_hot crossing still read 1.03 mV. The P latch input pair was then widened from 4 um to 8 um at L = 0.5 um, which adds drain charge on X1 and X2 and raises gm / I_D, and the total fell to 0.74 mV at ff_hot and 0.90 mV at fs_hot. The wider pair also halves the latch offset variance and speeds the P decision at 1 mV from 0.78 ns to 0.67 ns at ff_hot (decision bench), while the P preamp time constant rises from 0.36 ns to 0.42 ns at ff_hot and stays within 0.3 ns of the N slice at every corner (noise bench tau_p and tau_n).
 
