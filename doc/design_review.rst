@@ -39,13 +39,13 @@ The findings on the plan are given in the table below, most severe first.
      - high
      - Design for a sigma of at most 6.3 mV and 25 mV in total.
      - threshold rows at four corners with 20 samples; a 200-sample run outside CI
-     - Met on the extracted array, 22.8 mV worst (tap 5, sf_cold, CI run). The schematic and extracted runs and the 200-sample record are in doc/thresholds.md.
+     - Met on the extracted array, 22.9 mV worst (tap 5, ss_cold, CI run). The schematic and extracted runs and the 200-sample record are in doc/thresholds.md.
    * - R4
      - A 1 mV staircase over seven taps takes about 280 s a run and overruns CI.
      - high
      - Bisect each threshold in one run.
      - datasheet CPU table; whole CI run
-     - Met. 7 halvings per tap, about 33 s a run at tt.
+     - Met. 6 halvings per tap over +-32 mV and 2 repeated steps, 103 s a run on average with eight runs side by side (CI run).
    * - R5
      - A hold miss at the encoder input register reads the latch reset levels and gives code 7 for any input.
      - high
@@ -57,7 +57,7 @@ The findings on the plan are given in the table below, most severe first.
      - high
      - Add the sf_cold corner, tie each pfet pair's n-well to its source, size the tails for 0.1 V of VDSAT.
      - tail_headroom row at ss_cold and sf_cold
-     - Met, 188 mV at ss_cold and 222 mV at sf_cold.
+     - Met, 181 mV at ss_cold and 190 mV at sf_cold (headroom bench, extracted, CI run).
    * - R7
      - Device probes fail on the extracted core, so the headroom row could never pass there.
      - medium
@@ -155,7 +155,7 @@ The cases below were found by reading the first cut's netlists and benches and b
      - medium
      - benches/decision.sp fires a P slice at tap 1 and an N slice at tap 7 with 1 mV and 0.1 mV of input and prints each clock edge to Q time. The figures from decks that are not kept were withdrawn from the notes.
      - project row decision_time (1 mV, at most 2 ns) at every corner
-     - Met. Worst 1 mV decision 1.06 ns (P slice, ss_cold, decision bench, schematic).
+     - Met. Worst 1 mV decision 1.05 ns (P slice, ss_cold, decision bench, schematic).
    * - D3
      - The 20-sample threshold rows had no check of their own scatter, and the threshold bench had not run at the crossings.
      - medium

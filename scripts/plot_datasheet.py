@@ -97,6 +97,7 @@ def timing(ramp_file, output, cycles=3):
     code = [sum((columns[f"d{bit}"][index] > half) << bit for bit in range(3)) for index in window]
     lower.step(moments, code, where="post", color="C1")
     lower.set_ylabel("D[2:0]")
+    lower.yaxis.get_major_locator().set_params(integer=True)
     lower.set_xlabel("time from a CLK rising edge (ns)")
     for axes in (upper, lower):
         axes.grid(alpha=0.3)

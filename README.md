@@ -34,7 +34,7 @@ The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed bel
 
 ## 2 Results
 
-The figures below come from the last run of .ci/run on this tree (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
+The figures below come from a run of .ci/run on a clean clone of commit 6ddbc6e (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
 
 | row | limit | worst | corner | netlist | bench |
 |---|---|---|---|---|---|
@@ -42,15 +42,20 @@ The figures below come from the last run of .ci/run on this tree (`signoff run s
 | DNL of codes 1 to 6 | at most 0.3 LSB | 0.040 LSB | tt | extracted | ramp_slow |
 | code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all four | extracted | ramp |
 | missing codes, 50 MS/s ramp | 0 | 0 | all four | extracted | ramp |
-| threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 22.8 mV (tap 5) | sf_cold | extracted | threshold |
+| threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 22.9 mV (tap 5) | ss_cold | extracted | threshold |
 | input-referred noise (estimate) | at most 1 mV rms | 0.74 mV | ff_hot | schematic | noise |
-| total power at 50 MS/s | at most 1.2 mW | 0.61 mW | tt | extracted | power |
+| total power at 50 MS/s | at most 1.2 mW | 0.58 mW | tt | extracted | power |
 | tail VDS minus VDSAT | at least 0 | 181 mV | ss_cold | extracted | headroom |
-| bias settling after a supply ramp | at most 5 us | 0.13 us | ss_cold | extracted | startup |
+| bias settling after a supply ramp | at most 5 us | 0.14 us | ss_cold | extracted | startup |
+| model thresholds against transistors | within 10 mV | 2.0 mV | ss_cold | model and extracted | model |
+| encoder mismatches, unknown bits after reset | 0, 0 | 0, 0 | | RTL | encoder_bench |
+| encoder setup and hold slack, 5 % derate | at least 0 | 4.92 ns, 0.33 ns | slow | routed | encoder_flow |
+| encoder routing violations | 0 | 0 | | routed | encoder_flow |
 | code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all four | extracted | ramp_fast |
-| hold margin of the encoder input register | at least 0.15 ns | 0.80 ns | ff_hot | extracted | ramp |
+| hold margin of the encoder input register | at least 0.15 ns | 0.63 ns | ff_hot | extracted | ramp |
 | CLK to the first latch clock edge | at least 0.5 ns | 0.76 ns | ff_hot | extracted | clkgen |
-| latch clock edge to Q, 1 mV input | at most 2 ns | 1.06 ns (P slice) | ss_cold | schematic | decision |
+| latch clock edge to Q, 1 mV input | at most 2 ns | 1.05 ns (P slice) | ss_cold | schematic | decision |
+| P preamp gain (plan budget) | at least 2.5 | 1.81, out of reach | ss_cold | schematic | noise |
 | array's largest nominal threshold error | at most 6 mV | 1.5 mV | tt, ff_hot | extracted | array |
 
 The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/atrex_array.toml, and its layout is drawn in doc/atrex_array.png. The noise figure is an estimate from .noise of the preamp and the noise of the latch's input pair integrated on the latch's own nodes, because ngspice has no periodic noise analysis. What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md.
