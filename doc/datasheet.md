@@ -6,7 +6,7 @@ Atrex is a 3-bit flash ADC for SKY130 that converts at 50 MS/s from a 1.7 V to 1
 
 Taps 1 to 3 use pfet_01v8_lvt input pairs at L = 0.35 um and taps 4 to 7 nfet_01v8_lvt pairs, because no single polarity keeps its tail saturated over the tap span at ss_cold and sf_cold. A diode-loaded preamp moves its output common mode toward the far rail, so each P preamp drives an nfet StrongARM latch on CK and each N preamp a pfet StrongARM latch on CKB. The ladder and the seven slices form the comparator array, which is drawn in Magic from the kit's device generators. The encoder is placed and routed by the kit's stock OpenROAD flow, and a real-number SystemVerilog model (rtl/atrex_model.sv) serves the chip's simulations.
 
-Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree, which is what signoff/atrex.toml simulates. "Schematic" means the hand-written netlists alone. "Model" means the real-number model, loaded with thresholds from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit 6ddbc6e, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents, records and the ladder bench's testbench only.
+Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree, which is what signoff/atrex.toml simulates. "Schematic" means the hand-written netlists alone. "Model" means the real-number model, loaded with thresholds from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit 6ddbc6e, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents, records, the ladder bench's testbench and the out-of-reach records of the P preamp gain row only, none of which moves a figure.
 
 ## 2 Pins
 
