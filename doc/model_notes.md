@@ -42,10 +42,10 @@ The timing defaults are typical-corner figures of the transistor benches, as lis
 | T_DECIDE_P | decision bench, decision_p_1mv_ns at tt (0.825 ns) | schematic |
 | T_DECIDE_N | decision bench, decision_n_1mv_ns at tt (0.526 ns) | schematic |
 | TAU_REGEN | decision bench at tt, (t at 0.1 mV - t at 1 mV) / ln 10: 0.077 ns for the P slice, 0.034 ns for the N slice | schematic |
-| T_RESET | ramp bench at tt, hold margin 0.97 ns plus the 0.094 ns hold of the input flip-flop, which is the time from CLK falling to the first slice output leaving its decision | extracted |
+| T_RESET | ramp bench at tt, hold margin 0.97 ns plus the 0.094 ns hold of the input flip-flop, the time from CLK falling to the first slice output leaving its decision, in the CI run before the encoder was routed (the datasheet's CI run reads t_reset_ns = 1.02 ns there) | extracted |
 | SUPPLY_MIN | lowest supply of the specification | |
 
-One regeneration constant serves both slice types, and 0.06 ns lies between the two measured values. The decision bench figures above come from `signoff sim signoff/atrex.toml decision --corner tt`. The clkgen and ramp figures come from the CI run recorded in the datasheet.
+One regeneration constant serves both slice types, and 0.06 ns lies between the two measured values. The decision bench figures above come from `signoff sim signoff/atrex.toml decision --corner tt`. The clkgen figure is that of the datasheet's CI run, and the ramp figure that of the CI run before it.
 
 ## 4 Model bench
 
