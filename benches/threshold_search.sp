@@ -28,14 +28,17 @@ let half_supply = op1.supply_level / 2
 * Search
 * ----------------------------------------------------------------------------
 
-* A search brackets the ideal tap by +-32 mV and halves it 6 times, to
+* A search brackets the ideal tap by +-16 mV and halves it 5 times, to
 * 1 mV. A result within one step of the bracket's edge is searched again
-* over +-128 mV in 8 halvings, so a large error is never clipped. A deck
+* over +-128 mV in 8 halvings, so a large error is never clipped. Both
+* searches end on the same 1 mV grid, and about one search in a hundred
+* needs the second (CI run), so the narrow first bracket saves a step of
+* six. A deck
 * with no mismatch can narrow the first bracket by setting search_window
 * (V) and search_halvings in a control block of its own before this file,
 * and skip the repeat below with search_repeat = 0.
-let first_window = 0.032
-let first_halvings = 6
+let first_window = 0.016
+let first_halvings = 5
 let repeat = 1
 if $?search_window
   let first_window = $search_window
