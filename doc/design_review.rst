@@ -45,7 +45,7 @@ The findings on the plan are given in the table below, most severe first.
      - high
      - Bisect each threshold in one run.
      - datasheet CPU table; whole CI run
-     - Met. 6 halvings per tap over +-32 mV and 2 repeated steps, 103 s a run on average with eight runs side by side (CI run).
+     - Met. 5 halvings per tap over +-16 mV, a wider search where a result lands on the edge, and 2 repeated steps, 102 s a run on average with eight runs side by side (CI run).
    * - R5
      - A hold miss at the encoder input register reads the latch reset levels and gives code 7 for any input.
      - high
@@ -183,7 +183,7 @@ The cases below were found by reading the first cut's netlists and benches and b
    * - V4
      - The CPU budget did not add up once the array is extracted.
      - medium
-     - Each threshold search brackets its ideal tap by +-32 mV in 6 halvings, and searches again over +-128 mV in 8 halvings only when a result lands on the bracket's edge, so an error is never clipped (benches/threshold_search.sp prints wide_searches). Each step is a 3.3 ns transient with a 100 ps step cap and its clock edge at 0.3 ns, which reads the decision about 0.7 ns after the slowest decision at 0.1 mV. The model bench narrows the first bracket to +-8 mV in 4 halvings, since it runs with no mismatch. The threshold and array benches share that search.
+     - Each threshold search brackets its ideal tap by +-16 mV in 5 halvings, and searches again over +-128 mV in 8 halvings only when a result lands on the bracket's edge, so an error is never clipped (benches/threshold_search.sp prints wide_searches). Each step is a 3.3 ns transient with a 100 ps step cap and its clock edge at 0.3 ns, which reads the decision about 0.7 ns after the slowest decision at 0.1 mV. Both brackets end on the same 1 mV grid, so the narrow first bracket changes no result, and it replaced +-32 mV in 6 halvings once the CI run showed 6 of 560 results beyond 14.5 mV. The model bench narrows the first bracket to +-8 mV in 4 halvings, since it runs with no mismatch. The threshold and array benches share that search.
      - datasheet table of CPU time per bench; wall time of .ci/run
      - See the datasheet's verification section.
 

@@ -34,7 +34,7 @@ The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed bel
 
 ## 2 Results
 
-The figures below come from a run of .ci/run on a clean clone of commit 6ddbc6e (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
+The figures below come from a run of .ci/run on a clean clone of commit ade00ee (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
 
 | row | limit | worst | corner | netlist | bench |
 |---|---|---|---|---|---|

@@ -6,7 +6,7 @@ Atrex is a 3-bit flash ADC for SKY130 that converts at 50 MS/s from a 1.7 V to 1
 
 Taps 1 to 3 use pfet_01v8_lvt input pairs at L = 0.35 um and taps 4 to 7 nfet_01v8_lvt pairs, because no single polarity keeps its tail saturated over the tap span at ss_cold and sf_cold. A diode-loaded preamp moves its output common mode toward the far rail, so each P preamp drives an nfet StrongARM latch on CK and each N preamp a pfet StrongARM latch on CKB. The ladder and the seven slices form the comparator array, which is drawn in Magic from the kit's device generators. The encoder is placed and routed by the kit's stock OpenROAD flow, and a real-number SystemVerilog model (rtl/atrex_model.sv) serves the chip's simulations.
 
-Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree, which is what signoff/atrex.toml simulates. "Schematic" means the hand-written netlists alone. "Model" means the real-number model, loaded with thresholds from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit 6ddbc6e, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents, records, the ladder bench's testbench and the out-of-reach records of the P preamp gain row only, none of which moves a figure.
+Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree, which is what signoff/atrex.toml simulates. "Schematic" means the hand-written netlists alone. "Model" means the real-number model, loaded with thresholds from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit ade00ee, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents only. A run on commit 6ddbc6e, before the threshold search's first bracket narrowed, gave the same values of every row.
 
 ## 2 Pins
 
@@ -107,7 +107,7 @@ The same figures are plotted below (`make plots` from the CI run, extracted).
 
 The schematic and extracted thresholds are compared tap by tap in doc/thresholds.md, which also holds the 200-sample record at sf_cold (`make threshold-200`, extracted). Over its 200 samples the worst tap is tap 5 at 17.3 mV, against the 35 mV limit. Both records were made with the searches' clock edge at 1 ns, before it moved to 0.3 ns.
 
-Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a 3.3 ns transient from the operating point, with the sampling edge at 0.3 ns. The search brackets the ideal tap by +-32 mV and searches again over +-128 mV when a result lands on the bracket's edge, so a large error is never clipped. No sample of the CI run needed the wider search, and no repeated last step of taps 1 and 7 changed its decision (threshold_repeat).
+Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a 3.3 ns transient from the operating point, with the sampling edge at 0.3 ns. The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 8 of the 560 searches of the CI run needed the wider search, and no repeated last step of taps 1 and 7 changed its decision (threshold_repeat).
 
 ## 6 Linearity and spectrum
 
@@ -244,21 +244,21 @@ The testbenches are plain ngspice decks in benches/, run by `signoff`, and four 
 
 | bench | circuit | work of one run | runs in CI | time a run |
 |---|---|---|---|---|
-| ramp_slow | atrex | 150 conversions at 50 MS/s | 1 | 704 s |
-| power | atrex | 14 cycles | 1 | 286 s |
+| ramp_slow | atrex | 150 conversions at 50 MS/s | 1 | 733 s |
+| power | atrex | 14 cycles | 1 | 256 s |
 | ramp | atrex | 64 conversions at 50 MS/s | 4 | 366 s |
-| ramp_fast | atrex | 32 conversions at 100 MS/s | 4 | 170 s |
-| threshold | atrex_core | 7 searches of 6 halvings and 2 repeated steps, 3.3 ns each | 80 | 103 s (130 s at most) |
-| model | atrex_array, atrex_core, the model | taps, array and core searches of 4 halvings, model search | 4 | 111 s, two processes |
-| decision | seven slices, bias, ladder | eight transients of 8 ns | 4 | 47 s |
-| clkgen | atrex_core | two clock cycles | 4 | 48 s |
-| headroom | atrex_core | .dc over 7 taps | 4 | 11 s |
-| ladder | atrex_array, the model | .op and a 4000-sample model ramp | 4 | 4 s |
+| ramp_fast | atrex | 32 conversions at 100 MS/s | 4 | 167 s |
+| threshold | atrex_core | 7 searches of 5 halvings, 8 wider searches in all, 2 repeated steps, 3.3 ns each | 80 | 102 s (151 s at most) |
+| model | atrex_array, atrex_core, the model | taps, array and core searches of 4 halvings, model search | 4 | 105 s, two processes |
+| decision | seven slices, bias, ladder | eight transients of 8 ns | 4 | 45 s |
+| clkgen | atrex_core | two clock cycles | 4 | 49 s |
+| headroom | atrex_core | .dc over 7 taps | 4 | 12 s |
+| ladder | atrex_array, the model | .op and a 4000-sample model ramp | 4 | 3 s |
 | noise | two slices, bias, ladder, latch replicas | two .op, four .ac, four .noise | 4 | 1 s |
 | startup | atrex_bias and tails | two 120 us ramps | 4 | 1 s |
-| encoder_flow | routed encoder | flow results read after `make flow` | 1 | 9 s |
-| encoder_bench | encoder and model in Icarus | 128 inputs, ramp, sine and reset | 1 | under 1 s |
-| array | atrex_array with bench drivers | 7 searches of 6 halvings and 2 repeated steps | 4 | 149 s |
+| encoder_flow | routed encoder | flow results read after `make flow` | 1 | 8 s |
+| encoder_bench | encoder and model in Icarus | 128 inputs, ramp, sine and reset | 1 | 1 s |
+| array | atrex_array with bench drivers | 7 searches of 5 halvings and 2 repeated steps | 4 | 126 s |
 
 The planted faults are listed below. Each is a patch that signoff applies to a copy of the project, and each was caught in the CI run.
 
@@ -271,7 +271,7 @@ The planted faults are listed below. Each is a patch that signoff applies to a c
 
 The converter has no feedback amplifier, so no stability row applies. Its one self-biased block, atrex_bias, has its start-up shown by the startup bench, which starts every node at 0 V and fails unless both supply ramps end at the conducting-state current. The corner crossings that CI does not run are recorded in doc/crossings.md (`make crossings`, and the ramp and startup benches again with the routed encoder).
 
-The whole of .ci/run took 1755 s (29.3 minutes) on the clean clone of commit 6ddbc6e on 8 cores with an empty HOME, of which about 80 s went to the encoder flow inside `make all` before the sign-off started. Its simulation runs used about 215 CPU minutes, 138 of them in the 80 threshold runs. The two sign-off configurations run side by side, and the long single runs start first.
+The whole of .ci/run took 1711 s (28.5 minutes) on the clean clone of commit ade00ee on 8 cores with an empty HOME, of which about 80 s went to the encoder flow inside `make all` before the sign-off started. Its simulation runs used about 211 CPU minutes, 136 of them in the 80 threshold runs. The two sign-off configurations run side by side. signoff starts the benches in the order of their rows, so the power bench, whose row follows the threshold rows, runs last. Two runs of the design before that change, with the first bracket at +-32 mV in 6 halvings, took 1755 s and 1906 s, which shows how much the machine's speed varies from run to run.
 
 ## 13 Open items
 

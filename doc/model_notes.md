@@ -58,7 +58,7 @@ The model bench (`scripts/model_bench.py model`, bench model in signoff/atrex.to
 
 The taps and offsets reach the model as parameters on the Icarus command line, which is kept in the run folder as search.cmd.
 
-The decks are built from the project's own decks at run time. The title line and .end are dropped, the includes are expanded, and the subcircuits that signoff supplies in $SIGNOFF_NETLIST are left out. The deck then includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the two kit cells of the rigs (sky130_fd_sc_hd__clkbuf_4 and sky130_fd_sc_hd__dfrtn_1), taken from the kit's cell netlist, since a command bench's netlist holds only the listed blocks. The array and core decks run side by side as two ngspice processes. There is no mismatch in this bench, so the search brackets each tap by +-8 mV in 4 halvings (1 mV) and skips the repeat of the threshold bench. The search's wide retry over +-128 mV still catches a result at the bracket's edge. benches/threshold.sp and benches/array.sp keep the default of +-32 mV in 6 halvings and the repeat.
+The decks are built from the project's own decks at run time. The title line and .end are dropped, the includes are expanded, and the subcircuits that signoff supplies in $SIGNOFF_NETLIST are left out. The deck then includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the two kit cells of the rigs (sky130_fd_sc_hd__clkbuf_4 and sky130_fd_sc_hd__dfrtn_1), taken from the kit's cell netlist, since a command bench's netlist holds only the listed blocks. The array and core decks run side by side as two ngspice processes. There is no mismatch in this bench, so the search brackets each tap by +-8 mV in 4 halvings (1 mV) and skips the repeat of the threshold bench. The search's wide retry over +-128 mV still catches a result at the bracket's edge. benches/threshold.sp and benches/array.sp keep the default of +-16 mV in 5 halvings and the repeat.
 
 The bench prints threshold_delta_mv, the largest |model threshold - core threshold| over the seven taps, and for each tap k tap_tk_v, offset_tk_mv, model_tk_v and core_tk_v. The specification's model_agreement row holds threshold_delta_mv at 10 mV at every corner. The search steps of both decks are 1 mV, so the figure moves in steps of 1 mV.
 
