@@ -19,3 +19,9 @@ The converter testbenches are plain ngspice decks run by `signoff`. The ramps fe
 **2.6 A missed edge must not read as a fast decision.** ngspice leaves no value behind when a measure fails in a fresh plot, and keeps the old value when the name already exists there. The decision testbench sets each measured time to 1 s in the transient's own plot before measuring it, so a missed edge gives 1e9 ns, and a Q edge before its clock edge gives the same. The 0.1 mV edges are measured under their own name, listed in the bench's may_fail, so a missed 0.1 mV edge prints 1e9 ns and leaves the 1 mV figures standing, while a missed 1 mV edge voids the run.
 
 **2.7 The replica .noise run was aborted.** The drain noise of the latch replica pair was first run with its gate source at DC only, and ngspice aborts a .noise whose input source has no AC value. The replica gate sources now carry an AC magnitude of 1, which only the replicas see.
+
+**2.8 The out-of-reach records were read as file names.** The first out_of_reach list of the preamp_gain_p row held one sentence for each attempt, and the sign-off run of signoff/atrex.toml reported an error for each, since every entry must name a file of the project. The list now names the three attempt patches in sweeps/attempts/, whose figures and verdicts are in doc/slice_notes.md.
+
+**2.9 The corner cases of the model records found no corner.** scripts/model_records.py first read each corner's taps and offsets from run.log in the model bench's run folders, but a command bench writes its output to command.log, so `make model-cases` stopped on a folder with no corner run. It now reads command.log.
+
+**2.10 The headroom bench cannot run on the schematic.** benches/headroom.sp probes the extraction's flat node names (xslice1_csp), so on the schematic its operating point fails on a missing node. `make attempt-NAME` renames those probes to the schematic's names (xslice1.csp) in its copy of the tree and checks that none are left, and a patch that leaves the array alone runs with ATTEMPT_VIEW empty on the drawn array.

@@ -204,7 +204,7 @@ The power at tt, 1.8 V and 50 MS/s with a busy input is split by block in the ta
 
 ## 10 Timing
 
-The latches fire a designed delay t_ck after CLK rises and reset t_ck after it falls. The encoder captures T[7:1] on the falling edge of CLK through its clock tree, so a capture after the latch reset reads the reset levels 1111000, which decode to code 7 whatever VIN is. The hold margin is the least time from the clock tree's later leaf falling at the input register to the first slice output leaving its decision, less the hold of sky130_fd_sc_hd__dfrtn_1 taken from the kit's Liberty (0.094 ns at tt, 0.214 ns at ss and sf, 0.073 ns at ff). The diagram below shows three cycles of the 50 MS/s ramp at tt as VIN crosses tap 4 (`make plots` from the CI run, extracted). T4 is high from the second sample on, the input register takes it on the next CLK falling edge, and D[2:0] moves from 3 to 4 on the CLK rising edge one cycle after the sample. The three D bits change within a few tens of picoseconds of each other, which shows as a narrow spike where all three change.
+The latches fire a designed delay t_ck after CLK rises and reset t_ck after it falls. The encoder captures T[7:1] on the falling edge of CLK through its clock tree, so a capture after the latch reset reads the reset levels 1111000, which decode to code 7 whatever VIN is. The hold margin is the least time from the clock tree's later leaf falling at the input register to the first slice output leaving its decision, less the hold of sky130_fd_sc_hd__dfrtn_1 taken from the kit's Liberty (0.094 ns at tt, 0.214 ns at ss and sf, 0.073 ns at ff). The diagram below shows three cycles of the 50 MS/s ramp at tt as VIN crosses tap 4 (`make plots` from the CI run, extracted). T4 is high from the second sample on, the input register takes it on the next CLK falling edge, and D[2:0] moves from 3 to 4 on the CLK rising edge one cycle after the sample. The three D bits do not change at exactly the same instant, which shows as a narrow spike where all three change.
 
 ![CLK, slice outputs and code](timing_tt.png)
 
@@ -225,7 +225,7 @@ The converter converts at 100 MS/s with no code error and no missing code at all
 
 The encoder (rtl/atrex_encoder.sv) captures T[7:1] on CLK falling into its input register, forms the Gray code of "A 3-bit flash ADC", section 1.d, with T numbered from 1 (G2 = T4, G1 = T2 and not T6, G0 = (T1 and not T3) or (T5 and not T7)), converts it to binary and registers D[2:0] on CLK rising. RST_N clears both registers asynchronously and the code reads 0 during reset. Each T bit feeds one Gray bit through one register, so a bubble or a metastable comparator moves the code by one LSB at most.
 
-The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) applies all 128 thermometer inputs, bubbles included, checks a ramp and a near-Nyquist sine through the model against ideal quantization, and asserts RST_N at and between both clock edges while checking every output bit for X or Z (doc/encoder_notes.md). The stock OpenROAD flow (`make flow`, doc/flow_notes.md) places and routes the encoder at the slow and fast Liberty corners with a 5 % derate. It takes the thermometer input delays from the ramps at the four corners, at most 2.47 ns after CLK rising (ss_cold) and at least 0.85 ns after CLK falling (ff_hot). The figures of both benches are given in the table below (CI run).
+The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) applies all 128 thermometer inputs, bubbles included, checks a ramp and a near-Nyquist sine through the model against ideal quantization, and asserts RST_N at and between both clock edges while checking every output bit for X or Z (doc/encoder_notes.md). The stock OpenROAD flow (`make flow`, doc/flow_notes.md) places and routes the encoder at the slow and fast Liberty corners with a 5 % derate. It takes the thermometer input delays from a run of the ramp bench at the four corners with the routed encoder (doc/flow_notes.md, extracted), at most 2.47 ns after CLK rising (ss_cold) and at least 0.85 ns after CLK falling (ff_hot). The CI run reads the same edges within 10 ps (section 10). The figures of both benches are given in the table below (CI run).
 
 | figure | value | bench |
 |---|---|---|
@@ -236,7 +236,7 @@ The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) appli
 | hold slack, worst of slow and fast (ns) | 0.33 | encoder_flow |
 | detailed routing violations | 0 | encoder_flow |
 
-The routed block is 60 um by 60 um and holds 31 cells, among them three clkbuf_2 of the clock tree. Its netlist with the tree is the encoder in every whole-circuit bench.
+The routed block is 60 um by 60 um and holds 31 cells, among them three clkbuf_2 of the clock tree (`make flow`, doc/flow_notes.md). Its netlist with the tree is the encoder in every whole-circuit bench.
 
 ## 12 Verification
 
