@@ -101,7 +101,7 @@ plots:
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc
 
 # Shortest benches at the corner crossings outside CI, recorded in doc/
-CROSSINGS := fs_cold,fs_hot,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high
+CROSSINGS := fs_cold,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high
 
 crossings: all
 	signoff sim sweeps/crossings.toml startup noise headroom clkgen ramp threshold decision --corner $(CROSSINGS) \
@@ -109,7 +109,7 @@ crossings: all
 
 # Threshold records outside CI, recorded in doc/thresholds.md
 WORST_CORNER ?= sf_cold
-LOCK_CORNERS := tt,ss_cold,sf_cold,ff_hot
+LOCK_CORNERS := tt,ss_cold,sf_cold,ff_hot,fs_hot
 
 threshold-200: all
 	signoff sim signoff/atrex.toml threshold --corner $(WORST_CORNER) --samples 200 \
@@ -125,8 +125,8 @@ threshold-compare: all
 	  build/signoff/threshold_extracted/spec/threshold
 
 # Recorded attempts outside CI. Each patch in sweeps/attempts/ is applied to
-# a copy of the committed tree, whose benches then run at the lock's corners
-# and at the fs_hot crossing, with no mismatch. They run on the schematic, and
+# a copy of the committed tree, whose benches then run at the lock's five
+# corners with no mismatch. They run on the schematic, and
 # the headroom bench, which probes the extraction's flat names (xslice1_csp),
 # is given the schematic's names (xslice1.csp) in the copy. With ATTEMPT_VIEW
 # empty they run on this tree's drawn array instead, for a patch that leaves
@@ -145,8 +145,6 @@ attempt-%:
 	$(if $(ATTEMPT_VIEW),,mkdir -p build/attempts/$*/build/layout && cp build/layout/atrex_array.gds build/attempts/$*/build/layout/)
 	-cd build/attempts/$* && signoff sim signoff/atrex.toml $(ATTEMPT_BENCHES) --corner $(LOCK_CORNERS) \
 	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt > ../$*.log 2>&1
-	-cd build/attempts/$* && signoff sim sweeps/crossings.toml $(ATTEMPT_BENCHES) --corner fs_hot \
-	  $(ATTEMPT_VIEW) --samples 0 --out build/signoff/attempt_crossing >> ../$*.log 2>&1
 	cat build/attempts/$*.log
 	@if grep -Eq '^[a-z_]+ [a-z_]+: (ngspice|error)|not measured' build/attempts/$*.log; then \
 	  echo "attempt-$*: a simulation failed, see build/attempts/$*.log"; exit 1; fi
