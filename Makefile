@@ -11,7 +11,7 @@ PYTHON   ?= /usr/bin/python3
 export LIBERTY
 export TMPDIR := /tmp
 
-.PHONY: all flow encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots \
+.PHONY: all flow encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots bench-times \
         model-corners model-cases model-linearity model-spectrum model-plots clean
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -99,6 +99,10 @@ RUN ?= build/signoff/atrex
 
 plots:
 	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc
+
+# Time of each bench run in the last sign-off run, for the datasheet
+bench-times:
+	$(PYTHON) scripts/bench_times.py $(RUN)/spec
 
 # Shortest benches at the corner crossings outside CI, recorded in doc/
 CROSSINGS := fs_cold,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high

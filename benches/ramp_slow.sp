@@ -6,12 +6,14 @@ Atrex slow ramp at 50 MS/s
 
 .param tclk=20n conversions=150 vlow=0.5 vhigh=1.3
 
-* 150 conversions give 18.75 samples a code in steps of 5.33 mV, none of
-* which lands on a tap.
+* 150 conversions give 18.75 samples a code in steps of 5.33 mV. A ramp
+* that starts on a clock edge puts conversion 77 exactly on tap 4, so it
+* starts 0.4 of a period later, and every sample then lies at least 0.5 mV
+* from a tap for sampling delays up to 1.1 ns.
 .include converter_rig.sp
 
 * input ramp
-vsig sig 0 pwl(0 {vlow} {2*tclk} {vlow} {(2+conversions)*tclk} {vhigh})
+vsig sig 0 pwl(0 {vlow} {2.4*tclk} {vlow} {(2.4+conversions)*tclk} {vhigh})
 
 .control
 set num_threads=1

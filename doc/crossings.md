@@ -40,7 +40,7 @@ The figures of each crossing are given in the table below. The threshold figure 
 | bias started | yes | yes | yes | yes | yes | yes | yes |
 | bias supply current (uA) | 35.0 | 53.3 | 39.1 | 52.9 | 42.8 | 47.4 | 34.7 |
 
-Every block works at every crossing, and every row of the specification that these benches measure holds, with the nominal threshold errors at 1.5 mV or less. ff_cold has the shortest clock delay, so its hold margin of 0.73 ns is the least found. Two figures miss a plan budget and are listed in signoff/pending. The tap 1 pfet pair is 78 mV short of saturation at fs_hot (pair_headroom_t1_fs_hot), where the P preamp gain falls to 1.38 and the noise estimate rises to 0.90 mV. The bias draws more than 40 uA at fs_hot, ff_hot_low, ff_cold and tt_res_low (bias_supply_current). At fs_hot the N slice does not decide 0.1 mV below tap 7 (no edge), as at sf_cold, because its own nominal offset at that tap is larger than 0.1 mV. That figure carries no row.
+Every block works at every crossing, and every row of the specification that these benches measure holds, with the nominal threshold errors at 1.5 mV or less. ff_cold has the shortest clock delay, so its hold margin of 0.73 ns is the least found. The tap 1 pfet pair is 78 mV short of saturation at fs_hot, where the P preamp gain at tap 2 falls to 1.38 and the noise estimate with the slices at taps 2 and 5 rises to 0.90 mV. The bias supply current of this table belongs to the first cut's 20 uA branches, which drew more than 40 uA at fs_hot, ff_hot_low, ff_cold and tt_res_low. Section 3 gives the present figures, all within 40 uA. At fs_hot the N slice does not decide 0.1 mV below tap 7 (no edge), as at sf_cold, because its own nominal offset at that tap is larger than 0.1 mV. That figure carries no row.
 
 ## 3 Routed encoder and 10 uA bias branches
 
