@@ -53,13 +53,13 @@ xlad VRH TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 VRL 0 atrex_ladder
 xbias VDD 0 VBN VBP atrex_bias
 
 * ----------------------------------------------------------------------------
-* Slices at tap 2 and tap 5
+* Slices at tap 1 and tap 7
 * ----------------------------------------------------------------------------
 
-* VIN at the tap through the 200 ohm source
-vinp SRCP 0 0.7 ac 1
+* VIN at the tap through the 200 ohm source, levels set from the taps
+vinp SRCP 0 0.6 ac 1
 rinp SRCP VINP 200
-vinn SRCN 0 1.0 ac 1
+vinn SRCN 0 1.2 ac 1
 rinn SRCN VINN 200
 
 * latches held in reset through the clock source resistance
@@ -68,8 +68,8 @@ rck  CKS  CK 100
 vckb CKBS 0 {vdd}
 rckb CKBS CKB 100
 
-xp VINP TAP2 CK  VBP QP VDD 0 atrex_slice_p
-xn VINN TAP5 CKB VBN QN VDD 0 atrex_slice_n
+xp VINP TAP1 CK  VBP QP VDD 0 atrex_slice_p
+xn VINN TAP7 CKB VBN QN VDD 0 atrex_slice_n
 
 * Q loads
 xlp QP 0 0 VDD VDD YP sky130_fd_sc_hd__inv_1
@@ -96,63 +96,80 @@ btemp TEMPK 0 v=temper+273.15
 rtemp TEMPK 0 1meg
 
 * ----------------------------------------------------------------------------
+* Latch replicas
+* ----------------------------------------------------------------------------
+
+* Each replica is a whole slice instance, so its devices keep the slice
+* netlist's sizes. Sources on its inner nodes set the one device that it
+* stands for, and hold the others off or apart. The preamp tails are off
+* and the gate and drain levels come from the operating point in the
+* control block, so no slice noise reaches a replica.
+
+* ----------------------------------------------------------------------------
 * Latch replicas, P slice (nfet latch)
 * ----------------------------------------------------------------------------
 
-* Input pair and clocked tail in the integration phase, CK high. The gate
-* and drain levels are set in the control block from the operating point,
-* so no slice noise reaches the replica. The drain sources sense the
-* differential drain current for gamma. Every replica copies a slice
-* device, so a size change in a slice must be made here too.
-vrgp  RGP  0 dc 0.7 ac 1
-vrdp1 RDP1 0 {vdd}
-vrdp2 RDP2 0 {vdd}
-xrpclk RTLP VDD 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrp1 RDP1 RGP RTLP 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
-+ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrp2 RDP2 RGP RTLP 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
-+ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* Input pair and clocked tail in the integration phase, CK high, with both
+* gates on the preamp common mode. The drain sources sense the differential
+* drain current for gamma, and OA and OB are held at VSS, which turns the
+* inner cross-coupled pair off.
+xrlp  0 0 VDD VDD RQLP VDD 0 atrex_slice_p
+vrgp  xrlp.din  0 dc 0.7 ac 1
+vrgpr xrlp.dref xrlp.din 0
+vrdp1 xrlp.x1 0 {vdd}
+vrdp2 xrlp.x2 0 {vdd}
+vrop  xrlp.oa 0 0
+vrobp xrlp.ob 0 0
 hrp1 RNP1 0    vrdp1 1k
 hrp2 RNP  RNP1 vrdp2 -1k
 
 * V_X, threshold of the inner cross-coupled nfet with its gate and drain at
-* VDD and its source at X, found as a follower at 1 uA
-xrpx VDD VDD RSXP 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-irpx RSXP 0 1u
+* VDD and its source at X, found as a follower at 1 uA. The latch inputs
+* sit at VSS, so the input pair is off.
+xrxp  0 0 VDD VDD RQXP VDD 0 atrex_slice_p
+vrxpi xrxp.din  0 0
+vrxpr xrxp.dref 0 0
+vrxpa xrxp.oa VDD 0
+vrxpb xrxp.ob VDD 0
+irpx  xrxp.x1 0 1u
 
-* V_O, threshold of the outer cross-coupled pfet, diode at 1 uA
-xrpo RSOP RSOP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-irpo RSOP 0 1u
+* V_O, threshold of the outer cross-coupled pfets, OA and OB joined as one
+* diode at 1 uA a device
+xrop  0 0 VDD VDD RQOP VDD 0 atrex_slice_p
+vropi xrop.din  0 0
+vropr xrop.dref 0 0
+vropj xrop.oa xrop.ob 0
+irpo  xrop.oa 0 2u
 
 * ----------------------------------------------------------------------------
 * Latch replicas, N slice (pfet latch)
 * ----------------------------------------------------------------------------
 
-* input pair and clocked tail, CKB low
-vrgn  RGN  0 dc 1.0 ac 1
-vrdn1 RDN1 0 0
-vrdn2 RDN2 0 0
-xrnclk RTLN 0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-+ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrn1 RDN1 RGN RTLN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.4
-+ ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
-xrn2 RDN2 RGN RTLN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.4
-+ ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+* input pair and clocked tail, CKB low, OA and OB held at VDD
+xrln  VDD VDD 0 0 RQLN VDD 0 atrex_slice_n
+vrgn  xrln.din  0 dc 1.0 ac 1
+vrgnr xrln.dref xrln.din 0
+vrdn1 xrln.x1 0 0
+vrdn2 xrln.x2 0 0
+vron  xrln.oa VDD 0
+vrobn xrln.ob VDD 0
 hrn1 RNN1 0    vrdn1 1k
 hrn2 RNN  RNN1 vrdn2 -1k
 
 * V_X, inner cross-coupled pfet as a follower at 1 uA
-xrnx 0 0 RSXN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-irnx VDD RSXN 1u
+xrxn  VDD VDD 0 0 RQXN VDD 0 atrex_slice_n
+vrxni xrxn.din  VDD 0
+vrxnr xrxn.dref VDD 0
+vrxna xrxn.oa 0 0
+vrxnb xrxn.ob 0 0
+irnx  VDD xrxn.x1 1u
 
-* V_O, outer cross-coupled nfet as a diode at 1 uA
-xrno RSON RSON 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-irno VDD RSON 1u
+* V_O, outer cross-coupled nfets as one diode at 1 uA a device
+xron  VDD VDD 0 0 RQON VDD 0 atrex_slice_n
+vroni xron.din  VDD 0
+vronr xron.dref VDD 0
+vronj xron.oa xron.ob 0
+irno  VDD xron.oa 2u
 
 .control
 set num_threads=1
@@ -160,6 +177,13 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
+
+* VIN at the taps
+op
+let tap_low = v(tap1)
+let tap_high = v(tap7)
+alter vinp dc = $&tap_low
+alter vinn dc = $&tap_high
 
 op
 let cm_p = (v(xp.din) + v(xp.dref)) / 2
@@ -170,10 +194,10 @@ echo "cm_p = $&cm_p"
 echo "cm_n = $&cm_n"
 
 * replica thresholds; the drains sit halfway through the inner node's swing
-let vx_p = abs(@m.xrpx.msky130_fd_pr__nfet_01v8_lvt[vth])
-let vo_p = abs(@m.xrpo.msky130_fd_pr__pfet_01v8_lvt[vth])
-let vx_n = abs(@m.xrnx.msky130_fd_pr__pfet_01v8_lvt[vth])
-let vo_n = abs(@m.xrno.msky130_fd_pr__nfet_01v8_lvt[vth])
+let vx_p = abs(@m.xrxp.xm3.msky130_fd_pr__nfet_01v8_lvt[vth])
+let vo_p = abs(@m.xrop.xm5.msky130_fd_pr__pfet_01v8_lvt[vth])
+let vx_n = abs(@m.xrxn.xm3.msky130_fd_pr__pfet_01v8_lvt[vth])
+let vo_n = abs(@m.xron.xm5.msky130_fd_pr__nfet_01v8_lvt[vth])
 set vxp = "$&vx_p"
 set vop = "$&vo_p"
 set vxn = "$&vx_n"
@@ -188,10 +212,10 @@ alter vrdn1 dc = $&drain_n
 alter vrdn2 dc = $&drain_n
 
 op
-let id_p = abs(@m.xrp1.msky130_fd_pr__nfet_01v8_lvt[id])
-let gm_p = @m.xrp1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let id_n = abs(@m.xrn1.msky130_fd_pr__pfet_01v8_lvt[id])
-let gm_n = @m.xrn1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let id_p = abs(@m.xrlp.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let gm_p = @m.xrlp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let id_n = abs(@m.xrln.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+let gm_n = @m.xrln.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
 set idp = "$&id_p"
 set gmp = "$&gm_p"
 set idn = "$&id_n"
@@ -228,8 +252,10 @@ set gp = "$&gain_p"
 set gn = "$&gain_n"
 echo "gain_p = $gp"
 echo "gain_n = $gn"
+let tau_skew_ns = abs(tau_p - tau_n)
 echo "tau_p = $&tau_p"
 echo "tau_n = $&tau_n"
+echo "tau_skew_ns = $&tau_skew_ns"
 
 * ----------------------------------------------------------------------------
 * Node capacitances
