@@ -24,13 +24,14 @@ xpin   DIN  VIN  CSP  VDD  sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35
 xpref  DREF VREF CSP  VDD  sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35
 + ad={34*0.29} as={34*0.29} pd={2*(34+0.29)} ps={2*(34+0.29)}
 
-* diode loads; W/L sets the output common mode near 0.75 V, which keeps the
-* tap 1 pair closest to saturation at ff_hot, and WL = 4 um2 keeps their
-* mismatch near 2 mV at the input
-xlin   DIN  DIN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* diode loads; W/L = 2 holds the output common mode at 0.63 V (sf_cold) to
+* 0.70 V (fs_hot), low enough that the tap 1 pair stays saturated at fs_hot.
+* The nfet latch still decides within 2 ns at that level, and WL = 8 um2
+* keeps the load mismatch near 2 mV at the input
+xlin   DIN  DIN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * ----------------------------------------------------------------------------
 * StrongARM latch, fires on CK rising
