@@ -22,9 +22,11 @@ The problems met while drawing the array are listed below, each with its cause a
 
 **2.6 Faults met while drawing the tiles.** The first P tile left one latch gate floating, because a gate wire was joined in metal 1 to a spot that held only a via2, and it broke the via spacing where two gate wires landed side by side on one track. The first N tile drew its tail at a quarter of its width, because the finger width was divided by nf twice, and it shorted DIN to DREF where a track ran under the gate contacts of the other side's fingers. Both tiles met licon spacing errors where two guard rings of different heights shared an edge, since the generators place their tap contacts out of step. Each was fixed in the tile's own routine, and the generator traps behind them are written beside the device routine (a lone finger at L = 0.15 um has a 0.44 um pitch, and a device with gate contacts on one side only has a shorter ring on the other).
 
+**2.7 The P diode loads were widened for the tap 1 headroom.** The P slice's nfet diode loads went from 2 um to 4 um at L = 2 um (doc/slice_notes.md 3.12). The tile keeps the load row's ABBA order, two fingers a side and a shorted dummy finger at each end, and each finger is now 2 um wide instead of 1 um. The row and every row above it move up by 1 um, so the P tile is 27.8 um by 56.1 um, and the array keeps its outline of 324.7 um by 97.6 um, which the ladder column sets. The input pair, its own n-well on VDD and its dummy fingers are unchanged. `signoff run signoff/atrex_array.toml` ends SIGNOFF PASS on commit 5b2d48d, with DRC, LVS, extraction, the array row and the planted LVS fault caught.
+
 ## 3 Figures
 
-The array's nominal threshold errors on its own bench (benches/array.sp, bench bias and clocks, no mismatch, 1 mV search step) are given in the table below. The first four rows come from `signoff sim signoff/atrex_array.toml array` at commit 5b7f95d, with `--schematic` for the hand-written netlist, on the first-cut slices (P pair n-well on its source, 4 um P latch pair) and that commit's search (5 ns steps). The last four rows come from the CI run of the present tree (signoff/atrex_array.toml, extracted).
+The array's nominal threshold errors on its own bench (benches/array.sp, bench bias and clocks, no mismatch, 1 mV search step) are given in the table below. The first four rows come from `signoff sim signoff/atrex_array.toml array` at commit 5b7f95d, with `--schematic` for the hand-written netlist, on the first-cut slices (P pair n-well on its source, 4 um P latch pair) and that commit's search (5 ns steps). The last five rows come from `signoff run signoff/atrex_array.toml` on commit 5b2d48d (extracted), with the 4 um P diode loads (2.7).
 
 | corner | netlist | taps 1 to 3 (mV) | taps 4 to 7 (mV) | worst (mV) |
 |---|---|---|---|---|
@@ -32,7 +34,8 @@ The array's nominal threshold errors on its own bench (benches/array.sp, bench b
 | ff_hot | schematic, first cut | -1.5 | -0.5 to 0.5 | 1.5 |
 | tt | extracted, first routing | -4.5 | 2.5 | 4.5 |
 | ff_hot | extracted, first routing | -9.5 to -4.5 | 2.5 | 9.5 |
-| tt | extracted | -0.5 | 1.5 | 1.5 |
-| ss_cold | extracted | -0.5 | 0.5 | 0.5 |
-| sf_cold | extracted | -0.5 | 0.5 | 0.5 |
-| ff_hot | extracted | -0.5 | 1.5 | 1.5 |
+| tt | extracted | 0.5 | 1.5 | 1.5 |
+| ss_cold | extracted | 1.5 | 0.5 | 1.5 |
+| sf_cold | extracted | 0.5 | 0.5 | 0.5 |
+| ff_hot | extracted | 1.5 | 1.5 | 1.5 |
+| fs_hot | extracted | 2.5 to 3.5 | 1.5 | 3.5 |

@@ -2,39 +2,49 @@
 
 ## 1 Design
 
-Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, and its latch input pair is 8/0.5 um. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
+Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um and its latch input pair is 8/0.5 um. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
 
-Every figure below comes from the schematic with the real atrex_bias and ladder and a 200 ohm source, from a committed testbench run by `signoff sim signoff/atrex.toml BENCH --corner CORNER`, or by `signoff sim sweeps/crossings.toml BENCH --corner fs_hot` for the fs, 1.7 V, 85 C, res low crossing. Each figure names its bench and corner. The first cut also quoted load sweeps, latch offsets and regeneration times from development decks that are not kept in the project. Those figures are withdrawn, and the decision times now come from the decision bench.
+Every figure below comes from the schematic with the real atrex_bias and ladder and a 200 ohm source, from a committed testbench run by `signoff sim signoff/atrex.toml BENCH --corner CORNER`, or by `signoff sim sweeps/crossings.toml BENCH --corner fs_hot` for the fs, 1.7 V, 85 C, res low crossing before it became the lock's fifth corner. The headroom figures of section 2 and 3.12 are the exception, since the headroom bench simulates the extracted array. Each figure names its bench and corner. The first cut also quoted load sweeps, latch offsets and regeneration times from development decks that are not kept in the project. Those figures are withdrawn, and the decision times now come from the decision bench.
 
 ## 2 Slice figures
 
-The figures of the present slices are given in the table below. The noise bench holds the P slice at tap 2 and the N slice at tap 5, the headroom bench runs the whole core with VIN at each tap, and the decision bench times the P slice at tap 1 and the N slice at tap 7.
+The figures of the present slices are given in the table below. The noise and decision benches hold the P slice at tap 1 and the N slice at tap 7, each with VIN at its own tap, and run on the schematic (`signoff sim signoff/atrex.toml noise decision --corner tt,ss_cold,sf_cold,ff_hot,fs_hot`). The headroom bench runs the whole core with the extracted array and VIN at each tap (`signoff sim signoff/atrex.toml headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot`). All come from commit 5b2d48d.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot | bench |
 |---|---|---|---|---|---|---|
-| P preamp gain | 1.90 | 1.80 | 1.99 | 1.90 | 1.38 | noise |
-| N preamp gain | 3.24 | 2.90 | 3.04 | 3.54 | 3.60 | noise |
-| P noise, preamp part (mV rms) | 0.43 | 0.39 | 0.37 | 0.50 | 0.61 | noise |
-| P noise, latch part (mV rms) | 0.31 | 0.22 | 0.23 | 0.55 | 0.66 | noise |
-| P noise, total (mV rms) | 0.53 | 0.45 | 0.43 | 0.74 | 0.90 | noise |
-| N noise, preamp part (mV rms) | 0.38 | 0.36 | 0.36 | 0.41 | 0.40 | noise |
-| N noise, latch part (mV rms) | 0.14 | 0.11 | 0.11 | 0.18 | 0.17 | noise |
-| N noise, total (mV rms) | 0.41 | 0.38 | 0.38 | 0.45 | 0.43 | noise |
-| tap 1 pair VSD - VDSAT (mV) | 245 | 403 | 469 | 51 | -66 | headroom |
-| tap 7 pair VDS - VDSAT (mV) | 358 | 221 | 83 | 477 | 382 | headroom |
-| smallest tail VDS - VDSAT (mV) | 207 | 188 | 192 | 218 | 163 | headroom |
-| P decision, 1 mV (ns) | 0.83 | 1.06 | 0.72 | 0.67 | not run | decision |
-| N decision, 1 mV (ns) | 0.53 | 0.68 | 0.55 | 0.45 | not run | decision |
-| P decision, 0.1 mV (ns) | 1.00 | 1.23 | 0.88 | 0.84 | not run | decision |
-| N decision, 0.1 mV (ns) | 0.60 | 0.77 | no edge | 0.54 | not run | decision |
+| P preamp gain, tap 1 | 1.43 | 1.35 | 1.48 | 1.48 | 1.25 | noise |
+| N preamp gain, tap 7 | 3.25 | 2.89 | 2.84 | 3.55 | 3.60 | noise |
+| P output common mode (V) | 0.65 | 0.66 | 0.63 | 0.65 | 0.70 | noise |
+| P noise, preamp part (mV rms) | 0.44 | 0.40 | 0.38 | 0.49 | 0.54 | noise |
+| P noise, latch part (mV rms) | 0.35 | 0.25 | 0.26 | 0.59 | 0.61 | noise |
+| P noise, total (mV rms) | 0.56 | 0.47 | 0.46 | 0.77 | 0.82 | noise |
+| N noise, preamp part (mV rms) | 0.37 | 0.36 | 0.36 | 0.40 | 0.39 | noise |
+| N noise, latch part (mV rms) | 0.14 | 0.11 | 0.12 | 0.18 | 0.17 | noise |
+| N noise, total (mV rms) | 0.40 | 0.37 | 0.38 | 0.44 | 0.43 | noise |
+| P preamp time constant (ns) | 0.50 | 0.55 | 0.46 | 0.44 | 0.40 | noise |
+| N preamp time constant (ns) | 0.53 | 0.54 | 0.42 | 0.50 | 0.55 | noise |
+| time constant skew (ns) | 0.03 | 0.01 | 0.04 | 0.06 | 0.15 | noise |
+| tap 1 pair VSD - VDSAT (mV), extracted | 327 | 468 | 544 | 158 | 38 | headroom |
+| tap 7 pair VDS - VDSAT (mV), extracted | 374 | 236 | 93 | 496 | 401 | headroom |
+| P tail VDS - VDSAT (mV), extracted | 468 | 254 | 197 | 682 | 537 | headroom |
+| smallest tail VDS - VDSAT (mV), extracted | 200 | 181 | 197 | 211 | 155 | headroom |
+| VIN load (pF), extracted | 0.224 | 0.223 | 0.228 | 0.230 | 0.233 | headroom |
+| P decision, 1 mV (ns) | 1.23 | 1.62 | 1.07 | 1.02 | 1.12 | decision |
+| N decision, 1 mV (ns) | 0.53 | 0.68 | 0.55 | 0.45 | 0.51 | decision |
+| P decision, 0.1 mV (ns) | 1.65 | 1.93 | no edge | no edge | no edge | decision |
+| N decision, 0.1 mV (ns) | 0.60 | 0.76 | no edge | 0.53 | 0.59 | decision |
+
+The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The P slice now misses the 0.1 mV decision at three corners (3.14).
 
 The noise figures are estimates, because ngspice has no periodic noise analysis. The preamp part is the preamp's integrated .noise over its gain. The latch part is the noise of the latch input pair integrated on X1, X2, OA and OB, referred to the latch input by the integration gain ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015) and then divided by the preamp gain. The noise bench gives the formula and prints its terms.
 
 ## 3 Notes
 
-**3.1 The P preamp cannot reach a gain of 2.5.** The pfet_01v8_lvt pair at L = 0.35 um runs in moderate inversion, so a gain of 2.5 needs an nfet load overdrive near 0.45 V and an output common mode near 0.95 V. The pair's source at tap 1 sits only a few hundred millivolts above its gate, because the kit's pfet_01v8_lvt threshold moves from about 0.12 V (ff_hot) to 0.61 V (sf_cold), so no load size gives 2.5 without pushing the tap 1 pair into triode at ff_hot. With the n-well on VDD (3.3) the gain is 1.80 to 1.99 at the four corners and 1.38 at the fs_hot crossing. The loads stay at W = 2 um, L = 2 um, which hold the common mode between 0.72 V (sf_cold) and 0.76 V (ff_hot) (noise bench cm_p), above the 0.7 V floor of the nfet latch. The row stays on the pending list, and the threshold rows are held with a small latch offset instead. This holds for the pair at L = 0.35 um only. A pair at L = 1 um reaches the gain at the four corners on the schematic (3.10).
+Notes 3.1 to 3.11 were written while the noise bench held the P slice at tap 2 and the N slice at tap 5. Their gains, noise estimates and time constants are tap 2 and tap 5 figures, and their attempts were judged at tap 2. Their patches apply to the tree of their time (before commit 84447b7), whose slices and headroom replicas have since changed.
 
-**3.2 The tap 1 pair left saturation at ff_hot.** With the n-well on the source, the tap 1 pair was 91 mV short of saturation at ff_hot and 181 mV at the fs_hot crossing (headroom bench), and the gain at tap 2 fell to 1.15 (ff_hot) and 0.45 (fs_hot) (noise bench). The n-well is now on VDD (3.3), which gives 51 mV of margin at ff_hot. The fs_hot crossing is still 66 mV short and is listed in signoff/pending, with a gain of 1.38 and a noise estimate of 0.90 mV there. At the ff, 1.7 V, 85 C crossing the margin is now 31 mV (headroom bench, sweeps/crossings.toml).
+**3.1 The P preamp cannot reach a gain of 2.5.** The pfet_01v8_lvt pair at L = 0.35 um runs in moderate inversion, so a gain of 2.5 needs an nfet load overdrive near 0.45 V and an output common mode near 0.95 V. The pair's source at tap 1 sits only a few hundred millivolts above its gate, because the kit's pfet_01v8_lvt threshold moves from about 0.12 V (ff_hot) to 0.61 V (sf_cold), so no load size gives 2.5 without pushing the tap 1 pair into triode at ff_hot. With the n-well on VDD (3.3) the gain at tap 2 was 1.80 to 1.99 at the four corners and 1.38 at the fs_hot crossing. The loads of that cut (W = 2 um, L = 2 um) held the common mode between 0.72 V (sf_cold) and 0.76 V (ff_hot) (noise bench cm_p). At tap 1 the same slice read 0.70 at fs_hot, and the loads are now 4 um wide (3.12). The row stays on the pending list, and the threshold rows are held with a small latch offset instead. This holds for the pair at L = 0.35 um only. A pair at L = 1 um reaches the gain at the four corners on the schematic (3.10).
+
+**3.2 The tap 1 pair left saturation at ff_hot.** With the n-well on the source, the tap 1 pair was 91 mV short of saturation at ff_hot and 181 mV at the fs_hot crossing (headroom bench), and the gain at tap 2 fell to 1.15 (ff_hot) and 0.45 (fs_hot) (noise bench). The n-well is now on VDD (3.3), which gives 51 mV of margin at ff_hot. The fs_hot crossing was still 66 mV short on the schematic and 78 mV short on the extraction. The gain of 1.38 and noise estimate of 0.90 mV that were quoted for it there are tap 2 figures. At tap 1, where the short pair sits, the same slice gave 0.70 and 1.60 mV (noise bench at taps 1 and 7, commit 84447b7), which fails the 1 mV row. 3.12 mends it. At the ff, 1.7 V, 85 C crossing the margin is now 31 mV (headroom bench, sweeps/crossings.toml).
 
 **3.3 Recorded attempt: P pair n-well on its source or on VDD.** Tying the pair's n-well to VDD raises its threshold by the body effect, so its source sits higher for the same gate voltage. That gives the pair drain headroom at tap 1 and takes tail headroom at tap 3. Both ties were simulated on the same tree with the first cut's latch (W = 4 um), and the figures are given in the table below (noise and headroom benches, schematic, fs_hot from sweeps/crossings.toml).
 
@@ -110,4 +120,39 @@ The attempt is not kept. The longer loads lift the common mode by 40 mV to 80 mV
 
 The attempt meets the gain of 2.5 at the four lock corners on the schematic, with the tap 1 pair and the P tails saturated and the noise estimate below 0.5 mV. It also halves the fs_hot shortfall of the tap 1 pair, from 66 mV to 29 mV, but does not close it. The longer channel raises the pfet_01v8_lvt threshold, so the pair's source sits higher above VIN and the tap 1 pair gains 37 mV to 72 mV of drain headroom, which pays for the loads' higher common mode. The same rise takes 150 mV of P tail margin at sf_cold and leaves 44 mV there. The costs are the preamp time constant, which rises from 0.49 ns to 1.23 ns at tt and now exceeds the N slice's by 0.6 ns to 0.7 ns at the four corners (noise bench tau_p and tau_n), and the gate area, which grows from 11.9 um2 to 68 um2 per pair device on VIN and on each tap. The decision, threshold, ramp and power benches were not run on the attempt, and the drawn array still holds the present pair, so there are no extracted figures. The slice itself is unchanged. The attempt is not kept, because it trades the gain budget for three others of the plan. The P tail margin of 44 mV at sf_cold is below the 50 mV that the tails are sized for at ss_cold and sf_cold. The P and N time constants differ by 0.6 ns to 0.7 ns against at most 0.3 ns. The VIN load breaks its 0.5 pF budget by an estimate from gate area alone, not simulated: 2/3 WL Cox with Cox about 8.4 fF/um2 (tox 4.1 nm) gives about 0.38 pF for each P pair device on VIN, so about 1.1 pF over the three P slices, against about 0.2 pF today.
 
-**3.11 Why the L = 0.35 um pair falls short.** With both branches at the same current, the gain of a diode-loaded pair is gm_in / gm_load = (gm / I_D)_in / (gm / I_D)_load. The pair sits near weak inversion, so widening it adds little (3.9), and the gain has to come from a load overdrive, which raises the output common mode by the same amount. The tap 1 pair's drain is that common mode, and its source sits one VSG above tap 1, so the common mode may rise only as far as the pair's threshold allows. At L = 0.35 um that threshold is lowest at ff_hot and at the fs_hot crossing, where the fast pfet sets the source low while the slow nfet loads set the drain high. The n-well tie (3.3) lifted the source by the body effect, and a longer load (3.9) spent that headroom at once. Only a longer pair (3.10) raises the source enough to pay for a load overdrive that gives 2.5, at the cost of P tail margin at sf_cold, preamp speed and input capacitance. No device can be added within the 20 of a slice, so a level shift, a cascode or a common-mode feedback load is not available. The three recorded attempts (3.3, 3.9 and 3.10) therefore show the gain of 2.5 out of reach within the slice's other budgets, and the row preamp_gain_p stays unmet with its best figure of the present slice, 1.80 at ss_cold. The tap 1 pair at the fs_hot crossing stays short in all three, by 66 mV (3.3, schematic), 137 mV (3.9) and 29 mV (3.10).
+**3.11 Why the L = 0.35 um pair falls short.** With both branches at the same current, the gain of a diode-loaded pair is gm_in / gm_load = (gm / I_D)_in / (gm / I_D)_load. The pair sits near weak inversion, so widening it adds little (3.9), and the gain has to come from a load overdrive, which raises the output common mode by the same amount. The tap 1 pair's drain is that common mode, and its source sits one VSG above tap 1, so the common mode may rise only as far as the pair's threshold allows. At L = 0.35 um that threshold is lowest at ff_hot and at the fs_hot crossing, where the fast pfet sets the source low while the slow nfet loads set the drain high. The n-well tie (3.3) lifted the source by the body effect, and a longer load (3.9) spent that headroom at once. Only a longer pair (3.10) raises the source enough to pay for a load overdrive that gives 2.5, at the cost of P tail margin at sf_cold, preamp speed and input capacitance. No device can be added within the 20 of a slice, so a level shift, a cascode or a common-mode feedback load is not available. The three attempts of 3.3, 3.9 and 3.10 therefore showed the gain of 2.5 out of reach at tap 2 within the slice's other budgets. The row is now taken at tap 1, where three further attempts show the same (3.13). The tap 1 pair at the fs_hot crossing stays short in all three, by 66 mV (3.3, schematic), 137 mV (3.9) and 29 mV (3.10).
+
+**3.12 The noise row failed at tap 1 at fs_hot.** With the noise bench moved to tap 1 and tap 7 (commit 84447b7), the P slice of that tree gave a gain of 0.70 and 1.60 mV of noise at fs_hot, against the 1 mV row, and the tap 1 pair was 78 mV short of saturation on the extraction (headroom bench). At fs the fast pfet pair sets its source low while the slow nfet loads set its drain high. The pair's L stays at 0.35 um and its W at 34 um, which the pair sigma of 4.5 mV needs. The fix widens the nfet diode loads from 2 um to 4 um at L = 2 um, which lowers the output common mode by about 120 mV at fs_hot (0.82 V to 0.70 V, noise bench cm_p) and so saturates the pair. Lowering the P tail current would lower the common mode less for the same loss of gain, and would slow the P preamp further. The lower common mode costs the nfet latch speed, and the P decision at 1 mV rises from 1.06 ns to 1.62 ns at ss_cold (decision bench), inside 2 ns. A wider latch input pair would lower the latch part of the noise, but it slows the decision at ss_cold further, so the 8 um pair is kept. The patch is sweeps/attempts/tap1_wide_loads.patch, made against commit 84447b7 and kept as commit 5b2d48d. Its figures at five corners are in the first column of the table of 3.13, from a copy of commit 84447b7 with the patch applied and the benches run as `make attempt-NAME` runs them (schematic, build/attempts/tap1_wide_loads.log), and the figures of the present slice on the extracted array are in section 2. The tap 1 pair keeps 44 mV at fs_hot on the schematic and 38 mV on the extraction. The P gain at tap 1 falls at tt, ss_cold and sf_cold, from 1.85, 1.78 and 1.97 to 1.43, 1.35 and 1.48, and rises at fs_hot from 0.70 to 1.25, since the pair is no longer in triode there. The P tail margin is unchanged (197 mV at sf_cold), and the VIN load is 0.23 pF on the extraction.
+
+**3.13 Recorded attempts on the P gain at tap 1.** Three attempts aimed at the gain of 2.5 were made against the present tree (commit 5b2d48d) and run by `make attempt-NAME` on the schematic at the five corners of the lock (noise, headroom and startup benches, build/attempts/NAME.log). tap1_long_loads narrows and lengthens the loads to 2/3 um. tap1_wide_pair doubles the pair to 68 um and narrows the loads to 3 um. tap1_half_tail halves the P tail to 10 uA and narrows the loads to 1.5 um. Their figures are given in the table below, with the kept loads of 3.12 for comparison.
+
+| figure | attempt | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| P preamp gain, tap 1 | tap1_wide_loads (kept) | 1.43 | 1.35 | 1.48 | 1.48 | 1.25 |
+| P preamp gain, tap 1 | tap1_long_loads | 2.08 | 2.05 | 2.24 | 1.18 | 0.31 |
+| P preamp gain, tap 1 | tap1_wide_pair | 1.71 | 1.62 | 1.80 | 1.67 | 1.03 |
+| P preamp gain, tap 1 | tap1_half_tail | 1.75 | 1.68 | 1.86 | 1.68 | 0.95 |
+| tap 1 pair VSD - VDSAT (mV) | tap1_wide_loads (kept) | 333 | 476 | 549 | 160 | 44 |
+| tap 1 pair VSD - VDSAT (mV) | tap1_long_loads | 192 | 364 | 423 | -19 | -135 |
+| tap 1 pair VSD - VDSAT (mV) | tap1_wide_pair | 275 | 423 | 493 | 99 | -12 |
+| tap 1 pair VSD - VDSAT (mV) | tap1_half_tail | 265 | 411 | 483 | 92 | -23 |
+| P tail VDS - VDSAT (mV) | tap1_wide_loads (kept) | 469 | 255 | 198 | 682 | 538 |
+| P tail VDS - VDSAT (mV) | tap1_long_loads | 453 | 245 | 187 | 643 | 454 |
+| P tail VDS - VDSAT (mV) | tap1_wide_pair | 503 | 285 | 229 | 718 | 572 |
+| P tail VDS - VDSAT (mV) | tap1_half_tail | 497 | 280 | 223 | 712 | 564 |
+| P noise, total (mV rms) | tap1_wide_loads (kept) | 0.56 | 0.47 | 0.46 | 0.77 | 0.82 |
+| P noise, total (mV rms) | tap1_long_loads | 0.46 | 0.37 | 0.36 | 1.10 | 3.50 |
+| P noise, total (mV rms) | tap1_wide_pair | 0.48 | 0.40 | 0.38 | 0.71 | 0.98 |
+| P noise, total (mV rms) | tap1_half_tail | 0.56 | 0.47 | 0.45 | 0.79 | 1.18 |
+| time constant skew (ns) | tap1_wide_loads (kept) | 0.03 | 0.01 | 0.04 | 0.06 | 0.15 |
+| time constant skew (ns) | tap1_long_loads | 0.09 | 0.18 | 0.18 | 0.17 | no figure |
+| time constant skew (ns) | tap1_wide_pair | 0.07 | 0.15 | 0.16 | 0.02 | 0.22 |
+| time constant skew (ns) | tap1_half_tail | 0.15 | 0.23 | 0.23 | 0.05 | 0.20 |
+| VIN load (pF) | tap1_wide_loads (kept) | 0.13 | 0.13 | 0.14 | 0.14 | 0.14 |
+| VIN load (pF) | tap1_wide_pair | 0.20 | 0.20 | 0.22 | 0.20 | 0.23 |
+
+None reaches 2.5 at any corner. The highest gain, 2.24 at sf_cold, comes from the longest loads, which lift the common mode and put the tap 1 pair 135 mV into triode at fs_hot, where the gain falls to 0.31 and the noise estimate rises to 3.5 mV. At fs_hot the noise bench finds no -3 dB point for that attempt, so it gives no time constant there and `make attempt-tap1_long_loads` ends with its failure message. The wider pair and the halved tail each gain less than 0.45 at the cold corners, because the pair already runs near weak inversion, and both leave the tap 1 pair short at fs_hot. With the tap 1 pair saturated at fs_hot, the gain there cannot exceed what the load overdrive left by its drain headroom allows, about 1.25 (3.11). The three attempts therefore show the gain of 2.5 out of reach at tap 1 within the slice's 20 devices and L = 0.35 um. preamp_gain_p stays unmet, with its best worst-corner figure of 1.25 at fs_hot from the kept slice. The VIN loads were 0.13 pF to 0.21 pF for tap1_long_loads and 0.13 pF to 0.15 pF for tap1_half_tail.
+
+**3.14 The P slice misses the 0.1 mV decision at sf_cold, ff_hot and fs_hot.** With VIN 0.1 mV above tap 1 the P slice decides low at those corners, so Q never rises and the decision bench prints no edge (1e9 ns). The lower preamp gain at tap 1 (3.12) leaves more of the latch's own systematic offset at the input. The array bench gives the size of the whole nominal error, at most 3.5 mV on the extracted array at fs_hot (taps 1 and 3, `signoff run signoff/atrex_array.toml`), inside the 6 mV budget. The 0.1 mV figure carries no row. A threshold run of 4 mismatch samples on the extracted array at fs_hot (`signoff sim signoff/atrex.toml threshold --corner fs_hot --samples 4 -j 2`), run once as a check and not as the row's 20 samples, gave a largest |mean| + 3 sigma of 23.6 mV at tap 1, 16.7 mV at tap 2 and 24.6 mV at tap 3, against 17.6 mV at worst over taps 4 to 7.
+
+**3.15 Bench replicas follow the slice netlists.** The noise bench's latch replicas and the headroom bench's tail and pair replicas used to copy the slice devices' sizes into the decks, so a resize could leave a bench behind. Each replica is now a whole instance of atrex_slice_p or atrex_slice_n, with controlled sources on its inner nodes that set the device it stands for and hold the others off. On the tree before the change, at tap 2 and fs_hot, the latch terms moved by less than 3 % (gamma of the N latch pair 0.878 to 0.904) and the input noise from 0.9003 mV to 0.8998 mV, and every headroom figure was unchanged to the digits printed.
