@@ -26,7 +26,6 @@ let supply = op1.supply_level
 let half_supply = supply / 2
 set half = "$&half_supply"
 
-
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------

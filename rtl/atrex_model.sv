@@ -24,6 +24,8 @@ module atrex_model #(
     parameter real OFFSET_7 = 0.0,
 
     // Slice timing (ns), typical corner
+    parameter real T_SAMPLE_P = 0.56,   // CLK rising to the sampling instant, taps 1 to 3
+    parameter real T_SAMPLE_N = 0.25,   // same, taps 4 to 7
     parameter real T_FIRE     = 0.87,   // CLK rising to the latch firing edge
     parameter real T_DECIDE_P = 0.83,   // firing edge to Q, 1 mV input, taps 1 to 3
     parameter real T_DECIDE_N = 0.53,   // same, taps 4 to 7
@@ -64,6 +66,15 @@ module atrex_model #(
         endcase
     endfunction
 
+    // The slices sample after CLK rising, never before it
+    initial
+        if (T_SAMPLE_P < 0.0 || T_SAMPLE_N < 0.0)
+            $fatal(1, "T_SAMPLE_P and T_SAMPLE_N must not be negative");
+
+    function automatic real sample_delay(input int k);
+        return (k <= 3) ? T_SAMPLE_P : T_SAMPLE_N;
+    endfunction
+
     // Decision time after CLK rising
     // The latch takes TAU_REGEN longer for every factor e below 1 mV at its
     // input. A slice with exactly zero input never decides, and its output
@@ -81,13 +92,16 @@ module atrex_model #(
         real difference;
         real delay;
 
+        // A decision due before the sampling instant lands at that instant.
         always @(posedge CLK) begin
+            #(sample_delay(k));
             difference = VIN - threshold(k);
             if ((VDD - VSS) < SUPPLY_MIN) begin
                 therm[k] = 1'bx;
             end else if (difference != 0.0) begin
-                delay = decision_delay(k, (difference > 0.0) ? difference : -difference);
-                #(delay);
+                delay = decision_delay(k, (difference > 0.0) ? difference : -difference) - sample_delay(k);
+                if (delay > 0.0)
+                    #(delay);
                 if (CLK === 1'b1)
                     therm[k] = (difference > 0.0);
             end

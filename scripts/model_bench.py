@@ -9,8 +9,9 @@ Usage: model_bench.py model|ladder
 Both modes run where signoff starts a command bench (the project's root),
 with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_VRL
 and SIGNOFF_VRH set. model loads the ladder taps and slice offsets of the
-drawn array into the model and compares the model's thresholds with the
-core's. ladder loads the taps alone and runs a code-density test.
+drawn array and the core's sampling delays into the model, and compares
+the model's thresholds and its flips on fast ramps with the core's. ladder
+loads the taps alone and runs a code-density test.
 """
 
 import math
@@ -29,12 +30,24 @@ CODES = 8
 SEARCH = "threshold_search.sp"
 ARRAY_DECK = "benches/array.sp"
 CORE_DECK = "benches/threshold.sp"
+APERTURE_DECK = "benches/aperture.sp"
 MODEL_SOURCES = ["rtl/atrex_model.sv", "rtl/atrex_encoder.sv"]
 
 # No mismatch here, so the first bracket is narrowed to +-8 mV in 4
 # halvings (1 mV), and the search's wide retry still catches a result at
 # the bracket's edge.
 SEARCH_SETTINGS = {"search_window": 0.008, "search_halvings": 4, "search_repeat": 0}
+
+# The model samples at the mean of the rising and falling ramps that start
+# one LSB from the threshold, so the full-scale ramps are left out here.
+APERTURE_SETTINGS = {"aperture_full": 0}
+APERTURE_FIGURES = ["delay_p_rise_ns", "delay_p_fall_ns", "delay_n_rise_ns", "delay_n_fall_ns",
+                    "threshold_p_mv", "threshold_n_mv", "search_ok"]
+CROSSINGS = ["p_rise", "p_fall", "n_rise", "n_fall"]
+RAMP_SLOPE = 0.063
+
+# ngspice processes of one bench at a time
+WIDTH = 2
 
 RAMP_SAMPLES = 4000
 SEARCH_HALVINGS = 12
@@ -140,16 +153,17 @@ def kit_cells(text, names):
     return [line for name in names for line in found[name]]
 
 
-def compose(title, settings, deck, search):
+def compose(title, settings, deck, search, control=()):
     """A whole deck: title, corner header, signoff's cells, the kit cells
-    that the body uses, and the body of a project deck."""
+    that the body uses, control lines to run first, and the body of a
+    project deck."""
     netlist = read(settings["netlist"])
     body = expand(os.path.join(ROOT, deck), subcircuit_names(netlist), search)
     names = sorted({name for line in body if not line.lstrip().startswith("*")
                     for name in KIT_CELL.findall(line)})
     cells = kit_cells(read(settings["kit"]), names) if names else []
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
-    return "\n".join(lines + cells + body + [".end", ""])
+    return "\n".join(lines + cells + list(control) + body + [".end", ""])
 
 
 def tap_control():
@@ -160,11 +174,12 @@ def tap_control():
     return lines
 
 
+def settings_control(settings):
+    return [".control"] + [f"set {name} = {value}" for name, value in settings.items()] + [".endc"]
+
+
 def search_control():
-    lines = [".control"]
-    lines += [f"set {name} = {value}" for name, value in SEARCH_SETTINGS.items()]
-    lines += [".endc", f".include {os.path.join(ROOT, 'benches', SEARCH)}"]
-    return lines
+    return settings_control(SEARCH_SETTINGS) + [f".include {os.path.join(ROOT, 'benches', SEARCH)}"]
 
 
 # ----------------------------------------------------------------------------
@@ -202,11 +217,34 @@ def stop(runs):
         stream.close()
 
 
-def ngspice(folder, name, text):
+def run_all(folder, commands, width=WIDTH):
+    """Logs of named runs, at most width of them at a time, in the order
+    given; the first failure stops the others."""
+    waiting = list(commands.items())
+    running = []
+    logs = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < width:
+                name, command = waiting.pop(0)
+                running.append((name, start(command, folder, f"{name}.log")))
+            name, run = running.pop(0)
+            logs[name] = finish(run, folder)
+    except BenchError:
+        stop([run for _, run in running])
+        raise
+    return logs
+
+
+def write_deck(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as stream:
         stream.write(text)
-    return start(["ngspice", "-b", path], folder, f"{name}.log")
+    return ["ngspice", "-b", path]
+
+
+def ngspice(folder, name, text):
+    return start(write_deck(folder, name, text), folder, f"{name}.log")
 
 
 def icarus(folder, name, top, parameters, plusargs=()):
@@ -283,11 +321,41 @@ def density(counts, start, stop, vrl, vrh):
     return dnl, inl
 
 
-def model_parameters(settings, fractions, offsets):
+def aperture_results(text, vrl, vrh):
+    """The core's four ramp delays (ns) and its static thresholds of taps 1
+    and 7 (V) from the aperture deck's log."""
+    values = figures(text, APERTURE_FIGURES, "aperture.log")
+    if values[-1] != 1:
+        raise BenchError("aperture.log: a search ended at its bracket's edge (search_ok = 0)")
+    lsb = (vrh - vrl) / CODES
+    levels = [vrl + lsb + values[4] / 1e3, vrl + 7 * lsb + values[5] / 1e3]
+    return values[:4], levels
+
+
+def sample_delays(delays):
+    """T_SAMPLE_P and T_SAMPLE_N (ns), each the mean of its slice's rising
+    and falling ramps, from the aperture figures in the order of
+    APERTURE_FIGURES."""
+    p_rise, p_fall, n_rise, n_fall = delays[:4]
+    samples = ((p_rise + p_fall) / 2, (n_rise + n_fall) / 2)
+    if min(samples) < 0:
+        raise BenchError(f"a sampling delay before CLK rising ({samples[0]:.4f} ns, {samples[1]:.4f} ns), "
+                         "which the model does not take")
+    return samples
+
+
+def worst_crossing_ps(model, core):
+    """Largest |model - core| flip time of the ramps (ns in, ps out)."""
+    return max(abs(a - b) for a, b in zip(model, core, strict=True)) * 1e3
+
+
+def model_parameters(settings, fractions, offsets, samples=None):
     parameters = {"SUPPLY": settings["vdd"], "LOW_REF": settings["vrl"], "HIGH_REF": settings["vrh"]}
     for tap in range(1, TAPS + 1):
         parameters[f"TAP_{tap}"] = fractions[tap - 1]
         parameters[f"OFFSET_{tap}"] = offsets[tap - 1]
+    if samples is not None:
+        parameters["T_SAMPLE_P"], parameters["T_SAMPLE_N"] = samples
     return parameters
 
 
@@ -306,32 +374,36 @@ def model_bench(settings):
     folder = settings["dir"]
     errors = [f"error_t{tap}_mv" for tap in range(1, TAPS + 1)]
 
-    # ladder, then the array's and the core's searches side by side
+    # ladder, then the array's and the core's searches and the core's ramps
     taps = ladder_taps(settings)
-    decks = {"array": compose("Atrex array thresholds, bench bias and clocks", settings, ARRAY_DECK,
+    decks = {"core": compose("Atrex core thresholds", settings, CORE_DECK, search_control()),
+             "array": compose("Atrex array thresholds, bench bias and clocks", settings, ARRAY_DECK,
                               search_control()),
-             "core": compose("Atrex core thresholds", settings, CORE_DECK, search_control())}
-    runs = []
-    try:
-        for name, text in decks.items():
-            runs.append(ngspice(folder, name, text))
-        array_log, core_log = (finish(run, folder) for run in runs)
-    except BenchError:
-        stop(runs)
-        raise
+             "aperture": compose("Atrex core sampling instants", settings, APERTURE_DECK, [],
+                                 settings_control(APERTURE_SETTINGS))}
+    logs = run_all(folder, {name: write_deck(folder, name, text) for name, text in decks.items()})
     vrl, vrh = settings["vrl"], settings["vrh"]
-    array_levels = search_thresholds(figures(array_log, errors, "array.log"), vrl, vrh)
-    core_levels = search_thresholds(figures(core_log, errors, "core.log"), vrl, vrh)
+    array_levels = search_thresholds(figures(logs["array"], errors, "array.log"), vrl, vrh)
+    core_levels = search_thresholds(figures(logs["core"], errors, "core.log"), vrl, vrh)
+    core_crossings, ramp_levels = aperture_results(logs["aperture"], vrl, vrh)
+    samples = sample_delays(core_crossings)
 
     # model
     fractions = tap_fractions(taps, vrl, vrh)
     offsets = slice_offsets(array_levels, taps)
-    parameters = model_parameters(settings, fractions, offsets)
-    parameters["HALVINGS"] = SEARCH_HALVINGS
+    parameters = model_parameters(settings, fractions, offsets, samples)
+    parameters.update({"HALVINGS": SEARCH_HALVINGS, "RAMPS": 1, "RAMP_SLOPE": RAMP_SLOPE,
+                       "LEVEL_1": ramp_levels[0], "LEVEL_7": ramp_levels[1]})
     log = icarus(folder, "search", "atrex_model_search", parameters)
     model = figures(log, [f"model_t{tap}_v" for tap in range(1, TAPS + 1)], "search.log")
+    model_crossings = figures(log, [f"model_cross_{name}_ns" for name in CROSSINGS], "search.log")
 
-    lines = [f"threshold_delta_mv = {worst_delta_mv(model, core_levels):.3f}"]
+    lines = [f"threshold_delta_mv = {worst_delta_mv(model, core_levels):.3f}",
+             f"crossing_delta_ps = {worst_crossing_ps(model_crossings, core_crossings):.1f}",
+             f"t_sample_p_ns = {samples[0]:.4f}",
+             f"t_sample_n_ns = {samples[1]:.4f}"]
+    for name, model_time, core_time in zip(CROSSINGS, model_crossings, core_crossings):
+        lines += [f"model_cross_{name}_ns = {model_time:.4f}", f"core_cross_{name}_ns = {core_time:.4f}"]
     for tap in range(TAPS):
         lines += [f"tap_t{tap + 1}_v = {taps[tap]:.6f}",
                   f"offset_t{tap + 1}_mv = {offsets[tap] * 1e3:.3f}",

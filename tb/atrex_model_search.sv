@@ -22,7 +22,16 @@ module atrex_model_search #(
     parameter real OFFSET_5  = 0.0,
     parameter real OFFSET_6  = 0.0,
     parameter real OFFSET_7  = 0.0,
-    parameter int  HALVINGS  = 12
+    parameter real T_SAMPLE_P = 0.56,
+    parameter real T_SAMPLE_N = 0.25,
+    parameter int  HALVINGS  = 12,
+
+    // Ramp searches of taps 1 and 7, run when RAMPS is 1. Each ramp crosses
+    // LEVEL_1 or LEVEL_7 (V) at RAMP_SLOPE (V/ns).
+    parameter int  RAMPS      = 0,
+    parameter real RAMP_SLOPE = 0.063,
+    parameter real LEVEL_1    = 0.6,
+    parameter real LEVEL_7    = 1.2
 );
 
     localparam real PERIOD = 20.0;
@@ -37,7 +46,8 @@ module atrex_model_search #(
         .TAP_5 (TAP_5), .TAP_6 (TAP_6), .TAP_7 (TAP_7),
         .OFFSET_1 (OFFSET_1), .OFFSET_2 (OFFSET_2), .OFFSET_3 (OFFSET_3),
         .OFFSET_4 (OFFSET_4), .OFFSET_5 (OFFSET_5), .OFFSET_6 (OFFSET_6),
-        .OFFSET_7 (OFFSET_7)
+        .OFFSET_7 (OFFSET_7),
+        .T_SAMPLE_P (T_SAMPLE_P), .T_SAMPLE_N (T_SAMPLE_N)
     ) dut (
         .VDD   (SUPPLY),
         .VSS   (0.0),
@@ -71,10 +81,61 @@ module atrex_model_search #(
         code = {d2, d1, d0};
     endtask
 
+    // One conversion of a ramp
+    // The ramp crosses level at cross_at (ns) after the sampling edge, and VIN
+    // follows it in 1 ps steps from the falling edge before that edge until
+    // 3 ns after it, which covers every sampling instant.
+    localparam real RAMP_STEP = 0.001;
+    localparam int  RAMP_STEPS = 13000;
+
+    task automatic ramp_convert(input real level, input real slope, input real cross_at, output int code);
+        real crossing;
+        @(negedge clk);
+        crossing = $realtime + PERIOD / 2.0 + cross_at;
+        for (int step = 0; step < RAMP_STEPS; step++) begin
+            vin = level + slope * ($realtime - crossing);
+            #(RAMP_STEP);
+        end
+        @(posedge clk);
+        #1;
+        if ((^{d2, d1, d0}) === 1'bx) begin
+            $display("error: unknown code on a ramp across %.6f V", level);
+            $finish;
+        end
+        code = {d2, d1, d0};
+    endtask
+
+    // Crossing time of a ramp (ns after CLK rising) at which the decision
+    // of a tap flips. A rising ramp that crosses before the sampling instant
+    // reads high, a falling one low.
+    localparam real CROSS_EARLY = -1.2;
+    localparam real CROSS_LATE  = 1.8;
+
+    task automatic ramp_search(input int tap, input real level, input bit rising, output real found);
+        real early, late, cross_at;
+        int  code;
+        early = CROSS_EARLY;
+        late = CROSS_LATE;
+        for (int step = 0; step < HALVINGS; step++) begin
+            cross_at = (early + late) / 2.0;
+            ramp_convert(level, rising ? RAMP_SLOPE : -RAMP_SLOPE, cross_at, code);
+            if ((code >= tap) == rising)
+                early = cross_at;
+            else
+                late = cross_at;
+        end
+        found = (early + late) / 2.0;
+        if (early == CROSS_EARLY || late == CROSS_LATE) begin
+            $display("error: the ramp across tap %0d flips outside %.1f ns to %.1f ns", tap,
+                     CROSS_EARLY, CROSS_LATE);
+            $finish;
+        end
+    endtask
+
     // Search
     // Each bracket runs half an LSB either side of the ideal tap, so the
     // neighbouring thresholds stay out of it unless one moves by 50 mV.
-    real lsb, below, above, middle;
+    real lsb, below, above, middle, found;
     int  code;
 
     initial begin
@@ -107,6 +168,17 @@ module atrex_model_search #(
                     below = middle;
             end
             $display("model_t%0d_v = %.7f", tap, (below + above) / 2.0);
+        end
+
+        if (RAMPS == 1) begin
+            ramp_search(1, LEVEL_1, 1'b1, found);
+            $display("model_cross_p_rise_ns = %.4f", found);
+            ramp_search(1, LEVEL_1, 1'b0, found);
+            $display("model_cross_p_fall_ns = %.4f", found);
+            ramp_search(7, LEVEL_7, 1'b1, found);
+            $display("model_cross_n_rise_ns = %.4f", found);
+            ramp_search(7, LEVEL_7, 1'b0, found);
+            $display("model_cross_n_fall_ns = %.4f", found);
         end
         $finish;
     end

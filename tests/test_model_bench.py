@@ -79,6 +79,62 @@ def test_model_parameters_carry_offsets_in_volts():
     assert parameters["OFFSET_7"] == pytest.approx(0.006)
 
 
+def test_model_parameters_carry_sampling_delays():
+    settings = {"vdd": 1.8, "vrl": 0.5, "vrh": 1.3}
+    parameters = model_bench.model_parameters(settings, [0.125] * 7, [0.0] * 7, (0.55, 0.2))
+    assert (parameters["T_SAMPLE_P"], parameters["T_SAMPLE_N"]) == (0.55, 0.2)
+    assert "T_SAMPLE_P" not in model_bench.model_parameters(settings, [0.125] * 7, [0.0] * 7)
+
+
+# ----------------------------------------------------------------------------
+# Sampling delays
+# ----------------------------------------------------------------------------
+
+APERTURE_LOG = """threshold_p_mv = -9.375000e-02
+threshold_n_mv = 8.437500e-01
+delay_p_rise_ns = 6.000000e-01
+delay_p_fall_ns = 5.000000e-01
+delay_n_rise_ns = 3.000000e-01
+delay_n_fall_ns = 1.000000e-01
+delay_p_ns = 5.500000e-01
+search_ok = 1.000000e+00
+"""
+
+
+def test_aperture_results():
+    crossings, levels = model_bench.aperture_results(APERTURE_LOG, 0.5, 1.3)
+    assert crossings == [0.6, 0.5, 0.3, 0.1]
+    assert levels == pytest.approx([0.59990625, 1.20084375])
+
+
+def test_aperture_search_at_its_edge_fails():
+    with pytest.raises(model_bench.BenchError, match="search_ok"):
+        model_bench.aperture_results(APERTURE_LOG.replace("search_ok = 1.0", "search_ok = 0.0"), 0.5, 1.3)
+
+
+def test_aperture_log_without_a_direction_fails():
+    text = APERTURE_LOG.replace("delay_n_fall_ns = 1.000000e-01\n", "")
+    with pytest.raises(model_bench.BenchError, match="delay_n_fall_ns"):
+        model_bench.aperture_results(text, 0.5, 1.3)
+
+
+def test_sample_delays_are_the_mean_of_each_slice():
+    assert model_bench.sample_delays([0.6, 0.5, 0.3, 0.1]) == pytest.approx((0.55, 0.2))
+    assert model_bench.sample_delays([0.3, 0.1, 0.6, 0.5]) == pytest.approx((0.2, 0.55))
+
+
+def test_sample_delay_before_the_clock_fails():
+    with pytest.raises(model_bench.BenchError, match="before CLK rising"):
+        model_bench.sample_delays([0.6, 0.5, 0.1, -0.3])
+
+
+def test_worst_crossing_in_ps_either_sign_and_order():
+    core = [0.6, 0.5, 0.3, 0.1]
+    assert model_bench.worst_crossing_ps([0.61, 0.5, 0.3, 0.1], core) == pytest.approx(10.0)
+    assert model_bench.worst_crossing_ps([0.6, 0.5, 0.3, 0.08], core) == pytest.approx(20.0)
+    assert model_bench.worst_crossing_ps(core, [0.6, 0.5, 0.3, 0.08]) == pytest.approx(20.0)
+
+
 # ----------------------------------------------------------------------------
 # Code density
 # ----------------------------------------------------------------------------
@@ -186,6 +242,15 @@ def test_compose_takes_the_netlist_cells(monkeypatch):
     assert lines[-1] == ".end"
 
 
+def test_compose_puts_control_lines_before_the_body(monkeypatch):
+    monkeypatch.setattr(model_bench, "ROOT", CASES)
+    settings = {"header": "header.spice", "netlist": case("netlist.spice"), "kit": case("kit.spice")}
+    control = model_bench.settings_control({"aperture_full": 0})
+    assert control == [".control", "set aperture_full = 0", ".endc"]
+    lines = model_bench.compose("Title line", settings, "deck.sp", [], control).splitlines()
+    assert lines.index("set aperture_full = 0") < lines.index("vsig sig 0 dc 0.9")
+
+
 # ----------------------------------------------------------------------------
 # Corner and runs
 # ----------------------------------------------------------------------------
@@ -240,6 +305,23 @@ def test_stop_ends_a_run_left_going(tmp_path):
     assert run[0].poll() is not None
 
 
+def test_run_all_keeps_names_and_width(tmp_path):
+    # each run notes how many runs were going when it started
+    note = "ls {0} | grep -c going > {0}/count_$0; touch {0}/going_$0; sleep 0.3; rm {0}/going_$0; echo $0"
+    commands = {name: ["sh", "-c", note.format(tmp_path), name] for name in ("a", "b", "c")}
+    logs = model_bench.run_all(str(tmp_path), commands, width=2)
+    assert logs == {"a": "a\n", "b": "b\n", "c": "c\n"}
+    counts = sorted(int((tmp_path / f"count_{name}").read_text()) for name in "abc")
+    assert max(counts) <= 1
+
+
+def test_run_all_stops_the_others_on_a_failure(tmp_path):
+    commands = {"bad": ["sh", "-c", "exit 2"], "long": ["sleep", "30"], "never": ["sh", "-c", "echo no"]}
+    with pytest.raises(model_bench.BenchError, match="status 2"):
+        model_bench.run_all(str(tmp_path), commands, width=2)
+    assert not (tmp_path / "never.log").exists()
+
+
 # ----------------------------------------------------------------------------
 # Model testbenches in Icarus
 # ----------------------------------------------------------------------------
@@ -266,3 +348,29 @@ def test_model_density_sees_a_low_tap(tmp_path):
     counts = model_bench.ramp_counts(str(tmp_path), fractions, 0.5, 1.3, 1.8)
     assert counts == [500, 500, 450, 550, 500, 500, 500, 500]
     assert model_bench.density(counts, 0.5, 1.3, 0.5, 1.3) == pytest.approx((0.1, 0.1))
+
+
+def test_model_ramps_flip_at_the_sampling_delays(tmp_path):
+    parameters = nominal(T_SAMPLE_P=0.5, T_SAMPLE_N=0.2, HALVINGS=12, RAMPS=1, RAMP_SLOPE=0.063,
+                         LEVEL_1=0.6, LEVEL_7=1.2)
+    log = model_bench.icarus(str(tmp_path), "search", "atrex_model_search", parameters)
+    names = [f"model_cross_{name}_ns" for name in model_bench.CROSSINGS]
+    found = model_bench.figures(log, names, "search.log")
+    assert found == pytest.approx([0.5, 0.5, 0.2, 0.2], abs=2e-3)
+
+
+def test_model_ramps_move_with_a_threshold_off_the_level(tmp_path):
+    # the ramps cross 1 mV above threshold 1 and below threshold 7, 15.9 ps
+    # from the model's threshold at 63 mV/ns
+    parameters = nominal(T_SAMPLE_P=0.5, T_SAMPLE_N=0.2, HALVINGS=12, RAMPS=1, RAMP_SLOPE=0.063,
+                         LEVEL_1=0.601, LEVEL_7=1.199)
+    log = model_bench.icarus(str(tmp_path), "search", "atrex_model_search", parameters)
+    names = [f"model_cross_{name}_ns" for name in model_bench.CROSSINGS]
+    found = model_bench.figures(log, names, "search.log")
+    shift = 1e-3 / 0.063
+    assert found == pytest.approx([0.5 + shift, 0.5 - shift, 0.2 - shift, 0.2 + shift], abs=2e-3)
+
+
+def test_model_with_a_negative_sampling_delay_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.icarus(str(tmp_path), "search", "atrex_model_search", nominal(T_SAMPLE_N=-0.1))
