@@ -198,8 +198,8 @@ end
 * Figures
 * ----------------------------------------------------------------------------
 
-* The model samples at the mean of the two directions, and the row takes
-* the worse direction's skew.
+* The model samples at the mean of the two directions, and skew_ns is the
+* worse direction's skew.
 let threshold_p_mv = (threshold[0] - low_ref - lsb) * 1e3
 let threshold_n_mv = (threshold[1] - low_ref - 7 * lsb) * 1e3
 let delay_p_rise_ns = delay[0] * 1e9
