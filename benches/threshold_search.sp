@@ -3,26 +3,82 @@
 * ============================================================================
 
 * The including deck defines the source vsig, which sets VIN, a single
-* sampling edge at 0.3 ns, and outputs t1 to t7. Each step reads its
-* decision at 3.3 ns, about 0.7 ns after the slowest decision at 0.1 mV:
-* clock edge 0.4 ns, t_ck 0.95 ns (clkgen bench) and latch 1.23 ns (decision
-* bench, P slice), both at ss_cold. The edge comes early because every
-* step starts from its operating point, so time before it buys nothing.
-* Each step changes only vsig with alter and runs a fresh transient, with
-* no reset, so the mismatch sample stays the same for every step. Working vectors live in the const plot, which every
-* transient plot sees.
+* sampling edge at 0.3 ns, and outputs t1 to t7. The edge comes early
+* because every step starts from its operating point, so time before it
+* buys nothing. Each step changes only vsig with alter and runs a fresh
+* transient, with no reset, so the mismatch sample stays the same for every
+* step. Working vectors live in the const plot, which every transient plot
+* sees.
 
 .control
 set num_threads=1
-save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vrl) v(vrh) v(vdd)
+
+* Almost every operating point here fails 100 plain Newton iterations and
+* then converges by gmin stepping, which starts afresh, so noopiter goes
+* straight to it. KLU factors this matrix in about half the time of the
+* default solver.
+option noopiter klu
+
+save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(vrl) v(vrh) v(vdd) v(xdut.xarray.xslice1_qb) v(xdut.xarray.xslice1.qb) v(xdut.xslice1_qb) v(xdut.xslice1.qb)
 op
 let low_level = v(vrl)
 let high_level = v(vrh)
 let supply_level = v(vdd)
+
+* ----------------------------------------------------------------------------
+* Decision check
+* ----------------------------------------------------------------------------
+
+* A step reads its slice only once T and the complement QB beside it stand
+* at opposite valid levels (10 % and 90 % of VDD), so an undecided latch is
+* never read. Both rest at one rail while the clock is low. QB has a flat
+* name in an extraction (xslice1_qb), and the slices sit in the core
+* (xdut.xarray) or stand alone (xdut), which the operating point shows.
+* signoff renames a schematic probe of an extracted xdut to its flat name,
+* so the flat forms are tried last and win.
+let slices_found = 0
+set probe = "$?&xdut.xarray.xslice1.qb"
+if $probe > 0
+  set slice_prefix = xdut.xarray.xslice
+  set slice_separator = "."
+  let slices_found = 1
+end
+set probe = "$?&xdut.xslice1.qb"
+if $probe > 0
+  set slice_prefix = xdut.xslice
+  set slice_separator = "."
+  let slices_found = 1
+end
+set probe = "$?&xdut.xarray.xslice1_qb"
+if $probe > 0
+  set slice_prefix = xdut.xarray.xslice
+  set slice_separator = "_"
+  let slices_found = 1
+end
+set probe = "$?&xdut.xslice1_qb"
+if $probe > 0
+  set slice_prefix = xdut.xslice
+  set slice_separator = "_"
+  let slices_found = 1
+end
+if slices_found < 1
+  echo "threshold search: no slice complement QB found, so no decision can be checked"
+  quit
+end
+
 setplot const
 let low_ref = op1.low_level
 let lsb = (op1.high_level - low_ref) / 8
-let half_supply = op1.supply_level / 2
+let high_mark = 0.9 * op1.supply_level
+let low_mark = 0.1 * op1.supply_level
+
+* A step's transient runs to 10 ns, short of the clock's fall at 10.4 ns,
+* and stops as soon as its slice has decided, so a slow decision is waited
+* for and a fast one costs nothing more. The time step of 33 ps and the
+* largest step of 66 ps give exactly the steps of the 3.3 ns read used
+* before (ngspice takes a tenth of the smaller of the two for its first
+* step). A slice undecided at 10 ns ends the run with no figures.
+let latest_decision = 0
 
 * ----------------------------------------------------------------------------
 * Search
@@ -61,6 +117,14 @@ let pass = 0
 while pass < 7
   let tap = pass + 1
   let ideal = low_ref + tap * lsb
+
+  * stops on this slice alone
+  set complement_node = {$slice_prefix}$&tap{$slice_separator}qb
+  delete all
+  save v(t$&tap) v($complement_node)
+  stop when v(t$&tap) > $&high_mark when v($complement_node) < $&low_mark
+  stop when v(t$&tap) < $&low_mark when v($complement_node) > $&high_mark
+
   let window = first_window
   let halvings = first_halvings
   let attempt = 0
@@ -71,13 +135,39 @@ while pass < 7
     while count < halvings
       let middle = (below + above) / 2
       alter vsig dc = $&middle
-      tran 100p 3.3n
+
+      tran 33p 10n 0 66p
+
+      * A stop met at the last point of a run pauses the next run at its first
+      * point, so that run is made again.
+      if length(time) < 2
+        tran 33p 10n 0 66p
+      end
+
       let decision = v(t$&tap)[length(time) - 1]
-      set high = 0
-      if decision > half_supply
-        set high = 1
+      let complement = v($complement_node)[length(time) - 1]
+      let decision_time = time[length(time) - 1]
+      set decision_time = "$&decision_time"
+      set high = -1
+      if decision > high_mark
+        if complement < low_mark
+          set high = 1
+        end
+      end
+      if decision < low_mark
+        if complement > high_mark
+          set high = 0
+        end
       end
       setplot const
+      if $high < 0
+        echo "threshold search: slice $&tap undecided at 10 ns with VIN at $&middle V"
+        quit
+      end
+      if $decision_time > latest_decision
+        let latest_decision = $decision_time
+      end
+
       let last_level[pass] = middle
       let last_high[pass] = $high
       if $high > 0
@@ -114,15 +204,46 @@ let repeat_flips = 0
 if repeat > 0
   foreach again 0 6
     let level = last_level[$again]
-    alter vsig dc = $&level
-    tran 100p 3.3n
     let tap = $again + 1
+    set complement_node = {$slice_prefix}$&tap{$slice_separator}qb
+    delete all
+    save v(t$&tap) v($complement_node)
+    stop when v(t$&tap) > $&high_mark when v($complement_node) < $&low_mark
+    stop when v(t$&tap) < $&low_mark when v($complement_node) > $&high_mark
+    alter vsig dc = $&level
+
+    tran 33p 10n 0 66p
+
+    * A stop met at the last point of a run pauses the next run at its first
+    * point, so that run is made again.
+    if length(time) < 2
+      tran 33p 10n 0 66p
+    end
+
     let decision = v(t$&tap)[length(time) - 1]
-    set high = 0
-    if decision > half_supply
-      set high = 1
+    let complement = v($complement_node)[length(time) - 1]
+    let decision_time = time[length(time) - 1]
+    set decision_time = "$&decision_time"
+    set high = -1
+    if decision > high_mark
+      if complement < low_mark
+        set high = 1
+      end
+    end
+    if decision < low_mark
+      if complement > high_mark
+        set high = 0
+      end
     end
     setplot const
+    if $high < 0
+      echo "threshold search: slice $&tap undecided at 10 ns with VIN at $&level V"
+      quit
+    end
+    if $decision_time > latest_decision
+      let latest_decision = $decision_time
+    end
+
     let repeat_flips = repeat_flips + abs($high - last_high[$again])
   end
 end
@@ -150,7 +271,8 @@ while index < 7
 end
 
 print error_t1_mv error_t2_mv error_t3_mv error_t4_mv error_t5_mv error_t6_mv error_t7_mv
-print worst_error_mv wide_searches
+let latest_decision_ns = latest_decision * 1e9
+print worst_error_mv wide_searches latest_decision_ns
 if repeat > 0
   print repeat_flips
 end

@@ -25,3 +25,19 @@ The converter testbenches are plain ngspice decks run by `signoff`. The ramps fe
 **2.9 The corner cases of the model records found no corner.** scripts/model_records.py first read each corner's taps and offsets from run.log in the model bench's run folders, but a command bench writes its output to command.log, so `make model-cases` stopped on a folder with no corner run. It now reads command.log.
 
 **2.10 The headroom bench cannot run on the schematic.** benches/headroom.sp probes the extraction's flat node names (xslice1_csp), so on the schematic its operating point fails on a missing node. `make attempt-NAME` renames those probes to the schematic's names (xslice1.csp) in its copy of the tree and checks that none are left, and a patch that leaves the array alone runs with ATTEMPT_VIEW empty on the drawn array.
+
+**2.11 The threshold bench spent half its time on operating points and read some P slices before they had decided.** Each of the 37 steps of a threshold run (35 search steps and 2 repeats) ran a fresh operating point and a 3.3 ns transient, and read T against half the supply at 3.3 ns. ngspice's statistics for one run at tt showed about 300 Newton iterations in each step's operating point against about 300 in its transient. The operating point first spent 100 iterations that never converged and then converged by dynamic gmin stepping, which zeroes every node before it starts, so the first attempt bought nothing. benches/threshold_search.sp now sets noopiter, which goes straight to gmin stepping, and KLU, which factors the matrix in about half the time. Each step's transient stops with `stop when` as soon as T and the complement QB of the slice under search stand at opposite valid levels (10 % and 90 % of VDD), and runs to 10 ns otherwise, short of the clock's fall at 10.4 ns. A slice still undecided at 10 ns ends the run with no figures. The transient is given a 33 ps step and a 66 ps largest step, so ngspice takes exactly the time points of the old 3.3 ns read, and the grid, the bisection, the seeds and the sample are unchanged. The run prints latest_decision_ns, the latest decision of all its steps.
+
+Checking QB showed that 3.3 ns was too early for the P slices at the slow corners. In the core CK rises at about 1.6 ns at ss_cold, and a P latch with 1 mV to 2 mV of input then takes about 2 ns to regenerate, so sample 1 at ss_cold had 12 steps, all on taps 1 to 3, that decided between 3.34 ns and 3.80 ns. In five of them T was still between 0.22 V and 0.81 V at 3.3 ns, under half of 1.7 V, so the old deck read low where the latch went on to decide high, and read taps 1 to 3 that sample 1 mV to 2 mV high. The latest decisions reach 4.0 ns at ss_cold and sf_cold, so a 3.3 ns read has no margin there.
+
+The figures of the two decks were compared on the same samples, from `signoff sim signoff/atrex.toml threshold --corner tt,ss_cold,fs_hot --samples 4` and `--corner sf_cold,ff_hot --samples 2` (extracted array). Every error_tN_mv and repeat_flips is equal at tt samples 1 to 4, fs_hot 1, 3 and 4, sf_cold 1 and 2 and ff_hot 1 and 2. At ss_cold samples 1 to 4 and fs_hot sample 2 only taps 1 to 3 differ, by 1 mV or 2 mV, and each of those runs has decisions after 3.3 ns. `signoff sim signoff/atrex.toml model --corner tt` and `signoff sim signoff/atrex_array.toml array --corner tt` print the same figures as before.
+
+The CPU time of one run is given below for sample 1 at each corner, with the deck that signoff kept for that run given to `ngspice -b` alone under /usr/bin/time, old and new one after the other. The machine was shared, so single times vary by about 15 %, and a second pair at fs_hot gave 20.8 s and 13.8 s. Over the whole runs above, signoff's user time fell from 355 s to 228 s for the 12 runs at tt, ss_cold and fs_hot and from 139 s to 76 s for the 4 runs at sf_cold and ff_hot.
+
+| corner | old (s) | new (s) | new / old |
+|---|---|---|---|
+| tt | 36.3 | 23.9 | 0.66 |
+| ss_cold | 30.4 | 20.5 | 0.67 |
+| sf_cold | 32.9 | 22.6 | 0.69 |
+| ff_hot | 24.2 | 17.0 | 0.70 |
+| fs_hot | 21.3 | 17.0 | 0.80 |
