@@ -14,7 +14,7 @@ vclk clk_src 0 pulse(0 {vdd} 0.3n 100p 100p 10n 40n)
 
 .control
 set num_threads=1
-save v(t1) v(t7) v(clk) v(vrl) v(vrh) v(vdd)
+save v(t1) v(t7) v(xdut.xarray.xslice1_qb) v(xdut.xarray.xslice7_qb) v(clk) v(vrl) v(vrh) v(vdd)
 op
 let low_level = v(vrl)
 let high_level = v(vrh)
@@ -42,12 +42,16 @@ let level_halvings = 9
 let time_window = 3e-9
 let time_halvings = 10
 
-* The level searches fire at 0.3 ns and read at 3.3 ns, as the threshold
-* bench does. An instant search fires its source edge 1 ns after the
-* ramp's start for the earliest crossing in its bracket, so every ramp
-* starts from rest.
+* Every search reads its slice 6 ns after the source edge, which leaves
+* the extracted P slice at ss_cold more than 2 ns past its 1 mV decision.
+* A read is taken only if T and the slice's QB (its flat name in the
+* extraction) stand at opposite levels, else search_ok is cleared, so an
+* undecided latch never reads as low. An instant search fires its source
+* edge 1 ns after the ramp's start for the earliest crossing in its
+* bracket, so every ramp starts from rest.
 let level_edge = 0.3e-9
-let read_after = 3e-9
+let read_after = 6e-9
+let settled_swing = 0.6 * supply
 
 * Searches: tap, rising (1) or falling (0), and the ramp's start, one LSB
 * from the threshold (0) or at the far reference (1). The last two are the
@@ -74,8 +78,8 @@ if $?aperture_full
   end
 end
 
-* results; a search that ends at its bracket's edge, or a clock edge
-* outside its place, clears search_ok
+* results; a search that ends at its bracket's edge, a clock edge outside
+* its place, or a latch that has not decided clears search_ok
 let threshold = vector(2)
 let delay = vector(6)
 let search_ok = 1
@@ -99,11 +103,23 @@ foreach tap 1 7
     alter @vsig[pulse] = [ $&middle $&middle 0 1n 1n 20n 40n ]
     tran 100p $&stop
     let decision = v(t$tap)[length(time) - 1]
+    if $tap > 4
+      let opposite = v(xdut.xarray.xslice7_qb)[length(time) - 1]
+    else
+      let opposite = v(xdut.xarray.xslice1_qb)[length(time) - 1]
+    end
     set high = 0
     if decision > half_supply
       set high = 1
     end
+    set settled = 0
+    if abs(decision - opposite) > settled_swing
+      set settled = 1
+    end
     setplot const
+    if $settled < 1
+      let search_ok = 0
+    end
     if $high > 0
       let above = middle
     else
@@ -161,14 +177,26 @@ while search < searches
     alter @vsig[pulse] = [ $&first $&last $&start $&span 1n 20n 40n ]
     tran 100p $&stop
     let decision = v(t$&tap)[length(time) - 1]
+    if tap > 4
+      let opposite = v(xdut.xarray.xslice7_qb)[length(time) - 1]
+    else
+      let opposite = v(xdut.xarray.xslice1_qb)[length(time) - 1]
+    end
     set high = 0
     if decision > half_supply
       set high = 1
+    end
+    set settled = 0
+    if abs(decision - opposite) > settled_swing
+      set settled = 1
     end
     meas tran clock_time when v(clk)=$half rise=1
     set clock_value = "$&clock_time"
     setplot const
     let rise_at = $clock_value
+    if $settled < 1
+      let search_ok = 0
+    end
     if abs($high - rising) < 0.5
       let early = cross
     else

@@ -25,9 +25,8 @@ xpref  DREF VREF CSP  VDD  sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35
 + ad={34*0.29} as={34*0.29} pd={2*(34+0.29)} ps={2*(34+0.29)}
 
 * diode loads; W/L = 2 holds the output common mode at 0.63 V (sf_cold) to
-* 0.70 V (fs_hot), low enough that the tap 1 pair stays saturated at fs_hot.
-* The nfet latch still decides within 2 ns at that level, and WL = 8 um2
-* keeps the load mismatch near 2 mV at the input
+* 0.70 V (fs_hot), low enough that the tap 1 pair stays saturated at fs_hot,
+* and WL = 8 um2 keeps the load mismatch near 2 mV at the input
 xlin   DIN  DIN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 + ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
@@ -37,16 +36,18 @@ xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 * StrongARM latch, fires on CK rising
 * ----------------------------------------------------------------------------
 
-* clocked tail; short and wide for a fast start
-xclk   TL   CK   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* clocked tail; short and wide for a fast start, as tall as a pair finger
+xclk   TL   CK   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
++ ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
 
-* input pair; WL = 4 um2 for a latch pair sigma near 3.9 mV, and W = 8 um
-* puts enough drain charge on X1 and X2 to hold the latch noise at ff_hot
-xm1    X1   DREF TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
-+ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xm2    X2   DIN  TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
-+ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* input pair; WL = 4.2 um2 for a latch pair sigma near 3.9 mV. The gates
+* sit at the preamp common mode, near 0.65 V, so W/L is raised to 34 for
+* current at that low overdrive. A wider pair at the same area decides
+* later, because its Cgd kicks DIN and DREF down as X1 and X2 fall
+xm1    X1   DREF TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35
++ ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+xm2    X2   DIN  TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35
++ ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
 
 * cross-coupled pairs; small, since they act only once the inputs have split
 xm3    OA   OB   X1   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
