@@ -24,9 +24,13 @@ The problems met while drawing the array are listed below, each with its cause a
 
 **2.7 The P diode loads were widened for the tap 1 headroom.** The P slice's nfet diode loads went from 2 um to 4 um at L = 2 um (doc/slice_notes.md 3.12). The tile keeps the load row's ABBA order, two fingers a side and a shorted dummy finger at each end, and each finger is now 2 um wide instead of 1 um. The row and every row above it move up by 1 um, so the P tile is 27.8 um by 56.1 um, and the array keeps its outline of 324.7 um by 97.6 um, which the ladder column sets. The input pair, its own n-well on VDD and its dummy fingers are unchanged. `signoff run signoff/atrex_array.toml` ends SIGNOFF PASS on commit 5b2d48d, with DRC, LVS, extraction, the array row and the planted LVS fault caught.
 
+**2.8 The P latch input pair was redrawn at 12/0.35 um.** The P slice's latch input pair went from 8/0.5 um to 12/0.35 um and its clocked tail from 4 um to 6 um (doc/slice_notes.md 3.16). The latch row keeps its ABBA order with two fingers a side and a dummy at each end, each finger now 6 um wide, and the clocked tail is one 6 um finger, as tall as the pair's fingers so that the channel above clears both. The rows above move up by 2 um, so the P tile is 27.8 um by 58.1 um, and the array keeps its outline of 324.7 um by 97.6 um. `signoff run signoff/atrex_array.toml -j 2` ends SIGNOFF PASS on commit 4adcb73, with DRC, LVS, extraction, the array row (at most 1.5 mV, at tt, ff_hot and fs_hot) and the planted LVS fault caught.
+
+The extraction shows where the P latch loses its speed. OA and OB each carry about 22 fF of wiring, 8 fF of it between the two, and X1 and X2 about 14 fF each, where the gates and junctions on OA come to an estimated 15 fF from their areas. The OA and OB tracks run in three channels (c3 to c5) out to the output inverters and the reset switches at the right of the latch rows, and lie side by side over that length as matched tracks. Shorter OA, OB, X1 and X2 tracks are expected to speed the latch further (doc/slice_notes.md 3.16).
+
 ## 3 Figures
 
-The array's nominal threshold errors on its own bench (benches/array.sp, bench bias and clocks, no mismatch, 1 mV search step) are given in the table below. The first four rows come from `signoff sim signoff/atrex_array.toml array` at commit 5b7f95d, with `--schematic` for the hand-written netlist, on the first-cut slices (P pair n-well on its source, 4 um P latch pair) and that commit's search (5 ns steps). The last five rows come from `signoff run signoff/atrex_array.toml` on commit 5b2d48d (extracted), with the 4 um P diode loads (2.7).
+The array's nominal threshold errors on its own bench (benches/array.sp, bench bias and clocks, no mismatch, 1 mV search step) are given in the table below. The first four rows come from `signoff sim signoff/atrex_array.toml array` at commit 5b7f95d, with `--schematic` for the hand-written netlist, on the first-cut slices (P pair n-well on its source, 4 um P latch pair) and that commit's search (5 ns steps). The last five rows come from `signoff run signoff/atrex_array.toml` on commit 5b2d48d (extracted), with the 4 um P diode loads (2.7). On commit 4adcb73, with the 12/0.35 um P latch pair (2.8), the same run reads 1.5 mV at tt, ff_hot and fs_hot and 0.5 mV at ss_cold and sf_cold.
 
 | corner | netlist | taps 1 to 3 (mV) | taps 4 to 7 (mV) | worst (mV) |
 |---|---|---|---|---|

@@ -2,39 +2,39 @@
 
 ## 1 Design
 
-Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um and its latch input pair is 8/0.5 um. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
+Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um, its latch input pair is 12/0.35 um and its clocked latch tail is 6/0.15 um. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
 
-Every figure below comes from the schematic with the real atrex_bias and ladder and a 200 ohm source, from a committed testbench run by `signoff sim signoff/atrex.toml BENCH --corner CORNER`, or by `signoff sim sweeps/crossings.toml BENCH --corner fs_hot` for the fs, 1.7 V, 85 C, res low crossing before it became the lock's fifth corner. The headroom figures of section 2 and 3.12 are the exception, since the headroom bench simulates the extracted array. Each figure names its bench and corner. The first cut also quoted load sweeps, latch offsets and regeneration times from development decks that are not kept in the project. Those figures are withdrawn, and the decision times now come from the decision bench.
+Every figure below comes from the schematic with the real atrex_bias and ladder and a 200 ohm source, from a committed testbench run by `signoff sim signoff/atrex.toml BENCH --corner CORNER`, or by `signoff sim sweeps/crossings.toml BENCH --corner fs_hot` for the fs, 1.7 V, 85 C, res low crossing before it became the lock's fifth corner. The headroom figures of section 2 and 3.12 and the decision figures of section 2 and 3.16 are the exception, since the headroom and decision benches simulate the extracted array. Each figure names its bench and corner. The first cut also quoted load sweeps, latch offsets and regeneration times from development decks that are not kept in the project. Those figures are withdrawn, and the decision times now come from the decision bench.
 
 ## 2 Slice figures
 
-The figures of the present slices are given in the table below. The noise and decision benches hold the P slice at tap 1 and the N slice at tap 7, each with VIN at its own tap, and run on the schematic (`signoff sim signoff/atrex.toml noise decision --corner tt,ss_cold,sf_cold,ff_hot,fs_hot`). The headroom bench runs the whole core with the extracted array and VIN at each tap (`signoff sim signoff/atrex.toml headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot`). All come from commit 5b2d48d.
+The figures of the present slices are given in the table below. The noise bench holds the P slice at tap 1 and the N slice at tap 7, each with VIN at its own tap, and runs on the schematic. The headroom bench runs the whole core with the extracted array and VIN at each tap. The decision bench times the P slice at tap 1 and the N slice at tap 7 of the extracted array, with kit-buffer clocks. All come from `signoff sim signoff/atrex.toml noise headroom decision --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2` on commit 4adcb73.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot | bench |
 |---|---|---|---|---|---|---|
 | P preamp gain, tap 1 | 1.43 | 1.35 | 1.48 | 1.48 | 1.25 | noise |
 | N preamp gain, tap 7 | 3.25 | 2.89 | 2.84 | 3.55 | 3.60 | noise |
 | P output common mode (V) | 0.65 | 0.66 | 0.63 | 0.65 | 0.70 | noise |
-| P noise, preamp part (mV rms) | 0.44 | 0.40 | 0.38 | 0.49 | 0.54 | noise |
-| P noise, latch part (mV rms) | 0.35 | 0.25 | 0.26 | 0.59 | 0.61 | noise |
-| P noise, total (mV rms) | 0.56 | 0.47 | 0.46 | 0.77 | 0.82 | noise |
+| P noise, preamp part (mV rms) | 0.43 | 0.40 | 0.37 | 0.48 | 0.53 | noise |
+| P noise, latch part (mV rms) | 0.30 | 0.21 | 0.23 | 0.50 | 0.50 | noise |
+| P noise, total (mV rms) | 0.53 | 0.45 | 0.43 | 0.69 | 0.73 | noise |
 | N noise, preamp part (mV rms) | 0.37 | 0.36 | 0.36 | 0.40 | 0.39 | noise |
 | N noise, latch part (mV rms) | 0.14 | 0.11 | 0.12 | 0.18 | 0.17 | noise |
 | N noise, total (mV rms) | 0.40 | 0.37 | 0.38 | 0.44 | 0.43 | noise |
-| P preamp time constant (ns) | 0.50 | 0.55 | 0.46 | 0.44 | 0.40 | noise |
+| P preamp time constant (ns) | 0.52 | 0.58 | 0.48 | 0.46 | 0.42 | noise |
 | N preamp time constant (ns) | 0.53 | 0.54 | 0.42 | 0.50 | 0.55 | noise |
-| time constant skew (ns) | 0.03 | 0.01 | 0.04 | 0.06 | 0.15 | noise |
+| time constant skew (ns) | 0.00 | 0.04 | 0.06 | 0.04 | 0.13 | noise |
 | tap 1 pair VSD - VDSAT (mV), extracted | 327 | 468 | 544 | 158 | 38 | headroom |
 | tap 7 pair VDS - VDSAT (mV), extracted | 374 | 236 | 93 | 496 | 401 | headroom |
 | P tail VDS - VDSAT (mV), extracted | 468 | 254 | 197 | 682 | 537 | headroom |
 | smallest tail VDS - VDSAT (mV), extracted | 200 | 181 | 197 | 211 | 155 | headroom |
 | VIN load (pF), extracted | 0.224 | 0.223 | 0.228 | 0.230 | 0.233 | headroom |
-| P decision, 1 mV (ns) | 1.23 | 1.62 | 1.07 | 1.02 | 1.12 | decision |
-| N decision, 1 mV (ns) | 0.53 | 0.68 | 0.55 | 0.45 | 0.51 | decision |
-| P decision, 0.1 mV (ns) | 1.65 | 1.93 | no edge | no edge | no edge | decision |
-| N decision, 0.1 mV (ns) | 0.60 | 0.76 | no edge | 0.53 | 0.59 | decision |
+| P decision, 1 mV (ns), extracted | 1.89 | 2.62 | 1.62 | 1.43 | 1.65 | decision |
+| N decision, 1 mV (ns), extracted | 0.82 | 1.12 | 0.88 | 0.67 | 0.76 | decision |
+| P decision, 0.1 mV (ns), extracted | 2.32 | 3.02 | 1.88 | 1.83 | 2.22 | decision |
+| N decision, 0.1 mV (ns), extracted | 0.86 | 1.17 | 0.92 | 0.70 | 0.79 | decision |
 
-The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The P slice now misses the 0.1 mV decision at three corners (3.14).
+The P decision at 1 mV misses the 2 ns budget at ss_cold (3.16). The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The decision bench prints decision_1mv_ns, the worse of the two slices' Q edges at 1 mV, with the 0.1 mV edges and the QB edges of the other sign beside it.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis. The preamp part is the preamp's integrated .noise over its gain. The latch part is the noise of the latch input pair integrated on X1, X2, OA and OB, referred to the latch input by the integration gain ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015) and then divided by the preamp gain. The noise bench gives the formula and prints its terms.
 
@@ -156,3 +156,36 @@ None reaches 2.5 at any corner. The highest gain, 2.24 at sf_cold, comes from th
 **3.14 The P slice misses the 0.1 mV decision at sf_cold, ff_hot and fs_hot.** With VIN 0.1 mV above tap 1 the P slice decides low at those corners, so Q never rises and the decision bench prints no edge (1e9 ns). The lower preamp gain at tap 1 (3.12) leaves more of the latch's own systematic offset at the input. The array bench gives the size of the whole nominal error, at most 3.5 mV on the extracted array at fs_hot (taps 1 and 3, `signoff run signoff/atrex_array.toml`), inside the 6 mV budget. The 0.1 mV figure carries no row. A threshold run of 4 mismatch samples on the extracted array at fs_hot (`signoff sim signoff/atrex.toml threshold --corner fs_hot --samples 4 -j 2`), run once as a check and not as the row's 20 samples, gave a largest |mean| + 3 sigma of 23.6 mV at tap 1, 16.7 mV at tap 2 and 24.6 mV at tap 3, against 17.6 mV at worst over taps 4 to 7.
 
 **3.15 Bench replicas follow the slice netlists.** The noise bench's latch replicas and the headroom bench's tail and pair replicas used to copy the slice devices' sizes into the decks, so a resize could leave a bench behind. Each replica is now a whole instance of atrex_slice_p or atrex_slice_n, with controlled sources on its inner nodes that set the device it stands for and hold the others off. On the tree before the change, at tap 2 and fs_hot, the latch terms moved by less than 3 % (gamma of the N latch pair 0.878 to 0.904) and the input noise from 0.9003 mV to 0.8998 mV, and every headroom figure was unchanged to the digits printed.
+
+**3.16 The P latch decided late on the extracted array.** The decision bench used to time the hand-written slices alone, and it now times the P slice at tap 1 and the N slice at tap 7 inside the drawn array, so its figures carry the extraction's wiring (section 2). On the slice of commit e25144a (latch pair 8/0.5 um, clocked tail 4/0.15 um) the P decision at 1 mV took 2.43 ns at tt and 3.15 ns at ss_cold on the extraction, and at least 2.0 ns at every lock corner, against 1.23 ns and 1.62 ns on the schematic at commit 5b2d48d. Two causes add up. The wider diode loads of 3.12 hold the preamp common mode, which is the gate voltage of the nfet latch pair, near 0.65 V, so the pair runs at a small overdrive and its current falls steeply at the cold corners. That current must pull X1, X2, OA and OB down from VDD before the latch regenerates, and on the extraction OA and OB each carry about 22 fF of wiring (8 fF of it between the two) and X1 and X2 about 14 fF, where the gates and junctions on OA come to an estimated 15 fF (doc/layout_notes.md 2.8). CK also carries about 90 fF of wiring in the array, which slows its edge at the latch tails.
+
+Two sizes of the latch input pair at about the same gate area were drawn, extracted and run (`signoff sim signoff/atrex.toml decision noise headroom aperture --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2` on a copy of the tree with the patch applied and `make layout` run there). latch_short_pair makes the pair 12/0.35 um (W/L = 34) and the clocked tail 6/0.15 um, and is kept (commit 4adcb73). latch_wide_pair makes the pair 16/0.25 um (W/L = 64) with the same tail. The slice of commit e25144a was run the same way with this commit's decision and aperture benches. Their figures are given in the table below (decision and aperture extracted, noise schematic; the noise of the slice of commit e25144a is that of section 2 at commit 5b2d48d).
+
+| figure | slice | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| P decision, 1 mV (ns) | e25144a, 8/0.5 um | 2.43 | 3.15 | 2.09 | 2.00 | 2.20 |
+| P decision, 1 mV (ns) | latch_short_pair (kept) | 1.89 | 2.62 | 1.62 | 1.43 | 1.65 |
+| P decision, 1 mV (ns) | latch_wide_pair | 1.95 | 2.92 | 1.67 | 1.36 | 1.67 |
+| P decision, 0.1 mV (ns) | e25144a, 8/0.5 um | 2.89 | 3.58 | 2.40 | 2.44 | 2.70 |
+| P decision, 0.1 mV (ns) | latch_short_pair (kept) | 2.32 | 3.02 | 1.88 | 1.83 | 2.22 |
+| P decision, 0.1 mV (ns) | latch_wide_pair | 2.41 | 3.41 | 1.97 | 1.77 | no edge |
+| P noise, total (mV rms) | e25144a, 8/0.5 um | 0.56 | 0.47 | 0.46 | 0.77 | 0.82 |
+| P noise, total (mV rms) | latch_short_pair (kept) | 0.53 | 0.45 | 0.43 | 0.69 | 0.73 |
+| P noise, total (mV rms) | latch_wide_pair | 0.49 | 0.43 | 0.41 | 0.62 | 0.66 |
+| time constant skew (ns) | e25144a, 8/0.5 um | 0.03 | 0.01 | 0.04 | 0.06 | 0.15 |
+| time constant skew (ns) | latch_short_pair (kept) | 0.00 | 0.04 | 0.06 | 0.04 | 0.13 |
+| time constant skew (ns) | latch_wide_pair | 0.02 | 0.06 | 0.08 | 0.02 | 0.12 |
+| P sampling delay (ns) | e25144a, 8/0.5 um | 0.93 | 1.39 (search_ok 0) | 0.92 | 0.67 | 1.13 |
+| P sampling delay (ns) | latch_short_pair (kept) | 0.73 | 1.16 | 0.71 | 0.49 | 0.96 |
+| P sampling delay (ns) | latch_wide_pair | 0.75 | 1.29 | 0.71 | 0.45 | 0.96 |
+| P less N sampling delay (ns) | e25144a, 8/0.5 um | 0.70 | 1.05 (search_ok 0) | 0.59 | 0.55 | 0.74 |
+| P less N sampling delay (ns) | latch_short_pair (kept) | 0.49 | 0.81 | 0.36 | 0.37 | 0.55 |
+| P less N sampling delay (ns) | latch_wide_pair | 0.51 | 0.96 | 0.38 | 0.33 | 0.56 |
+
+The N slice is the same in all three. Its decision at 1 mV takes 0.82 ns, 1.12 ns, 0.88 ns, 0.67 ns and 0.76 ns at tt, ss_cold, sf_cold, ff_hot and fs_hot, and its sampling delay is 0.25 ns, 0.43 ns, 0.40 ns, 0.13 ns and 0.42 ns. The pair margins, the tail margins and the VIN load do not change to the digits of section 2, since the latch does not touch the preamp's operating point.
+
+The shorter pair gains about 0.5 ns at every corner. It also lowers the P noise estimate, as the noise bench's latch term expects from the larger drain charge on X1 and X2. The wider pair at L = 0.25 um is slower than the kept one at ss_cold and tt, although its W/L is nearly twice as large. Its Cgd is larger, and as X1 and X2 fall it couples more of their swing into DIN and DREF, which the diode loads hold only weakly, so the overdrive it gains is partly lost. It also misses the 0.1 mV decision at fs_hot. The kept slice meets the 2 ns budget at four corners but not at ss_cold, where it takes 2.62 ns, so the decision_time row stays missed there. The latch's own wiring is now the larger lever, and shorter OA, OB, X1 and X2 tracks in the P tile are the next step. The faster latch samples earlier, and the P-to-N sampling skew falls by about 0.2 ns, but it stays outside its 0.2 ns budget at every corner, at 0.36 ns to 0.81 ns. At ss_cold the slice of commit e25144a left its latch undecided at a read of the aperture searches, 6 ns after the clock edge, so that run clears search_ok and its figures there are not valid.
+
+The extracted slices also change two findings of 3.7 and 3.14. The kept P slice decides 0.1 mV above tap 1 at all five corners on the extraction. The extracted N slice at tap 7 sits about 1 mV above its tap (array bench, aperture bench threshold_n_mv of 0.72 mV to 1.09 mV), so with VIN 1 mV above the tap it still decides low at tt, ff_hot and fs_hot, and its QB edge is not found there. The decision bench therefore measures only the 1 mV Q edges under a name that must succeed, and prints 1e9 ns for a missed QB or 0.1 mV edge.
+
+The core threshold search of the model bench (`signoff sim signoff/atrex.toml model --corner tt,ss_cold -j 2`, commit 4adcb73, extracted) puts taps 1 to 3 at 0.6005 V, 0.7005 V and 0.8015 V at tt, but 38.5 mV to 39.5 mV above their taps at ss_cold, where threshold_delta_mv reads 40. That search reads each decision 3.0 ns after its clock edge at 0.3 ns, before the P latch at ss_cold has decided (CLK to CK, then 2.62 ns), so an undecided P latch reads as low there. The aperture bench, which reads at 6 ns and checks that T and QB have parted, finds the P threshold within 0.1 mV of tap 1 at every corner.
