@@ -326,7 +326,7 @@ def aperture_results(text, vrl, vrh):
     and 7 (V) from the aperture deck's log."""
     values = figures(text, APERTURE_FIGURES, "aperture.log")
     if values[-1] != 1:
-        raise BenchError("aperture.log: a search ended at its bracket's edge (search_ok = 0)")
+        raise BenchError("aperture.log: a search ended at its bracket's edge or on an undecided latch (search_ok = 0)")
     lsb = (vrh - vrl) / CODES
     levels = [vrl + lsb + values[4] / 1e3, vrl + 7 * lsb + values[5] / 1e3]
     return values[:4], levels

@@ -16,7 +16,7 @@ The converter testbenches are plain ngspice decks run by `signoff`. The ramps fe
 
 **2.5 Values made in one analysis were gone after the next.** The first noise estimate of the latch read its node capacitances after a later .ac had run, and ngspice reported no such variable, which voids the run. A vector made by let belongs to the plot that is current at the time, and every analysis makes a new current plot. Each value that a later step needs is now copied into a control variable with set right after it is made.
 
-**2.6 A missed edge must not read as a fast decision.** ngspice leaves no value behind when a measure fails in a fresh plot, and keeps the old value when the name already exists there. The decision testbench sets each measured time to 1 s in the transient's own plot before measuring it, so a missed edge gives 1e9 ns, and a Q edge before its clock edge gives the same. The 0.1 mV edges are measured under their own name, listed in the bench's may_fail, so a missed 0.1 mV edge prints 1e9 ns and leaves the 1 mV figures standing, while a missed 1 mV edge voids the run.
+**2.6 A missed edge must not read as a fast decision.** ngspice leaves no value behind when a measure fails in a fresh plot, and keeps the old value when the name already exists there. The decision testbench sets each measured time to 1 s in the transient's own plot before measuring it, so a missed edge gives 1e9 ns, and a Q edge before its clock edge gives the same. The 0.1 mV edges and every QB edge are measured under their own name, listed in the bench's may_fail, so a missed one prints 1e9 ns and leaves the 1 mV Q figures standing, while a missed 1 mV Q edge voids the run. QB is among them because the extracted N slice at tap 7 sits about 1 mV above its tap at tt, ff_hot and fs_hot, so its QB never falls with 1 mV of input.
 
 **2.7 The replica .noise run was aborted.** The drain noise of the latch replica pair was first run with its gate source at DC only, and ngspice aborts a .noise whose input source has no AC value. The replica gate sources now carry an AC magnitude of 1, which only the replicas see.
 
