@@ -8,7 +8,7 @@ Usage: plot_datasheet.py RUN_FOLDER OUTPUT_FOLDER
 
 RUN_FOLDER is the output folder of a sign-off run of signoff/atrex.toml,
 which holds the waveforms of the slow ramp and the 50 MS/s ramp at tt and
-spec/values.csv with the threshold rows of the four corners.
+spec/values.csv with the threshold rows of the five corners.
 """
 
 import collections
@@ -24,7 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(__file__))
 import ramp_codes  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot", "fs_hot"]
 
 
 def transfer(ramp_file, output):
@@ -57,13 +57,13 @@ def threshold_errors(values_file, output):
     for index, corner in enumerate(CORNERS):
         taps = [tap for tap in range(1, 8) if (tap, corner) in bounds]
         worst = [max(abs(value) for value in bounds[(tap, corner)]) for tap in taps]
-        axes.bar([tap + (index - 1.5) * 0.2 for tap in taps], worst, width=0.2, label=corner)
+        axes.bar([tap + (index - 2) * 0.16 for tap in taps], worst, width=0.16, label=corner)
     axes.axhline(35, color="C3", linestyle="--", label="limit")
     axes.set_xlabel("tap")
     axes.set_ylabel("|mean| + 3 sigma (mV)")
     axes.set_title("Threshold error, 20 samples, extracted array")
     axes.set_ylim(0, 40)
-    axes.legend(ncol=5, fontsize=7, loc="upper center")
+    axes.legend(ncol=6, fontsize=7, loc="upper center")
     figure.tight_layout()
     figure.savefig(output)
 
