@@ -83,11 +83,16 @@ proc mos {name type x y w l nf args} {
 # channels. The two tracks of a matched pair are adjacent, so the strips
 # that reach them from one side cross the same tracks, and a supply track
 # lies on each outer side. A second or third track of a net in a channel is
-# named like VSS.b and VSS.c.
+# named like VSS.b and VSS.c, and a "-" in a channel's list leaves one
+# track pitch empty.
 
 proc slice_channel {channel ybase nets} {
     set y $ybase
     foreach net $nets {
+        if {$net eq "-"} {
+            set y [expr {$y + 0.5}]
+            continue
+        }
         set ::slice_track_y($channel,$net) $y
         set ::slice_track_x($channel,$net) {}
         set y [expr {$y + 0.5}]
@@ -300,6 +305,7 @@ proc draw_slice_p {} {
     set well_space  1.29  ;# pair well to tail well, over the 1.27 rule
     set latch_axis  7.275 ;# common axis of the three latch rows
     set ck_gap      5.0   ;# c2 track of CK to the end of the DIN track
+    set invn_gap    0.6   ;# cross-coupled nfet row to the inverter nfets
 
     set pair_fw  [expr {$pair_w / $pair_fingers}]
     set load_fw  [expr {$load_w / $load_fingers}]
@@ -347,7 +353,11 @@ proc draw_slice_p {} {
     set clk [slice_finger xclk nfet_01v8_lvt $clk_x $y $clk_w $clk_l 1 bottom viagr 100]
     set latch_top [lindex [dict get [lindex $latch 0] ring] 3]
 
-    set top [slice_channel c3 [expr {$latch_top + 0.52}] {TL VSS X1 X2 VSS.b OA OB VSS.c}]
+    # Empty pitches keep OA and OB apart from each other and from their
+    # shields, and X1 from X2. At the 0.18 um track gap their lateral
+    # coupling was most of their wiring, which slowed the latch at the low
+    # common mode of the P preamp.
+    set top [slice_channel c3 [expr {$latch_top + 0.52}] {TL VSS X1 - X2 VSS.b - OA - - OB - VSS.c}]
     set y [expr {$top + 0.5}]
 
     # ------------------------------------------------------------------
@@ -357,30 +367,47 @@ proc draw_slice_p {} {
     set ncross_width [expr {(2 * $ncross_fingers + 2) * (1.6 + $ncross_l - 0.17) + 0.17}]
     set ncross [slice_row xncross nfet_01v8_lvt [expr {$latch_axis - $ncross_width / 2.0}] $y \
         $ncross_fw $ncross_l top [slice_abba xm3 xm4 $ncross_fingers]]
-    set x [expr {[lindex [dict get [lindex $ncross end] ring] 2] + 1.9}]
+    set x [expr {[lindex [dict get [lindex $ncross end] ring] 2] + $invn_gap}]
     set invn [slice_row xinvn nfet_01v8_lvt $x $y $invn_w $invn_l bottom {xqn xqbn}]
+    set invn_right [lindex [dict get [lindex $invn end] ring] 2]
     set ncross_top [lindex [dict get [lindex $ncross 0] ring] 3]
 
-    set top [slice_channel c4 [expr {$ncross_top + 0.52}] {VSS Q QB VSS.b OA OB VSS.c CK}]
+    set top [slice_channel c4 [expr {$ncross_top + 0.52}] {VSS Q QB VSS.b - OA - - OB - VSS.c}]
     set y [expr {$top + 0.5}]
 
     # ------------------------------------------------------------------
-    # pfet cross-coupled pair, reset switches and inverter pfets
+    # pfet cross-coupled pair
     # ------------------------------------------------------------------
 
-    # One ring mesh for the whole row, so the n-wells merge
     set pcross_width [expr {(2 * $pcross_fingers + 2) * (1.6 + $pcross_l - 0.17) + 0.17}]
     set pcross [slice_row xpcross pfet_01v8_lvt [expr {$latch_axis - $pcross_width / 2.0}] $y \
-        $pcross_fw $pcross_l bottom [slice_abba xm5 xm6 $pcross_fingers] left]
-    set x [expr {[lindex [dict get [lindex $pcross end] ring] 2] - 0.17}]
-    set resets [slice_row xreset pfet_01v8_lvt $x $y $reset_w $reset_l bottom {xr3 xr1 xr2 xr4} {}]
-    # The taller inverter ring can't share a bar, since the two generators
-    # space their tap contacts differently. A 0.3 um gap still merges the wells.
-    set x [expr {[lindex [dict get [lindex $resets end] ring] 2] + 0.3}]
-    set invp [slice_row xinvp pfet_01v8_lvt $x $y $invp_w $invp_l bottom {xqp xqbp} right]
-    set row_top [lindex [dict get [lindex $invp 0] ring] 3]
+        $pcross_fw $pcross_l bottom [slice_abba xm5 xm6 $pcross_fingers]]
+    set pcross_right [lindex [dict get [lindex $pcross end] ring] 2]
+    set row_top [lindex [dict get [lindex $pcross 0] ring] 3]
 
-    slice_channel c5 [expr {$row_top + 0.52}] {VDD X1 X2 VDD.b OA OB VDD.c QB Q VDD.d}
+    set top [slice_channel c5 [expr {$row_top + 0.52}] {VDD - OA - - OB - VDD.b X1 - X2 VDD.c}]
+    set y [expr {$top + 0.5}]
+
+    # ------------------------------------------------------------------
+    # Reset switches and inverter pfets
+    # ------------------------------------------------------------------
+
+    # The resets face up, so CK stays above this row, and the inverter pfets
+    # face down onto OA and OB. Each end holds one inverter, so OA and OB
+    # reach no further than the cross-coupled rows. The 0.3 um gaps merge
+    # the wells of rings that can't share a bar.
+    set reset_pitch [expr {1.6 + $reset_l - 0.17}]
+    set row_width [expr {2 * (1.6 + $invp_l) + 0.6 + 4 * $reset_pitch + 0.17}]
+    set x [expr {$latch_axis - $row_width / 2.0}]
+    set qp [slice_finger xqp pfet_01v8_lvt $x $y $invp_w $invp_l 1 bottom viagl 100]
+    set x [expr {[lindex [dict get $qp ring] 2] + 0.3}]
+    set resets [slice_row xreset pfet_01v8_lvt $x $y $reset_w $reset_l top {xr3 xr1 xr2 xr4} {}]
+    set x [expr {[lindex [dict get [lindex $resets end] ring] 2] + 0.3}]
+    set qbp [slice_finger xqbp pfet_01v8_lvt $x $y $invp_w $invp_l 1 bottom viagr 100]
+    set row_right [lindex [dict get $qbp ring] 2]
+    set row_top [tcl::mathfunc::max [lindex [dict get $qp ring] 3] [lindex [dict get [lindex $resets 0] ring] 3]]
+
+    slice_channel c6 [expr {$row_top + 0.52}] {VDD - CK - VDD.b QB Q VDD.c}
 
     # ------------------------------------------------------------------
     # Wiring: preamp
@@ -475,9 +502,9 @@ proc draw_slice_p {} {
     # resets in the order xr3 xr1 xr2 xr4, drains toward the middle
     foreach d $resets net {X1 OA OB X2} position {0 1 2 3} {
         if {$position < 2} {
-            slice_connect $d c4 CK c5 VDD $net
+            slice_connect $d c6 CK c5 VDD.c $net
         } else {
-            slice_connect $d c4 CK c5 $net VDD
+            slice_connect $d c6 CK c5 $net VDD.c
         }
     }
 
@@ -485,23 +512,23 @@ proc draw_slice_p {} {
     slice_connect [lindex $invn 0] c3 OA c4 VSS Q
     slice_connect [lindex $invn 1] c3 OB c4 QB VSS
     slice_ring_tie [lindex $invn end] right c4 VSS
-    slice_connect [lindex $invp 0] c4 OA c5 VDD Q
-    slice_connect [lindex $invp 1] c4 OB c5 QB VDD
-    slice_ring_tie [lindex $invp end] right c5 VDD
+    slice_connect $qp  c5 OA c6 VDD Q
+    slice_connect $qbp c5 OB c6 QB VDD
+    slice_ring_tie $qp left c6 VDD
+    slice_ring_tie $qbp right c6 VDD
 
     # latch risers, mirrored about the latch axis
-    slice_riser [expr {$latch_axis - 1.2}] {{c3 X1} {c5 X1}}
-    slice_riser [expr {$latch_axis - 0.4}] {{c3 OA} {c4 OA} {c5 OA}}
-    slice_riser [expr {$latch_axis + 0.4}] {{c3 OB} {c4 OB} {c5 OB}}
-    slice_riser [expr {$latch_axis + 1.2}] {{c3 X2} {c5 X2}}
+    slice_riser [expr {$latch_axis - 2.0}] {{c3 X1} {c5 X1}}
+    slice_riser [expr {$latch_axis - 0.8}] {{c3 OA} {c4 OA} {c5 OA}}
+    slice_riser [expr {$latch_axis + 0.8}] {{c3 OB} {c4 OB} {c5 OB}}
+    slice_riser [expr {$latch_axis + 2.0}] {{c3 X2} {c5 X2}}
 
-    # Q and QB rise left of the inverter pfets, away from the CK riser. Q
-    # goes on past the top VDD track to its port stub.
-    set inv_left [lindex [dict get [lindex $invp 0] ring] 0]
-    set q_x [expr {$inv_left - 0.7}]
-    set q_y [expr {[slice_track c5 VDD.d] + 0.6}]
-    slice_riser $q_x {{c4 Q} {c5 Q}} 0.4 $q_y
-    slice_riser [expr {$inv_left + 0.1}] {{c4 QB} {c5 QB}}
+    # Q and QB rise right of the latch rows, clear of the OA and OB tracks.
+    # Q goes on past the top VDD track to its port stub.
+    set q_x  [expr {max($invn_right, $pcross_right, $row_right) + 0.7}]
+    set q_y  [expr {[slice_track c6 VDD.c] + 0.6}]
+    slice_riser $q_x {{c4 Q} {c6 Q}} 0.4 $q_y
+    slice_riser [expr {$q_x + 0.8}] {{c4 QB} {c6 QB}}
 
     # ------------------------------------------------------------------
     # Supplies, clock and port stubs
@@ -509,15 +536,18 @@ proc draw_slice_p {} {
 
     slice_riser $vss_x {{c2 VSS} {c2 VSS.b} {c3 VSS} {c3 VSS.b} {c3 VSS.c}
                         {c4 VSS} {c4 VSS.b} {c4 VSS.c}}            0.8 $stub_via
-    slice_riser $ck_x  {{c2 CK} {c4 CK}}                          0.4 $stub_via
-    slice_riser $vdd_x {{c1 VDD} {c5 VDD} {c5 VDD.b} {c5 VDD.c} {c5 VDD.d}} 0.8 $stub_via
+    # CK climbs to the resets just right of Q and QB, so its c6 track stays short
+    slice_riser $ck_x  {{c2 CK}}                                  0.4 $stub_via
+    slice_riser [expr {$q_x + 1.8}] {{c2 CK} {c6 CK}}
+    slice_riser $vdd_x {{c1 VDD} {c5 VDD} {c5 VDD.b} {c5 VDD.c}
+                        {c6 VDD} {c6 VDD.b} {c6 VDD.c}}            0.8 $stub_via
 
     # ------------------------------------------------------------------
     # Matched tracks and their shields
     # ------------------------------------------------------------------
 
     foreach {channel nets} {c1 {DIN DREF} c2 {DIN DREF} c3 {X1 X2} c3 {OA OB}
-                            c4 {Q QB} c4 {OA OB} c5 {X1 X2} c5 {OA OB} c5 {QB Q}} {
+                            c4 {Q QB} c4 {OA OB} c5 {OA OB} c5 {X1 X2} c6 {QB Q}} {
         slice_match $channel $nets
     }
     set csp_x [expr {[tcl::mathfunc::max {*}$::slice_track_x(c1,DIN)] + 0.6}]
@@ -530,10 +560,13 @@ proc draw_slice_p {} {
         c3 VSS.c {OA OB}
         c4 VSS   {Q QB}
         c4 VSS.b {Q QB OA OB}
-        c4 VSS.c {OA OB CK}
-        c5 VDD.b {X1 X2 OA OB}
-        c5 VDD.c {OA OB QB Q}
-        c5 VDD.d {QB Q}
+        c4 VSS.c {OA OB}
+        c5 VDD   {OA OB}
+        c5 VDD.b {OA OB X1 X2}
+        c5 VDD.c {X1 X2}
+        c6 VDD   {CK}
+        c6 VDD.b {CK QB Q}
+        c6 VDD.c {QB Q}
     } {
         slice_shield $channel $shield $nets
     }

@@ -28,9 +28,25 @@ The problems met while drawing the array are listed below, each with its cause a
 
 The extraction shows where the P latch loses its speed. OA and OB each carry about 22 fF of wiring, 8 fF of it between the two, and X1 and X2 about 14 fF each, where the gates and junctions on OA come to an estimated 15 fF from their areas. The OA and OB tracks run in three channels (c3 to c5) out to the output inverters and the reset switches at the right of the latch rows, and lie side by side over that length as matched tracks. Shorter OA, OB, X1 and X2 tracks are expected to speed the latch further (doc/slice_notes.md 3.16).
 
+**2.9 The P latch was re-routed for shorter, wider-spaced OA, OB, X1 and X2.** The reset switches and the output inverter pfets left the row of the pfet cross-coupled pair for a row of their own above it. That row holds the inverter pfet of OA at its left end, the four resets (xr3, xr1, xr2, xr4) in the middle and the inverter pfet of OB at its right end, and it spans no more than the cross-coupled rows. The resets face up, so their gates reach CK in a new channel (c6) above the row, between VDD tracks, and CK no longer runs in the channel of the cross-coupled gates (c4). The inverter pfets face down, so their gates land on OA and OB in c5 and their outputs in c6. The OA and OB tracks therefore end at the cross-coupled rows in c4 and c5, and in c3 they reach only the inverter nfets, which now sit 0.6 um from the nfet cross-coupled row instead of 1.9 um. In every channel OA and OB are three track pitches apart and two from their shields, and X1 and X2 two pitches apart, against one pitch (a 0.18 um gap) before. The OA, OB, X1 and X2 risers moved from 0.4 um and 1.2 um off the latch axis to 0.8 um and 2.0 um. Q and QB climb to c6 right of the latch rows, and a second CK riser goes up from c2 beside them. The ABBA rows, their dummy fingers, the device sizes and the input pair's own n-well are unchanged. The P tile is now 27.8 um by 70.1 um, and the array keeps its outline of 324.7 um by 97.6 um. The patch is sweeps/attempts/tile_short_latch.patch, made against commit 9173b23.
+
+The wiring capacitance of the tap 1 slice's latch nodes in the extraction of `signoff run signoff/atrex_array.toml -j 2` (netlists/atrex_array.spice of that run, summed over every capacitor on the net) is given in the table below, before (commit 9173b23) and after the re-route.
+
+| net | before (fF) | after (fF) |
+|---|---|---|
+| OA, total | 21.89 | 15.38 |
+| OB, total | 22.12 | 15.21 |
+| OA to OB | 8.02 | 4.15 |
+| X1, total | 13.81 | 12.54 |
+| X2, total | 13.63 | 12.01 |
+| X1 to X2 | 2.95 | 1.68 |
+| CK, whole array | 92.1 | 100.6 |
+
+The run ends SIGNOFF PASS, with DRC, LVS, extraction, the array row (1.5 mV at tt, ff_hot and fs_hot, 0.5 mV at ss_cold and sf_cold, as before) and the planted LVS fault caught. The largest remaining couplings of OA are to VSS (4.95 fF), OB (4.15 fF), VDD (2.93 fF) and X1 (2.52 fF), and the extraction does not separate how much of the OA to OB and OA to X1 part lies inside the cross-coupled rows, where the gate of each finger and the m1 strips of its source and drain sit 0.2 um apart. Three asymmetries are left. X1 carries 0.53 fF more than X2, mostly to VSS. CK couples 1.6 fF to QB and 0.04 fF to Q, because its new riser runs 1 um from the QB riser, which loads the two output inverters unequally but does not reach OA or OB (CK to OA and OB is 0.04 fF). CK carries 8.5 fF more over the array, from its c6 tracks and the second riser in each P tile. A first cut of the re-route that also put OA and OB below X1 and X2 in c3 failed LVS, with the drains of the latch pair on the nets of OA and OB. In that order the latch pair's X hooks rising from below span the same heights as the OA and OB hooks coming down from the cross-coupled drains, so two of them can meet where their x positions coincide, which is the likely cause. c3 keeps X1 and X2 nearest the latch row.
+
 ## 3 Figures
 
-The array's nominal threshold errors on its own bench (benches/array.sp, bench bias and clocks, no mismatch, 1 mV search step) are given in the table below. The first four rows come from `signoff sim signoff/atrex_array.toml array` at commit 5b7f95d, with `--schematic` for the hand-written netlist, on the first-cut slices (P pair n-well on its source, 4 um P latch pair) and that commit's search (5 ns steps). The last five rows come from `signoff run signoff/atrex_array.toml` on commit 5b2d48d (extracted), with the 4 um P diode loads (2.7). On commit 4adcb73, with the 12/0.35 um P latch pair (2.8), the same run reads 1.5 mV at tt, ff_hot and fs_hot and 0.5 mV at ss_cold and sf_cold.
+The array's nominal threshold errors on its own bench (benches/array.sp, bench bias and clocks, no mismatch, 1 mV search step) are given in the table below. The first four rows come from `signoff sim signoff/atrex_array.toml array` at commit 5b7f95d, with `--schematic` for the hand-written netlist, on the first-cut slices (P pair n-well on its source, 4 um P latch pair) and that commit's search (5 ns steps). The last five rows come from `signoff run signoff/atrex_array.toml` on commit 5b2d48d (extracted), with the 4 um P diode loads (2.7). On commit 4adcb73, with the 12/0.35 um P latch pair (2.8), the same run reads 1.5 mV at tt, ff_hot and fs_hot and 0.5 mV at ss_cold and sf_cold. The re-routed P tile (2.9) reads the same.
 
 | corner | netlist | taps 1 to 3 (mV) | taps 4 to 7 (mV) | worst (mV) |
 |---|---|---|---|---|
