@@ -188,7 +188,7 @@ The shorter pair gains about 0.5 ns at every corner. It also lowers the P noise 
 
 The extracted slices also change two findings of 3.7 and 3.14. The kept P slice decides 0.1 mV above tap 1 at all five corners on the extraction. The extracted N slice at tap 7 sits about 1 mV above its tap (array bench, aperture bench threshold_n_mv of 0.72 mV to 1.09 mV), so with VIN 1 mV above the tap it still decides low at tt, ff_hot and fs_hot, and its QB edge is not found there. The decision bench therefore measures only the 1 mV Q edges under a name that must succeed, and prints 1e9 ns for a missed QB or 0.1 mV edge.
 
-The core threshold search of the model bench (`signoff sim signoff/atrex.toml model --corner tt,ss_cold -j 2`, commit 4adcb73, extracted) puts taps 1 to 3 at 0.6005 V, 0.7005 V and 0.8015 V at tt, but 38.5 mV to 39.5 mV above their taps at ss_cold, where threshold_delta_mv reads 40. That search reads each decision 3.0 ns after its clock edge at 0.3 ns, before the P latch at ss_cold has decided (CLK to CK, then 2.62 ns), so an undecided P latch reads as low there. The aperture bench, which reads at 6 ns and checks that T and QB have parted, finds the P threshold within 0.1 mV of tap 1 at every corner.
+The core threshold search of the model bench (`signoff sim signoff/atrex.toml model --corner tt,ss_cold -j 2`, commit 4adcb73, extracted) puts taps 1 to 3 at 0.6005 V, 0.7005 V and 0.8015 V at tt, but 38.5 mV to 39.5 mV above their taps at ss_cold, where threshold_delta_mv reads 40. That search then read each decision 3.0 ns after its clock edge at 0.3 ns, before the P latch at ss_cold had decided (CLK to CK, then 2.62 ns), so an undecided P latch read as low there. The search now ends each step only once T and QB have parted, and waits up to 10 ns (doc/bench_notes.md 2.11). With it, the same model bench on commit 9173b23 reads threshold_delta_mv of 1.0 mV at tt, ss_cold and fs_hot (`signoff sim signoff/atrex.toml model --corner ss_cold,tt,fs_hot`). The aperture bench, which reads at 6 ns and checks that T and QB have parted, finds the P threshold within 0.1 mV of tap 1 at every corner.
 
 **3.17 Shorter latch wiring in the drawn P tile.** The P tile was re-routed so that OA and OB end at the cross-coupled rows and run apart from each other and from their shields, with the resets and the inverter pfets in a row of their own (doc/layout_notes.md 2.9). The extraction puts OA at 15.4 fF of wiring instead of 21.9 fF, 4.2 fF of it to OB instead of 8.0 fF, and X1 at 12.5 fF instead of 13.8 fF. No netlist or device size changed. The patch is sweeps/attempts/tile_short_latch.patch, made against commit 9173b23, and its figures come from `signoff sim signoff/atrex.toml decision aperture headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2` on the tree with the patch applied and `make layout` run (decision, aperture and headroom on the extracted array). They are given in the table below, with the figures of the tile before it from section 2 and 3.16.
 
@@ -215,3 +215,18 @@ The core threshold search of the model bench (`signoff sim signoff/atrex.toml mo
 The N decision is that of section 2 within 0.01 ns, and the margins and the VIN load are those of section 2 to the digits shown, since the N tile and the preamp are not touched. The shorter wiring gains 0.15 ns to 0.23 ns at 1 mV at every corner, about 10 %, and the P-to-N sampling skew falls by 0.05 ns to 0.10 ns. The 2 ns budget is still missed at ss_cold, by 0.39 ns (2.39 ns), so the decision_time row stays missed there, and the skew stays outside its 0.2 ns budget at every corner (0.29 ns to 0.71 ns). The array row is unchanged at 1.5 mV at worst (`signoff run signoff/atrex_array.toml -j 2`, SIGNOFF PASS). A threshold run of 4 mismatch samples on the extracted array at ss_cold (`signoff sim signoff/atrex.toml threshold --corner ss_cold --samples 4 -j 2`), run once as a check and not as the row's 20 samples, puts the means of taps 1, 2 and 3 at -1.0 mV, +0.75 mV and +1.25 mV, with a sigma of 5.5 mV, 2.4 mV and 2.6 mV, and no slice decided late or flipped on a repeat.
 
 Removing a third of the OA and OB wiring and half of their mutual part gained about 0.2 ns. OA still carries 15.4 fF of wiring beside an estimated 15 fF of gates and junctions (3.16), most of it to VSS (5.0 fF), OB (4.2 fF) and X1 (2.5 fF), and the extraction does not separate how much of that lies inside the cross-coupled rows and how much in the channels and risers. X1 and X2 carry 12.0 fF to 12.5 fF beside the 12 um drain of the latch pair, and their tracks in c5 and their risers exist only for the resets xr3 and xr4, whose drains add their own junctions. CK carries 100.6 fF across the array, 8.5 fF more than before, which slows its edge at the clocked tails. The remaining levers are therefore the X nodes (X resets nearer the latch row), the CK wiring (the array's CK bus and its VSS and VDD neighbours), and the reset switches' drain capacitance on all four nodes, and beyond the layout the latch pair's low overdrive at the 0.65 V preamp common mode (3.16).
+
+**3.18 Recorded attempt: narrower P loads for latch speed.** The P latch's overdrive is the P preamp output common mode less the latch pair's threshold, so the loads that lowered the common mode for the tap 1 headroom at fs_hot (3.12) also set the P decision time at ss_cold. The loads were narrowed from 4/2 um to 3.5/2 um on the tree with the short latch wiring (3.17). The patch is sweeps/attempts/tap1_loads_3u5.patch, and its figures come from `signoff sim signoff/atrex.toml decision headroom noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot` on a copy of the tree with the patch applied and `make layout` run (decision and headroom extracted, noise schematic). They are given in the table below, with the kept loads of 3.17.
+
+| figure | loads | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| P decision, 1 mV (ns) | 4/2 um (kept) | 1.68 | 2.39 | 1.47 | 1.25 | 1.48 |
+| P decision, 1 mV (ns) | 3.5/2 um | 1.54 | 2.18 | 1.35 | 1.15 | 1.35 |
+| tap 1 pair VSD - VDSAT (mV) | 4/2 um (kept) | 327 | 468 | 544 | 158 | 38 |
+| tap 1 pair VSD - VDSAT (mV) | 3.5/2 um | 312 | 455 | 530 | 140 | 19 |
+| P preamp gain, tap 1 | 4/2 um (kept) | 1.43 | 1.35 | 1.48 | 1.48 | 1.25 |
+| P preamp gain, tap 1 | 3.5/2 um | 1.50 | 1.42 | 1.56 | 1.54 | 1.22 |
+| P noise, total (mV rms) | 4/2 um (kept) | 0.53 | 0.45 | 0.43 | 0.69 | 0.73 |
+| P noise, total (mV rms) | 3.5/2 um | 0.52 | 0.45 | 0.43 | 0.69 | 0.77 |
+
+The narrower loads gain 0.21 ns at ss_cold and still leave the P decision 0.18 ns over 2 ns there, while the tap 1 pair keeps only 19 mV at fs_hot. The pair margin falls by about 19 mV for each 0.2 ns gained at ss_cold, so loads narrow enough for 2 ns would put the tap 1 pair out of saturation at fs_hot again. The attempt is not kept. The three recorded attempts on the decision time (the latch pair of 3.16, the tile of 3.17 and these loads) leave the P decision at ss_cold 0.39 ns, 0.62 ns and 0.18 ns over the plan's 2 ns, and the row decision_time stays unmet with its best figure of the kept slice, 2.39 ns at ss_cold on the extraction. The converter still converts at 50 MS/s and at 100 MS/s with no code error at five corners, because the encoder captures T half a period after CLK rises.
