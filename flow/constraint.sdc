@@ -31,12 +31,12 @@ set_input_transition 0.2 [get_ports {therm[*]}]
 # Thermometer inputs
 # ----------------------------------------------------------------------------
 
-# Slice output edges at the encoder's pins, worst of tt, ss_cold, sf_cold and
-# ff_hot in the ramp testbench with this flow's routed netlist (signoff sim
-# signoff/atrex.toml ramp --corner tt,ss_cold,sf_cold,ff_hot, extracted
-# array): the latest decision after CLK rising, 2.467 ns at ss_cold, and the
-# earliest reset after CLK falling, 0.856 ns at ff_hot.
-set t_decide 2.47
+# Slice output edges at the encoder's pins, worst of the five corners in the
+# ramp testbench with this flow's routed netlist (signoff sim
+# signoff/atrex.toml ramp --corner tt,ss_cold,sf_cold,ff_hot,fs_hot,
+# extracted array): the latest decision after CLK rising, 2.939 ns at
+# ss_cold, and the earliest reset after CLK falling, 0.855 ns at ff_hot.
+set t_decide 2.94
 set t_reset  0.85
 
 # The input register captures on CLK falling. Setup counts from the rising

@@ -43,16 +43,17 @@ The SDC loads clk with the testbenches' clkbuf_4 driver, rst_n with their buf_2 
 
 ## 3 Input delays
 
-The thermometer input delays are taken from the slice outputs at the encoder's pins in the ramp testbench. scripts/ramp_codes.py prints t_decide_ns (the latest slice output edge within half a period after a CLK rising edge) and t_reset_ns (the earliest slice output edge within half a period after a CLK falling edge). The values in the table below come from `signoff sim signoff/atrex.toml ramp --corner tt,ss_cold,sf_cold,ff_hot --out build/signoff/ramp_routed` with the extracted array, the bias and clock generator as schematic, and this flow's routed encoder.
+The thermometer input delays are taken from the slice outputs at the encoder's pins in the ramp testbench. scripts/ramp_codes.py prints t_decide_ns (the latest slice output edge within half a period after a CLK rising edge) and t_reset_ns (the earliest slice output edge within half a period after a CLK falling edge). The values in the table below come from `signoff sim signoff/atrex.toml ramp --corner tt,ss_cold,sf_cold,ff_hot,fs_hot --out build/signoff/ramp5b` on commit c29a0ac, with the extracted array, the bias and clock generator as schematic, and this flow's routed encoder. The P latch decides later than in the first cut, because the P preamp's output common mode was lowered for the tap 1 pair at fs_hot (doc/slice_notes.md 3.12 and 3.16), so t_decide rose from 2.467 ns to 2.939 ns at ss_cold.
 
 | corner | t_decide_ns | t_reset_ns |
 |---|---|---|
-| tt | 2.062 | 1.020 |
-| ss_cold | 2.467 | 1.313 |
-| sf_cold | 1.964 | 1.257 |
-| ff_hot | 1.764 | 0.856 |
+| tt | 2.255 | 1.020 |
+| ss_cold | 2.939 | 1.315 |
+| sf_cold | 2.133 | 1.257 |
+| ff_hot | 1.820 | 0.855 |
+| fs_hot | 2.256 | 1.174 |
 
-The SDC sets a maximum input delay of 2.47 ns from CLK rising and a minimum input delay of 0.85 ns from CLK falling (-clock_fall). The input register captures on CLK falling, so setup is checked over the half period from the rising edge that fires the latches, and hold against the falling edge that resets them. A minimum delay from the rising edge would have made the hold check half a cycle too easy. The report_checks paths in 6_encoder_timing.rpt confirm it. At both corners the setup path from therm[2] starts at "clock clk (rise edge)" at 0 ns with 2.470 ns of input delay and ends at "clock clk (fall edge)" at 10 ns, and the hold path from therm[5] starts at the fall edge at 10 ns with 0.850 ns of input delay and is checked against the same fall edge at the register's CLK_N pin.
+The SDC sets a maximum input delay of 2.94 ns from CLK rising and a minimum input delay of 0.85 ns from CLK falling (-clock_fall). The input register captures on CLK falling, so setup is checked over the half period from the rising edge that fires the latches, and hold against the falling edge that resets them. A minimum delay from the rising edge would have made the hold check half a cycle too easy. The report_checks paths in 6_encoder_timing.rpt confirm it. At both corners the setup path from therm[2] starts at "clock clk (rise edge)" at 0 ns with 2.940 ns of input delay and ends at "clock clk (fall edge)" at 10 ns, and the hold path from therm[5] starts at the fall edge at 10 ns with 0.850 ns of input delay and is checked against the same fall edge at the register's CLK_N pin.
 
 ## 4 Results
 
@@ -64,7 +65,7 @@ The figures in the table below come from the last `make flow` of this tree (buil
 | hold slack (ns) | 0.330 | 0.421 | 0.330 | at least 0 |
 | detailed routing violations | | | 0 | at most 0 |
 
-The worst setup path is the reset's recovery check at therm_q[6] at the slow corner, and the worst hold path runs from therm[5] to its input register at the slow corner, where the tree's latency is largest. The timing repair after the tree found no violation, so the flow added no hold buffer. The detailed router found no violation from its first iteration on.
+The worst setup path is the reset's recovery check at therm_q[6] at the slow corner, and the thermometer paths keep 6.81 ns of setup slack there with the 2.94 ns input delay, and the worst hold path runs from therm[5] to its input register at the slow corner, where the tree's latency is largest. The timing repair after the tree found no violation, so the flow added no hold buffer. The detailed router found no violation from its first iteration on.
 
 The routed netlist holds 31 cells: seven dfrtn_1 (input register), three dfrtp_1 (output register), six gates, eleven buf_1 port buffers and three clkbuf_2 in the clock tree (a root and two leaves) and one clkinv_1 that the tree builder adds as a dummy load, whose output is open. The netlist writer gives an open output of a kit cell a node of its own and still fails on an open input. The tree's latency at the input register's clock pins, with the 5 % derate, is given in the table below (6_encoder_timing.rpt, fall to fall, early and late).
 
