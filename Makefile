@@ -117,8 +117,8 @@ LOCK_CORNERS := tt,ss_cold,sf_cold,ff_hot,fs_hot
 
 threshold-200: all
 	signoff sim signoff/atrex.toml threshold --corner $(WORST_CORNER) --samples 200 \
-	  --out build/signoff/threshold_200 | tee build/threshold_200.log
-	$(PYTHON) scripts/threshold_stats.py build/signoff/threshold_200/spec/threshold
+	  --out build/signoff/threshold_200_$(WORST_CORNER) | tee build/threshold_200_$(WORST_CORNER).log
+	$(PYTHON) scripts/threshold_stats.py build/signoff/threshold_200_$(WORST_CORNER)/spec/threshold
 
 threshold-compare: all
 	signoff sim signoff/atrex.toml threshold --corner $(LOCK_CORNERS) --schematic \
@@ -163,7 +163,7 @@ attempt-%:
 # threshold file instead.
 MODEL_OUT      := build/model_records
 MODEL_RUNS     := build/signoff/model_corners/spec/model
-THRESHOLD_RUNS := build/signoff/threshold_200/spec/threshold
+THRESHOLD_RUNS := build/signoff/threshold_200_$(WORST_CORNER)/spec/threshold
 MODEL_CASES    ?= $(MODEL_OUT)/cases.txt
 
 model-corners: all
