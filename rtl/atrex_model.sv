@@ -24,13 +24,13 @@ module atrex_model #(
     parameter real OFFSET_7 = 0.0,
 
     // Slice timing (ns), typical corner
-    parameter real T_SAMPLE_P = 0.56,   // CLK rising to the sampling instant, taps 1 to 3
+    parameter real T_SAMPLE_P = 0.66,   // CLK rising to the sampling instant, taps 1 to 3
     parameter real T_SAMPLE_N = 0.25,   // same, taps 4 to 7
     parameter real T_FIRE     = 0.87,   // CLK rising to the latch firing edge
-    parameter real T_DECIDE_P = 0.83,   // firing edge to Q, 1 mV input, taps 1 to 3
-    parameter real T_DECIDE_N = 0.53,   // same, taps 4 to 7
-    parameter real TAU_REGEN  = 0.06,   // latch regeneration time constant
-    parameter real T_RESET    = 1.06,   // CLK falling to Q at its reset level
+    parameter real T_DECIDE_P = 1.68,   // firing edge to Q, 1 mV input, taps 1 to 3
+    parameter real T_DECIDE_N = 0.83,   // same, taps 4 to 7
+    parameter real TAU_REGEN  = 0.07,   // latch regeneration time constant
+    parameter real T_RESET    = 1.02,   // CLK falling to Q at its reset level
 
     parameter real SUPPLY_MIN = 1.7     // V, below it every slice output is unknown
 ) (

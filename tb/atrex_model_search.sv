@@ -22,7 +22,7 @@ module atrex_model_search #(
     parameter real OFFSET_5  = 0.0,
     parameter real OFFSET_6  = 0.0,
     parameter real OFFSET_7  = 0.0,
-    parameter real T_SAMPLE_P = 0.56,
+    parameter real T_SAMPLE_P = 0.66,
     parameter real T_SAMPLE_N = 0.25,
     parameter int  HALVINGS  = 12,
 

@@ -27,26 +27,26 @@ The parameters and their defaults are given in the table below. The default thre
 |---|---|---|---|
 | TAP_1 to TAP_7 | k / 8 | fraction of VRH - VRL | ladder tap k above VRL |
 | OFFSET_1 to OFFSET_7 | 0 | V | input-referred offset of slice k |
-| T_SAMPLE_P | 0.56 | ns | CLK rising to the sampling instant, taps 1 to 3 |
+| T_SAMPLE_P | 0.66 | ns | CLK rising to the sampling instant, taps 1 to 3 |
 | T_SAMPLE_N | 0.25 | ns | CLK rising to the sampling instant, taps 4 to 7 |
 | T_FIRE | 0.87 | ns | CLK rising to the latch firing edge |
-| T_DECIDE_P | 0.83 | ns | firing edge to Q with 1 mV at the input, taps 1 to 3 |
-| T_DECIDE_N | 0.53 | ns | firing edge to Q with 1 mV at the input, taps 4 to 7 |
-| TAU_REGEN | 0.06 | ns | latch regeneration time constant |
-| T_RESET | 1.06 | ns | CLK falling to Q at its reset level |
+| T_DECIDE_P | 1.68 | ns | firing edge to Q with 1 mV at the input, taps 1 to 3 |
+| T_DECIDE_N | 0.83 | ns | firing edge to Q with 1 mV at the input, taps 4 to 7 |
+| TAU_REGEN | 0.07 | ns | latch regeneration time constant |
+| T_RESET | 1.02 | ns | CLK falling to Q at its reset level |
 | SUPPLY_MIN | 1.7 | V | lowest supply at which the slices decide |
 
-The timing defaults are typical-corner figures of the transistor benches, as listed below. T_FIRE to T_RESET set when D[2:0] and the slice outputs move, and none of them moves a threshold. T_SAMPLE_P and T_SAMPLE_N move the thresholds only for a moving input, by the slope of VIN times the delay. The model stops with an error if either is negative.
+The timing defaults are typical-corner figures of the transistor benches in the CI run on commit bd6b376, as listed below. T_FIRE to T_RESET set when D[2:0] and the slice outputs move, and none of them moves a threshold. T_SAMPLE_P and T_SAMPLE_N move the thresholds only for a moving input, by the slope of VIN times the delay. The model stops with an error if either is negative.
 
 | parameter | source | netlist |
 |---|---|---|
-| T_SAMPLE_P | aperture bench, delay_p_ns at tt (0.558 ns) | extracted |
-| T_SAMPLE_N | aperture bench, delay_n_ns at tt (0.249 ns) | extracted |
+| T_SAMPLE_P | aperture bench, delay_p_ns at tt (0.657 ns) | extracted |
+| T_SAMPLE_N | aperture bench, delay_n_ns at tt (0.250 ns) | extracted |
 | T_FIRE | clkgen bench, t_fire_ns at tt (0.87 ns) | extracted |
-| T_DECIDE_P | decision bench, decision_p_1mv_ns at tt (0.825 ns) | schematic |
-| T_DECIDE_N | decision bench, decision_n_1mv_ns at tt (0.526 ns) | schematic |
-| TAU_REGEN | decision bench at tt, (t at 0.1 mV - t at 1 mV) / ln 10: 0.077 ns for the P slice, 0.034 ns for the N slice | schematic |
-| T_RESET | ramp bench at tt, hold margin 0.97 ns plus the 0.094 ns hold of the input flip-flop, the time from CLK falling to the first slice output leaving its decision, in the CI run before the encoder was routed (the datasheet's CI run reads t_reset_ns = 1.02 ns there) | extracted |
+| T_DECIDE_P | decision bench, decision_p_1mv_ns at tt (1.677 ns) | extracted |
+| T_DECIDE_N | decision bench, decision_n_1mv_ns at tt (0.825 ns) | extracted |
+| TAU_REGEN | decision bench at tt, (t at 0.1 mV - t at 1 mV) / ln 10: 0.126 ns for the P slice, 0.015 ns for the N slice, and the mean taken | extracted |
+| T_RESET | ramp bench at tt, t_reset_ns (1.020 ns), the time from CLK falling to the first slice output leaving its decision | extracted |
 | SUPPLY_MIN | lowest supply of the specification | |
 
 One regeneration constant serves both slice types, and 0.06 ns lies between the two measured values. The decision bench figures above come from `signoff sim signoff/atrex.toml decision --corner tt`, and the aperture figures from `signoff sim signoff/atrex.toml aperture --corner tt` (section 4). The clkgen figure is that of the datasheet's CI run, and the ramp figure that of the CI run before it.
@@ -69,27 +69,27 @@ The bench first finds the static threshold of each of the two slices by bisectio
 | threshold_p_mv, threshold_n_mv | static threshold less the ideal tap |
 | search_ok | 1 when no search ended within 1.5 steps of its bracket's edge and every clock edge lay within 1 ns after its source edge |
 
-The figures at the five corners are given in the table below, from `signoff sim signoff/atrex.toml aperture --corner C` for each corner, on the extracted array with the schematic bias and clock generator. search_ok is 1 at every corner.
+The figures at the five corners are given in the table below, from the aperture bench of the CI run on commit bd6b376 (.ci/run on a clean clone, `signoff run signoff/atrex.toml`), on the extracted array with the schematic bias and clock generator. search_ok is 1 at every corner. The level searches and ramps read each decision 6 ns after the clock edge and only once T and the slice's QB have parted (doc/slice_notes.md 3.16).
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| threshold_p_mv | -0.09 | 1.66 | -0.09 | -0.16 | -0.34 |
-| threshold_n_mv | 0.84 | 0.72 | 0.72 | 1.09 | 0.91 |
-| delay_p_rise_ns | 0.569 | 0.527 | 0.550 | 0.528 | 1.054 |
-| delay_p_fall_ns | 0.546 | 0.708 | 0.512 | 0.496 | 1.013 |
-| delay_n_rise_ns | 0.274 | 0.459 | 0.386 | 0.147 | 0.439 |
-| delay_n_fall_ns | 0.224 | 0.401 | 0.406 | 0.109 | 0.398 |
-| delay_p_ns | 0.558 | 0.617 | 0.531 | 0.512 | 1.033 |
-| delay_n_ns | 0.249 | 0.430 | 0.396 | 0.128 | 0.418 |
-| skew_rise_ns | 0.296 | 0.067 | 0.164 | 0.381 | 0.615 |
-| skew_fall_ns | 0.322 | 0.308 | 0.105 | 0.387 | 0.615 |
-| skew_ns | 0.322 | 0.308 | 0.164 | 0.387 | 0.615 |
-| delay_p_full_ns | 0.170 | 0.342 | 0.125 | 0.408 | 1.028 |
-| delay_n_full_ns | -0.298 | -0.282 | -0.136 | -0.128 | 0.184 |
+| threshold_p_mv | -0.03 | -0.03 | 0.03 | 0.03 | -0.03 |
+| threshold_n_mv | 0.91 | 0.72 | 0.72 | 1.09 | 1.03 |
+| delay_p_rise_ns | 0.681 | 1.165 | 0.679 | 0.437 | 0.937 |
+| delay_p_fall_ns | 0.634 | 0.997 | 0.617 | 0.425 | 0.878 |
+| delay_n_rise_ns | 0.277 | 0.459 | 0.386 | 0.147 | 0.442 |
+| delay_n_fall_ns | 0.224 | 0.401 | 0.406 | 0.112 | 0.398 |
+| delay_p_ns | 0.657 | 1.081 | 0.648 | 0.431 | 0.907 |
+| delay_n_ns | 0.250 | 0.430 | 0.396 | 0.130 | 0.420 |
+| skew_rise_ns | 0.404 | 0.706 | 0.293 | 0.290 | 0.495 |
+| skew_fall_ns | 0.410 | 0.597 | 0.211 | 0.313 | 0.480 |
+| skew_ns | 0.410 | 0.706 | 0.293 | 0.313 | 0.495 |
+| delay_p_full_ns | 0.115 | 0.423 | 0.122 | 0.135 | 0.670 |
+| delay_n_full_ns | -0.298 | -0.282 | -0.136 | -0.131 | 0.184 |
 
-The plan allows at most 0.2 ns between the P and N instants. That holds only at sf_cold (section 8.3). The P slice samples later than the N slice at every corner, and most at fs_hot, the corner with the slowest nfets, of which the P slice's latch is built.
+The plan allows at most 0.2 ns between the P and N instants, and the row sampling_skew misses it at every corner (signoff/pending). The P slice samples later than the N slice at every corner, by 0.71 ns at ss_cold, where its nfet latch is slowest. Its latch runs from a preamp common mode near 0.65 V, which the tap 1 headroom at fs_hot sets (doc/slice_notes.md 3.12 and 3.16).
 
-The instant depends on how far VIN came from. A ramp from rest at the far reference gives an earlier instant than a ramp from one LSB away, by up to 0.74 ns for the N slice (ss_cold) and up to 0.39 ns for the P slice (sf_cold). At 63 mV/ns, 0.74 ns is 47 mV of threshold error on the moving input, more than the specification's 35 mV. The likely cause is overload recovery: a preamp driven far to one side is slow to return, so a slice that has seen a large input lags further. The model has one delay for each polarity and samples at the one-LSB means, so it does not show this error on full-scale fast inputs. The full-scale figures are printed for that reason.
+The instant depends on how far VIN came from. A ramp from rest at the far reference gives an earlier instant than the same direction from one LSB away, by up to 0.74 ns for the N slice and 0.57 ns for the P slice (both at ss_cold). At 63 mV/ns, 0.74 ns is 47 mV of threshold error on the moving input, more than the specification's 35 mV for the static threshold. The likely cause is overload recovery: a preamp driven far to one side is slow to return, so a slice that has seen a large input lags further. The model has one delay for each polarity and samples at the one-LSB means, so it does not show this error on full-scale fast inputs. The full-scale figures are printed for that reason, and signoff/pending lists the finding.
 
 ## 5 Model bench
 
@@ -107,29 +107,21 @@ The decks are built from the project's own decks at run time. The title line and
 
 The bench prints threshold_delta_mv, the largest |model threshold - core threshold| over the seven taps, and for each tap k tap_tk_v, offset_tk_mv, model_tk_v and core_tk_v. The specification's model_agreement row holds threshold_delta_mv at 10 mV at every corner. The search steps of both decks are 1 mV, so the figure moves in steps of 1 mV. It also prints t_sample_p_ns and t_sample_n_ns, the flip times model_cross_NAME_ns and core_cross_NAME_ns of the four ramps (NAME is p_rise, p_fall, n_rise or n_fall), and crossing_delta_ps, the largest |model flip - core flip| of the four. That figure holds half of each slice's difference between its directions, since the model has one delay for both, and the model's threshold less the core's static threshold over the slope, at 15.9 ps a millivolt.
 
-The figures at the four corners are given in the table below (`make model-corners`, which runs `signoff sim signoff/atrex.toml model` at the four corners into build/signoff/model_corners). The taps and offsets come from the extracted array, the core thresholds from the extracted array with the schematic bias and clock generator, and the model thresholds from the model.
-
-| figure | tt | ss_cold | sf_cold | ff_hot |
-|---|---|---|---|---|
-| taps 1 to 7 (V) | 0.6 to 1.2, ideal within 1 uV | same | same | same |
-| offsets, taps 1 to 3 (mV) | -0.5 | -0.5 | -0.5 | -0.5 |
-| offsets, taps 4 to 7 (mV) | 1.5 | 0.5 | 0.5 | 1.5 |
-| core threshold errors, taps 1 to 3 (mV) | -0.5 | 1.5 | -0.5 | -0.5 |
-| core threshold errors, taps 4 to 7 (mV) | 0.5 | 0.5 | 0.5 | 1.5 |
-| threshold_delta_mv | 1.002 | 2.000 | 0.001 | 0.001 |
-
-The sampling figures at the five corners are given in the table below, from `signoff sim signoff/atrex.toml model --corner C` for each corner, with the taps and offsets from the extracted array and the delays from the core with the extracted array.
+The figures at the five corners are given in the table below, from the model bench of the CI run on commit bd6b376. The taps and offsets come from the extracted array with bench drivers, the core thresholds and the sampling delays from the core with the extracted array and the schematic bias and clock generator, and the model thresholds from the model.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| t_sample_p_ns | 0.558 | 0.617 | 0.531 | 0.512 | 1.033 |
-| t_sample_n_ns | 0.249 | 0.430 | 0.396 | 0.128 | 0.418 |
-| crossing_delta_ps | 36.2 | 126.6 | 15.2 | 27.0 | 31.4 |
-| threshold_delta_mv | 1.002 | 2.000 | 0.001 | 0.001 | 1.002 |
+| taps 1 to 7 (V) | 0.6 to 1.2, ideal within 1 uV | same | same | same | same |
+| offsets, taps 1 to 3 (mV) | -0.5 | -0.5 | -0.5 | +0.5, -0.5, +0.5 | +0.5, -0.5, +0.5 |
+| offsets, taps 4 to 7 (mV) | 1.5 | 0.5 | 0.5 | 1.5 | 1.5 |
+| core threshold errors, taps 1 to 3 (mV) | -0.5, -0.5, +0.5 | -0.5 | +0.5, -0.5, +0.5 | +0.5, -0.5, +0.5 | -0.5 |
+| core threshold errors, taps 4 to 7 (mV) | +0.5, +1.5, +0.5, +0.5 | 0.5 | 0.5 | 1.5 | 1.5 |
+| threshold_delta_mv | 1.001 | 0.001 | 1.000 | 0.001 | 1.000 |
+| t_sample_p_ns | 0.657 | 1.081 | 0.648 | 0.431 | 0.907 |
+| t_sample_n_ns | 0.250 | 0.430 | 0.396 | 0.130 | 0.420 |
+| crossing_delta_ps | 36.9 | 77.5 | 23.3 | 24.8 | 39.5 |
 
-The largest flip difference, 127 ps at ss_cold, is mostly the P slice's 0.18 ns between its rising and falling ramps there, and the rest the 2.2 mV between the model's tap 1 threshold and the core's.
-
-The threshold row is met at every corner. The largest difference, 2 mV on the P taps at ss_cold, is the P slices' threshold moving up by 2 mV between the bench drivers and the real bias and clock generator. An earlier run of the same bench, with the searches' clock edge at 1 ns instead of 0.3 ns, read 3 mV at tap 3 there, one search step more.
+The threshold row is met at every corner, within one search step of 1 mV. The largest flip difference, 78 ps at ss_cold, is mostly the P slice's 0.17 ns between its rising and falling ramps there, which the model's single delay splits. Before the threshold search ended each step on a decided latch, the core search read undecided P latches at ss_cold as low and put taps 1 to 3 about 39 mV high there, which this row caught (doc/slice_notes.md 3.16, doc/bench_notes.md 2.11).
 
 ## 6 Ladder bench
 
@@ -141,17 +133,15 @@ The planted fault tests/faults/ladder_segment_length.patch types the length of l
 
 ## 7 Run time
 
-The CPU time of each bench run is given in the table below, measured on this machine with one thread for each ngspice process.
+The time of each bench run in the CI run on commit bd6b376 is given in the table below (`make bench-times` on that run, first to last file of each run folder, with one process per core). The model bench runs at most two ngspice processes at once.
 
-| bench | corner | CPU time |
-|---|---|---|
-| model, before the aperture deck | tt | 65 s to 120 s |
-| model, before the aperture deck | tt, ss_cold, sf_cold and ff_hot, run together on five cores (`make model-corners`) | 518 s, about 130 s a corner |
-| model | tt, ss_cold, sf_cold, ff_hot, fs_hot, one at a time | 118 s, 108 s, 91 s, 72 s, 65 s |
-| aperture | tt, ss_cold, sf_cold, ff_hot, fs_hot, at most two at a time | 70 s, 68 s, 75 s, 57 s, 60 s |
-| ladder | tt, ss_cold, sf_cold and ff_hot, run together | 13 s, about 3 s a corner |
+| bench | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| model | 74 s | 74 s | 86 s | 66 s | 60 s |
+| aperture | 68 s | 70 s | 76 s | 57 s | 49 s |
+| ladder | 2 s | 1 s | 2 s | 1 s | 1 s |
 
-The spread at tt comes from separate runs of the same bench on the shared machine. The aperture bench runs 58 transients of 3.3 ns to 5.6 ns and 20 of up to 15 ns, and the model bench's aperture deck the first 58 alone.
+The aperture bench runs 58 transients of 6.3 ns to 8.6 ns and 20 of up to 18 ns, and the model bench's aperture deck the first 58 alone.
 
 ## 8 Notes
 
@@ -161,7 +151,7 @@ The problems met while writing the benches are listed below, each with its cause
 
 **8.2 The encoder registers stayed unknown until the first clock edge.** The first testbench declared RST_N with an initial value of 0, which gives no falling edge, so the asynchronous reset never ran. The testbenches now hold RST_N high at time zero and pulse it low between clock edges.
 
-**8.3 The P and N sampling instants differ by more than 0.2 ns.** The aperture bench reads skew_ns = 0.32 ns at tt, 0.31 ns at ss_cold, 0.39 ns at ff_hot and 0.62 ns at fs_hot, against the plan's 0.2 ns, and 0.16 ns at sf_cold (section 4). The P slice samples later at every corner. The preamp time constants of the two slices lie within 0.1 ns of each other at the four corners of the datasheet's CI run (noise bench), and the P delay is largest at fs_hot, the corner with the slowest nfets, of which the P slice's latch is built. The skew therefore seems to follow the latches more than the preamps, which no bench here separates. The skew is not fixed in this tree. The P slice is being resized for the tap 1 headroom at fs_hot, which will move the P delay, and the aperture bench is to be run again on the resized slice.
+**8.3 The P and N sampling instants differ by more than 0.2 ns.** On the first P slice the aperture bench read skew_ns = 0.32 ns at tt, 0.31 ns at ss_cold, 0.39 ns at ff_hot and 0.62 ns at fs_hot, against the plan's 0.2 ns, and 0.16 ns at sf_cold. The P slice samples later at every corner, and most where its nfet latch is slowest. The P slice was then resized for the tap 1 headroom at fs_hot, which lowered the common mode at its latch input and slowed the latch, and then sped back up by its latch pair and tile (doc/slice_notes.md 3.12, 3.16 and 3.17). The skew of the present slice is 0.29 ns to 0.71 ns (section 4), and the row sampling_skew is listed in signoff/pending.
 
 **8.4 The first aperture search read every ramp as rising.** ngspice's vector(n) holds 0 to n - 1, not n zeros, so the flag vectors of the searches began as 0, 1, 2 and so on, and every search after the first ran as a rising full-scale ramp. The flag vectors are now 0 * vector(6).
 
