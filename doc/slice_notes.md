@@ -8,7 +8,7 @@ Every figure below comes from the schematic with the real atrex_bias and ladder 
 
 ## 2 Slice figures
 
-The figures of the present slices are given in the table below. The noise bench holds the P slice at tap 1 and the N slice at tap 7, each with VIN at its own tap, and runs on the schematic. The headroom bench runs the whole core with the extracted array and VIN at each tap. The decision bench times the P slice at tap 1 and the N slice at tap 7 of the extracted array, with kit-buffer clocks. All come from `signoff sim signoff/atrex.toml noise headroom decision --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2` on commit 4adcb73.
+The figures of the present slices are given in the table below. The noise bench holds the P slice at tap 1 and the N slice at tap 7, each with VIN at its own tap, and runs on the schematic. The headroom bench runs the whole core with the extracted array and VIN at each tap. The decision bench times the P slice at tap 1 and the N slice at tap 7 of the extracted array, with kit-buffer clocks. All come from the CI run on commit bd6b376 (.ci/run on a clean clone, `signoff run signoff/atrex.toml`), with the short latch wiring of 3.17.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot | bench |
 |---|---|---|---|---|---|---|
@@ -29,12 +29,12 @@ The figures of the present slices are given in the table below. The noise bench 
 | P tail VDS - VDSAT (mV), extracted | 468 | 254 | 197 | 682 | 537 | headroom |
 | smallest tail VDS - VDSAT (mV), extracted | 200 | 181 | 197 | 211 | 155 | headroom |
 | VIN load (pF), extracted | 0.224 | 0.223 | 0.228 | 0.230 | 0.233 | headroom |
-| P decision, 1 mV (ns), extracted | 1.89 | 2.62 | 1.62 | 1.43 | 1.65 | decision |
-| N decision, 1 mV (ns), extracted | 0.82 | 1.12 | 0.88 | 0.67 | 0.76 | decision |
-| P decision, 0.1 mV (ns), extracted | 2.32 | 3.02 | 1.88 | 1.83 | 2.22 | decision |
-| N decision, 0.1 mV (ns), extracted | 0.86 | 1.17 | 0.92 | 0.70 | 0.79 | decision |
+| P decision, 1 mV (ns), extracted | 1.68 | 2.39 | 1.47 | 1.25 | 1.48 | decision |
+| N decision, 1 mV (ns), extracted | 0.83 | 1.12 | 0.88 | 0.67 | 0.76 | decision |
+| P decision, 0.1 mV (ns), extracted | 1.97 | 2.69 | 1.69 | 1.58 | 1.84 | decision |
+| N decision, 0.1 mV (ns), extracted | 0.86 | 1.17 | 0.93 | 0.70 | 0.79 | decision |
 
-The P decision at 1 mV misses the 2 ns budget at ss_cold (3.16). The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The decision bench prints decision_1mv_ns, the worse of the two slices' Q edges at 1 mV, with the 0.1 mV edges and the QB edges of the other sign beside it.
+The P decision at 1 mV misses the 2 ns budget at ss_cold (3.16 to 3.18). The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The decision bench prints decision_1mv_ns, the worse of the two slices' Q edges at 1 mV, with the 0.1 mV edges and the QB edges of the other sign beside it.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis. The preamp part is the preamp's integrated .noise over its gain. The latch part is the noise of the latch input pair integrated on X1, X2, OA and OB, referred to the latch input by the integration gain ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015) and then divided by the preamp gain. The noise bench gives the formula and prints its terms.
 
