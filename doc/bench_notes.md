@@ -30,7 +30,7 @@ The converter testbenches are plain ngspice decks run by `signoff`. The ramps fe
 
 Checking QB showed that 3.3 ns was too early for the P slices at the slow corners. In the core CK rises at about 1.6 ns at ss_cold, and a P latch with 1 mV to 2 mV of input then takes about 2 ns to regenerate, so sample 1 at ss_cold had 12 steps, all on taps 1 to 3, that decided between 3.34 ns and 3.80 ns. In five of them T was still between 0.22 V and 0.81 V at 3.3 ns, under half of 1.7 V, so the old deck read low where the latch went on to decide high, and read taps 1 to 3 that sample 1 mV to 2 mV high. The latest decisions reach 4.0 ns at ss_cold and sf_cold, so a 3.3 ns read has no margin there.
 
-The figures of the two decks were compared on the same samples, from `signoff sim signoff/atrex.toml threshold --corner tt,ss_cold,fs_hot --samples 4` and `--corner sf_cold,ff_hot --samples 2` (extracted array). Every error_tN_mv and repeat_flips is equal at tt samples 1 to 4, fs_hot 1, 3 and 4, sf_cold 1 and 2 and ff_hot 1 and 2. At ss_cold samples 1 to 4 and fs_hot sample 2 only taps 1 to 3 differ, by 1 mV or 2 mV, and each of those runs has decisions after 3.3 ns. `signoff sim signoff/atrex.toml model --corner tt` and `signoff sim signoff/atrex_array.toml array --corner tt` print the same figures as before.
+The figures of the two decks were compared on the same samples, on the tree before the P slice was resized (commit 030fdbc), from `signoff sim signoff/atrex.toml threshold --corner tt,ss_cold,fs_hot --samples 4` and `--corner sf_cold,ff_hot --samples 2` (extracted array). Every error_tN_mv and repeat_flips is equal at tt samples 1 to 4, fs_hot 1, 3 and 4, sf_cold 1 and 2 and ff_hot 1 and 2. At ss_cold samples 1 to 4 and fs_hot sample 2 only taps 1 to 3 differ, by 1 mV or 2 mV, and each of those runs has decisions after 3.3 ns. `signoff sim signoff/atrex.toml model --corner tt` and `signoff sim signoff/atrex_array.toml array --corner tt` print the same figures as before.
 
 The CPU time of one run is given below for sample 1 at each corner, with the deck that signoff kept for that run given to `ngspice -b` alone under /usr/bin/time, old and new one after the other. The machine was shared, so single times vary by about 15 %, and a second pair at fs_hot gave 20.8 s and 13.8 s. Over the whole runs above, signoff's user time fell from 355 s to 228 s for the 12 runs at tt, ss_cold and fs_hot and from 139 s to 76 s for the 4 runs at sf_cold and ff_hot.
 
