@@ -2,7 +2,7 @@
 
 ## 1 Runs
 
-The shortest bench of each block was run once at the crossings that the specification's ranges allow but CI does not run, by `make crossings` (sweeps/crossings.toml, no mismatch). The comparator array is simulated extracted, as in CI, and the bias, clock generator and encoder as schematic. The noise and decision benches hold the slices as schematic, since they instantiate the slice files directly. The slices and the ladder are covered by the threshold, noise, decision and headroom benches, the bias by the startup bench, and the clock generator by the clkgen bench and, with the encoder, by the 50 MS/s ramp. The crossings are given in the table below.
+The shortest bench of each block was run once at the crossings that the specification's ranges allow but CI does not run, by `make crossings` (sweeps/crossings.toml, no mismatch). The comparator array is simulated extracted, as in CI, and the bias, clock generator and encoder as schematic. The noise and decision benches hold the slices as schematic, since they instantiate the slice files directly. The slices and the ladder are covered by the threshold, noise, decision and headroom benches, the bias by the startup bench, and the clock generator by the clkgen bench and, with the encoder, by the 50 MS/s ramp. The crossings are given in the table below. fs_hot has since become the fifth corner of the lock, which CI runs, so `make crossings` no longer runs it, and its columns below record the first cut at that crossing.
 
 | corner | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
