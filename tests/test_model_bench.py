@@ -350,25 +350,23 @@ def test_model_density_sees_a_low_tap(tmp_path):
     assert model_bench.density(counts, 0.5, 1.3, 0.5, 1.3) == pytest.approx((0.1, 0.1))
 
 
-def test_model_ramps_flip_at_the_sampling_delays(tmp_path):
+# Ramps on the thresholds flip at the sampling delays. Ramps that cross
+# 1 mV above threshold 1 and below threshold 7 flip 15.9 ps away from them
+# at 63 mV/ns, later for a rising ramp across tap 1.
+SHIFT_NS = 1e-3 / 0.063
+
+
+@pytest.mark.parametrize("level_1, level_7, expected", [
+    (0.6, 1.2, [0.5, 0.5, 0.2, 0.2]),
+    (0.601, 1.199, [0.5 + SHIFT_NS, 0.5 - SHIFT_NS, 0.2 - SHIFT_NS, 0.2 + SHIFT_NS]),
+])
+def test_model_ramps_flip_at_the_sampling_delays(tmp_path, level_1, level_7, expected):
     parameters = nominal(T_SAMPLE_P=0.5, T_SAMPLE_N=0.2, HALVINGS=12, RAMPS=1, RAMP_SLOPE=0.063,
-                         LEVEL_1=0.6, LEVEL_7=1.2)
+                         LEVEL_1=level_1, LEVEL_7=level_7)
     log = model_bench.icarus(str(tmp_path), "search", "atrex_model_search", parameters)
     names = [f"model_cross_{name}_ns" for name in model_bench.CROSSINGS]
     found = model_bench.figures(log, names, "search.log")
-    assert found == pytest.approx([0.5, 0.5, 0.2, 0.2], abs=2e-3)
-
-
-def test_model_ramps_move_with_a_threshold_off_the_level(tmp_path):
-    # the ramps cross 1 mV above threshold 1 and below threshold 7, 15.9 ps
-    # from the model's threshold at 63 mV/ns
-    parameters = nominal(T_SAMPLE_P=0.5, T_SAMPLE_N=0.2, HALVINGS=12, RAMPS=1, RAMP_SLOPE=0.063,
-                         LEVEL_1=0.601, LEVEL_7=1.199)
-    log = model_bench.icarus(str(tmp_path), "search", "atrex_model_search", parameters)
-    names = [f"model_cross_{name}_ns" for name in model_bench.CROSSINGS]
-    found = model_bench.figures(log, names, "search.log")
-    shift = 1e-3 / 0.063
-    assert found == pytest.approx([0.5 + shift, 0.5 - shift, 0.2 - shift, 0.2 + shift], abs=2e-3)
+    assert found == pytest.approx(expected, abs=2e-3)
 
 
 def test_model_with_a_negative_sampling_delay_fails(tmp_path):
