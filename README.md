@@ -34,31 +34,40 @@ The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed bel
 
 ## 2 Results
 
-The figures below come from a run of .ci/run on a clean clone of commit ade00ee (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`). "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written slices alone. The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
+The figures below come from a run of .ci/run on a clean clone of commit bd6b376 (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`) at the five corners tt, ss_cold, sf_cold, ff_hot and fs_hot. "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written netlists alone (the two slices in the noise bench, the bias in the startup bench). The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
 
 | row | limit | worst | corner | netlist | bench |
 |---|---|---|---|---|---|
 | codes on a slow ramp | 8 | 8 | tt | extracted | ramp_slow |
-| DNL of codes 1 to 6 | at most 0.3 LSB | 0.040 LSB | tt | extracted | ramp_slow |
-| code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all four | extracted | ramp |
-| missing codes, 50 MS/s ramp | 0 | 0 | all four | extracted | ramp |
-| threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 22.9 mV (tap 5) | ss_cold | extracted | threshold |
-| input-referred noise (estimate) | at most 1 mV rms | 0.74 mV | ff_hot | schematic | noise |
-| total power at 50 MS/s | at most 1.2 mW | 0.58 mW | tt | extracted | power |
+| DNL of codes 1 to 6 | at most 0.3 LSB | 0.043 LSB | tt | extracted | ramp_slow |
+| code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all five | extracted | ramp |
+| missing codes, 50 MS/s ramp | 0 | 0 | all five | extracted | ramp |
+| threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 19.7 mV (tap 7) | sf_cold | extracted | threshold |
+| input-referred noise (estimate) | at most 1 mV rms | 0.73 mV | fs_hot | schematic | noise |
+| total power at 50 MS/s | at most 1.2 mW | 0.59 mW | tt | extracted | power |
 | tail VDS minus VDSAT | at least 0 | 181 mV | ss_cold | extracted | headroom |
-| bias settling after a supply ramp | at most 5 us | 0.14 us | ss_cold | extracted | startup |
-| model thresholds against transistors | within 10 mV | 2.0 mV | ss_cold | model and extracted | model |
+| bias settling after a supply ramp | at most 5 us | 0.15 us | fs_hot | schematic | startup |
+| model thresholds against transistors | within 10 mV | 1.0 mV | tt | model and extracted | model |
 | encoder mismatches, unknown bits after reset | 0, 0 | 0, 0 | | RTL | encoder_bench |
 | encoder setup and hold slack, 5 % derate | at least 0 | 4.92 ns, 0.33 ns | slow | routed | encoder_flow |
 | encoder routing violations | 0 | 0 | | routed | encoder_flow |
-| code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all four | extracted | ramp_fast |
+| code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all five | extracted | ramp_fast |
 | hold margin of the encoder input register | at least 0.15 ns | 0.63 ns | ff_hot | extracted | ramp |
 | CLK to the first latch clock edge | at least 0.5 ns | 0.76 ns | ff_hot | extracted | clkgen |
-| latch clock edge to Q, 1 mV input | at most 2 ns | 1.05 ns (P slice) | ss_cold | schematic | decision |
-| P preamp gain (plan budget) | at least 2.5 | 1.81, out of reach | ss_cold | schematic | noise |
-| array's largest nominal threshold error | at most 6 mV | 1.5 mV | tt, ff_hot | extracted | array |
+| CKB less CK at the firing edge | within 50 ps | -34 ps | sf_cold | extracted | clkgen |
+| tap 1 and tap 7 pair VDS minus VDSAT | at least 0 | 38 mV, 93 mV | fs_hot, sf_cold | extracted | headroom |
+| N preamp gain at tap 7 (plan budget) | at least 2.5 | 2.84 | sf_cold | schematic | noise |
+| P and N preamp time constant skew | at most 0.3 ns | 0.13 ns | fs_hot | schematic | noise |
+| VIN load | at most 0.5 pF | 0.233 pF | fs_hot | extracted | headroom |
+| ladder INL from the model with the extracted taps | at most 0.06 LSB | 0.000 LSB | all five | model and extracted | ladder |
+| array's largest nominal threshold error | at most 6 mV | 1.5 mV | tt, ff_hot, fs_hot | extracted | array |
+| P preamp gain at tap 1 (plan budget) | at least 2.5 | 1.25, unmet, out of reach | fs_hot | schematic | noise |
+| latch clock edge to Q, 1 mV input (plan budget) | at most 2 ns | 2.39 ns (P slice), unmet | ss_cold | extracted | decision |
+| P less N sampling delay (plan budget) | within 0.2 ns | 0.71 ns, unmet | ss_cold | extracted | aperture |
 
-The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/atrex_array.toml, and its layout is drawn in doc/atrex_array.png. The noise figure is an estimate from .noise of the preamp and the noise of the latch's input pair integrated on the latch's own nodes, because ngspice has no periodic noise analysis. What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md.
+Three rows of the plan's budgets are unmet and stand in signoff/pending with their best figures. The P preamp gain at tap 1 is 1.25 to 1.48 over the corners, and three recorded attempts show 2.5 out of reach (doc/slice_notes.md 3.13). The P slice decides 1 mV in 2.39 ns at ss_cold after three recorded attempts (doc/slice_notes.md 3.16 to 3.18), and the converter still converts at 50 MS/s and 100 MS/s with no code error, because the encoder captures the slices half a period after CLK rises. The P slice samples VIN 0.29 ns to 0.71 ns after the N slice (aperture bench), which the model follows with one sampling delay for each polarity (doc/datasheet.md section 11). The flags of the clock, aperture and start-up benches and the threshold bench's repeated steps read as they should at every corner.
+
+The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/atrex_array.toml, and its layout is drawn in doc/atrex_array.png. The noise figure is an estimate from .noise of the preamp and the noise of the latch's input pair integrated on the latch's own nodes, because ngspice has no periodic noise analysis. The whole of .ci/run took 9.75 minutes on this 8-core machine (64.5 CPU minutes). What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md.
 
 ## 3 Use
 
@@ -87,12 +96,13 @@ The records outside CI are make targets, each recorded in doc/:
 | target | record | document |
 |---|---|---|
 | `make crossings` | shortest benches at the corner crossings | doc/crossings.md |
-| `make threshold-compare` | threshold bench on the schematic and on the extraction at the four corners | doc/thresholds.md |
-| `make threshold-200` | 200 mismatch samples at the worst corner | doc/thresholds.md |
-| `make model-corners` | model bench at the four corners | doc/model_notes.md |
+| `make threshold-compare` | threshold bench on the schematic and on the extraction at the five corners | doc/thresholds.md |
+| `make threshold-200 WORST_CORNER=CORNER` | 200 mismatch samples at one corner (sf_cold unless given), in build/signoff/threshold_200_CORNER | doc/thresholds.md |
+| `make model-corners` | model bench at the five corners | doc/model_notes.md |
 | `make model-linearity`, `make model-spectrum` | code density and spectrum of the model, each corner and each of the 200 samples | doc/model_records.md |
 | `make attempt-NAME` | a recorded design attempt, sweeps/attempts/NAME.patch on a copy of the tree | doc/slice_notes.md, doc/bias_clkgen_notes.md |
 | `make plots`, `make model-plots` | datasheet plots from a sign-off run and from the model records | doc/datasheet.md |
+| `make bench-times` | time of each bench run in the last sign-off run of the converter | doc/datasheet.md |
 
 The plot targets need Debian's python3-matplotlib, which CI does not install.
 

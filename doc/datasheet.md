@@ -6,7 +6,7 @@ Atrex is a 3-bit flash ADC for SKY130 that converts at 50 MS/s from a 1.7 V to 1
 
 Taps 1 to 3 use pfet_01v8_lvt input pairs at L = 0.35 um and taps 4 to 7 nfet_01v8_lvt pairs, because no single polarity keeps its tail saturated over the tap span at ss_cold and sf_cold. A diode-loaded preamp moves its output common mode toward the far rail, so each P preamp drives an nfet StrongARM latch on CK and each N preamp a pfet StrongARM latch on CKB. The ladder and the seven slices form the comparator array, which is drawn in Magic from the kit's device generators. The encoder is placed and routed by the kit's stock OpenROAD flow, and a real-number SystemVerilog model (rtl/atrex_model.sv) serves the chip's simulations.
 
-Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree, which is what signoff/atrex.toml simulates. "Schematic" means the hand-written netlists alone. "Model" means the real-number model, loaded with thresholds from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit ade00ee, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents only. A run on commit 6ddbc6e, before the threshold search's first bracket narrowed, gave the same values of every row.
+Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree. The headroom, decision, aperture, threshold, ramp, power and clkgen benches of signoff/atrex.toml simulate that netlist. "Schematic" means the hand-written netlists alone, which the noise bench (the two slices with the bias and ladder) and the startup bench (the bias with its tail loads) simulate. "Model" means the real-number model, loaded with thresholds and sampling delays from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit bd6b376, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents, make targets outside CI, one script test, the corner list of the threshold_repeat row and the model's default timing parameters, which the model bench sets at every corner.
 
 ## 2 Pins
 
@@ -19,7 +19,7 @@ The pins of the subcircuit atrex are listed below.
 | VIN | input | 0.5 V to 1.3 V | signal, from a 200 ohm source |
 | VRH | reference | 1.3 V | top of the ladder, sources 100 uA |
 | VRL | reference | 0.5 V | bottom of the ladder, sinks 100 uA |
-| CLK | input | CMOS, 50 % duty | the rising edge samples VIN |
+| CLK | input | CMOS, 50 % duty | the rising edge samples VIN (section 11) |
 | RST_N | input | CMOS, active low | asynchronous reset of the encoder registers, released away from a clock edge |
 | D2, D1, D0 | output | CMOS | binary code, valid one clock cycle after its sample |
 
@@ -27,7 +27,7 @@ T[k] is 1 when VIN is above tap k. The code is 0 below tap 1 and 7 above tap 7.
 
 ## 3 Operating corners
 
-The corners of the sign-off runs are given in the table below.
+The corners of the sign-off runs are given in the table below. Every row runs at all five, except where the specification sets a row at one condition (sections 4 and 9).
 
 | corner | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -35,56 +35,71 @@ The corners of the sign-off runs are given in the table below.
 | ss_cold | ss | 1.7 V | -20 C | high |
 | sf_cold | sf | 1.7 V | -20 C | low |
 | ff_hot | ff | 1.9 V | 85 C | low |
+| fs_hot | fs | 1.7 V | 85 C | low |
+
+The fs models combine a fast pfet with a slow nfet, so fs_hot gives the P input pair the least drain headroom at tap 1.
 
 ## 4 Performance
 
-The specification's rows and the project's own rows are given in the table below, each with its limit, its worst figure over the corners it runs at, and the netlist. The threshold error is the larger of |mean - 3 sigma| and |mean + 3 sigma| over 20 fixed-seed mismatch samples.
+The specification's rows and the project's own rows are given in the table below, each with its limit, its worst figure over the corners it runs at, and the netlist. The threshold error is the larger of |mean - 3 sigma| and |mean + 3 sigma| over 20 fixed-seed mismatch samples. Three project rows are unmet, and they are marked so in the table.
 
 | row | limit | worst | at | netlist | bench |
 |---|---|---|---|---|---|
 | codes on a slow ramp | 8 | 8 | tt | extracted | ramp_slow |
-| DNL of codes 1 to 6, slow ramp | at most 0.3 LSB | 0.040 LSB | tt | extracted | ramp_slow |
-| code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all four | extracted | ramp |
-| missing codes, 50 MS/s ramp | 0 | 0 | all four | extracted | ramp |
-| threshold error, 20 samples, worst tap | within 35 mV | 22.9 mV (tap 5) | ss_cold | extracted | threshold |
-| input-referred noise, estimate | at most 1 mV rms | 0.74 mV (P slice) | ff_hot | schematic | noise |
-| total power at 50 MS/s | at most 1.2 mW | 0.58 mW | tt | extracted | power |
+| DNL of codes 1 to 6, slow ramp | at most 0.3 LSB | 0.043 LSB | tt | extracted | ramp_slow |
+| code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all five | extracted | ramp |
+| missing codes, 50 MS/s ramp | 0 | 0 | all five | extracted | ramp |
+| threshold error, 20 samples, worst tap | within 35 mV | 19.7 mV (tap 7) | sf_cold | extracted | threshold |
+| input-referred noise, estimate | at most 1 mV rms | 0.73 mV (P slice) | fs_hot | schematic | noise |
+| total power at 50 MS/s | at most 1.2 mW | 0.59 mW | tt | extracted | power |
 | tail VDS - VDSAT | at least 0 | 181 mV | ss_cold | extracted | headroom |
-| bias settling after a supply ramp | at most 5 us | 0.14 us | ss_cold | extracted | startup |
-| model thresholds against transistors | within 10 mV | 2.0 mV | ss_cold | model and extracted | model |
+| bias settling after a supply ramp | at most 5 us | 0.15 us | fs_hot | schematic | startup |
+| bias reaches its conducting state on both supply ramps | flag 1 | 1 | all five | schematic | startup |
+| model thresholds against transistors | within 10 mV | 1.0 mV | tt | model and extracted | model |
 | encoder outputs against expected codes | 0 | 0 | | RTL | encoder_bench |
 | unknown output bits after reset | 0 | 0 | | RTL | encoder_bench |
 | encoder setup slack, slow and fast, 5 % derate | at least 0 | 4.92 ns | slow | routed | encoder_flow |
 | encoder hold slack, slow and fast, 5 % derate | at least 0 | 0.33 ns | slow | routed | encoder_flow |
 | encoder detailed routing violations | 0 | 0 | | routed | encoder_flow |
-| code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all four | extracted | ramp_fast |
+| code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all five | extracted | ramp_fast |
+| missing codes at 100 MS/s (stretch) | 0 | 0 | all five | extracted | ramp_fast |
 | hold margin of the encoder input register | at least 0.15 ns | 0.63 ns | ff_hot | extracted | ramp |
+| repeated last search steps of taps 1 and 7 that change | 0 | 0 | all samples | extracted | threshold |
 | CLK to the first latch clock edge | at least 0.5 ns | 0.76 ns | ff_hot | extracted | clkgen |
-| CKB less CK at the firing edge | within 50 ps | -23 ps | sf_cold | extracted | clkgen |
-| latch clock edge to Q, 1 mV input | at most 2 ns | 1.05 ns (P slice) | ss_cold | schematic | decision |
-| tap 1 pair VSD - VDSAT | at least 0 | 47 mV | ff_hot | extracted | headroom |
+| CKB less CK at the firing edge | within 50 ps | -34 ps | sf_cold | extracted | clkgen |
+| every clock edge found in its own half cycle | flag 1 | 1 | all five | extracted | clkgen |
+| latch clock edge to Q, 1 mV input | at most 2 ns | 2.39 ns (P slice), unmet | ss_cold | extracted | decision |
+| tap 1 pair VSD - VDSAT | at least 0 | 38 mV | fs_hot | extracted | headroom |
 | tap 7 pair VDS - VDSAT | at least 0 | 93 mV | sf_cold | extracted | headroom |
-| P preamp gain | at least 2.5 | 1.81 (missed, out of reach) | ss_cold | schematic | noise |
-| N preamp gain | at least 2.5 | 2.90 | ss_cold | schematic | noise |
-| ladder INL from the model with the extracted taps | at most 0.06 LSB | 0.000 LSB | all four | model and extracted | ladder |
-| array's largest nominal threshold error | at most 6 mV | 1.5 mV | tt, ff_hot | extracted | array |
+| P preamp gain, VIN at tap 1 | at least 2.5 | 1.25, unmet and out of reach | fs_hot | schematic | noise |
+| N preamp gain, VIN at tap 7 | at least 2.5 | 2.84 | sf_cold | schematic | noise |
+| P time constant at tap 1 less N time constant at tap 7 | at most 0.3 ns | 0.13 ns | fs_hot | schematic | noise |
+| VIN load, every latch in reset | at most 0.5 pF | 0.233 pF | fs_hot | extracted | headroom |
+| P sampling delay less N sampling delay | within 0.2 ns | 0.71 ns, unmet | ss_cold | extracted | aperture |
+| every aperture search inside its bracket on a decided latch | flag 1 | 1 | all five | extracted | aperture |
+| ladder INL from the model with the extracted taps | at most 0.06 LSB | 0.000 LSB | all five | model and extracted | ladder |
+| array's largest nominal threshold error | at most 6 mV | 1.5 mV | tt, ff_hot, fs_hot | extracted | array |
 
 The figures of each corner are given in the table below.
 
-| figure | tt | ss_cold | sf_cold | ff_hot | netlist | bench |
-|---|---|---|---|---|---|---|
-| code error, 50 MS/s ramp (LSB) | 0 | 0 | 0 | 0 | extracted | ramp |
-| threshold error, worst tap (mV) | 22.0 | 22.9 | 22.8 | 22.0 | extracted | threshold |
-| model threshold less core threshold, largest (mV) | 1.0 | 2.0 | 0.0 | 0.0 | model and extracted | model |
-| input-referred noise, estimate (mV rms) | 0.53 | 0.45 | 0.43 | 0.74 | schematic | noise |
-| latch edge to Q, 1 mV, P slice (ns) | 0.82 | 1.05 | 0.71 | 0.67 | schematic | decision |
-| latch edge to Q, 1 mV, N slice (ns) | 0.53 | 0.68 | 0.55 | 0.45 | schematic | decision |
-| tail VDS - VDSAT (mV) | 200 | 181 | 190 | 211 | extracted | headroom |
-| bias settling (us) | 0.13 | 0.14 | 0.11 | 0.08 | extracted | startup |
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot | netlist | bench |
+|---|---|---|---|---|---|---|---|
+| code error, 50 MS/s ramp (LSB) | 0 | 0 | 0 | 0 | 0 | extracted | ramp |
+| threshold error, worst tap (mV) | 19.4 | 19.7 | 19.7 | 19.3 | 19.3 | extracted | threshold |
+| model threshold less core threshold, largest (mV) | 1.0 | 0.0 | 1.0 | 0.0 | 1.0 | model and extracted | model |
+| input-referred noise, estimate (mV rms) | 0.53 | 0.45 | 0.43 | 0.69 | 0.73 | schematic | noise |
+| latch edge to Q, 1 mV, P slice at tap 1 (ns) | 1.68 | 2.39 | 1.47 | 1.25 | 1.48 | extracted | decision |
+| latch edge to Q, 1 mV, N slice at tap 7 (ns) | 0.83 | 1.12 | 0.88 | 0.67 | 0.76 | extracted | decision |
+| tail VDS - VDSAT, smallest (mV) | 200 | 181 | 197 | 211 | 155 | extracted | headroom |
+| VIN load (pF) | 0.224 | 0.223 | 0.228 | 0.230 | 0.233 | extracted | headroom |
+| P sampling delay less N sampling delay (ns) | 0.41 | 0.71 | 0.29 | 0.31 | 0.50 | extracted | aperture |
+| bias settling (us) | 0.13 | 0.14 | 0.11 | 0.08 | 0.15 | schematic | startup |
 
-At tt the slow ramp of 149 conversions shows all 8 codes with a DNL of 0.040 LSB at most, and the converter draws 0.58 mW with a busy input at 50 MS/s, of which the ladder takes 0.08 mW and VDD 0.50 mW. The power row holds at tt only. The P preamp gain misses the plan's 2.5 at every corner, and three recorded attempts show it out of reach within the slice's 20 devices and its other budgets (doc/slice_notes.md 3.3, 3.9 to 3.11). The threshold rows hold with the latch offset kept small instead.
+The tail headroom row is judged at ss_cold and sf_cold, where the specification sets headroom (slow, cold and 1.7 V, with sf holding the kit's slowest pfet). The headroom bench runs at all five corners, and the least margin over them is 155 mV, on an N tail at fs_hot. At tt the slow ramp of 149 conversions shows all 8 codes with a DNL of 0.043 LSB at most. The ramp starts 0.4 of a clock period late, so no sample lands on a tap. The converter draws 0.59 mW with a busy input at 50 MS/s, of which the ladder takes 0.08 mW and VDD 0.51 mW. The power row holds at tt only.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the preamp's .noise, integrated from 1 kHz to 10 GHz and referred to the input by its gain, summed in power with the noise of the latch's input pair integrated on the latch's own nodes ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015), also divided by the preamp gain. The noise and decision benches simulate the slice netlists directly, so their figures are schematic.
+Three project rows are unmet, and each is listed in signoff/pending (section 14). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.39 ns at ss_cold against the plan's 2 ns, and in 1.25 ns to 1.68 ns at the other corners. Three recorded attempts leave it 0.62 ns, 0.39 ns and 0.18 ns over at ss_cold (doc/slice_notes.md 3.16 to 3.18). The closest, narrower P loads at 2.18 ns, leaves the tap 1 pair 19 mV at fs_hot and is not kept, so the row stays open at 2.39 ns. The encoder captures T half a period after CLK rises, so the 50 MS/s and 100 MS/s ramps convert with no code error at every corner. The P slice samples VIN 0.29 ns (sf_cold) to 0.71 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11).
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the preamp's .noise, integrated from 1 kHz to 10 GHz and referred to the input by its gain, summed in power with the noise of the latch's input pair integrated on the latch's own nodes ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015), also divided by the preamp gain. The noise bench holds the P slice at tap 1 and the N slice at tap 7 on the schematic, and the gains and time constants of both preamps are taken there. The decision bench times the same two slices inside the extracted array.
 
 The slow ramp at tt is plotted below (`make plots` from the CI run, extracted), with the ideal transfer in grey.
 
@@ -92,26 +107,27 @@ The slow ramp at tt is plotted below (`make plots` from the CI run, extracted), 
 
 ## 5 Threshold accuracy
 
-The threshold error of each comparator at each corner, the larger of |mean - 3 sigma| and |mean + 3 sigma| over 20 samples on the extracted core, is given in the table below in mV (CI run).
+The threshold error of each comparator at each corner, the larger of |mean - 3 sigma| and |mean + 3 sigma| over 20 samples on the extracted core, is given in the table below in mV (CI run). `python3 scripts/threshold_stats.py build/signoff/atrex/spec/threshold` prints the mean and sigma of each tap behind these figures.
 
 | corner | tap 1 | tap 2 | tap 3 | tap 4 | tap 5 | tap 6 | tap 7 |
 |---|---|---|---|---|---|---|---|
-| tt | 16.7 | 17.7 | 12.7 | 17.7 | 22.0 | 17.2 | 16.9 |
-| ss_cold | 19.1 | 19.7 | 14.1 | 18.0 | 22.9 | 16.6 | 17.3 |
-| sf_cold | 16.8 | 18.4 | 12.7 | 18.5 | 22.8 | 16.7 | 17.1 |
-| ff_hot | 17.1 | 17.5 | 13.2 | 18.9 | 22.0 | 17.8 | 15.8 |
+| tt | 13.7 | 11.8 | 13.4 | 16.3 | 17.8 | 16.7 | 19.4 |
+| ss_cold | 13.8 | 12.3 | 13.6 | 16.8 | 17.6 | 16.1 | 19.7 |
+| sf_cold | 13.6 | 12.1 | 13.2 | 17.3 | 17.9 | 16.7 | 19.7 |
+| ff_hot | 13.6 | 11.8 | 13.6 | 16.0 | 18.1 | 18.2 | 19.3 |
+| fs_hot | 13.9 | 11.7 | 13.7 | 15.2 | 17.9 | 17.5 | 19.3 |
 
 The same figures are plotted below (`make plots` from the CI run, extracted).
 
 ![Threshold error of each tap](threshold_error.png)
 
-The schematic and extracted thresholds are compared tap by tap in doc/thresholds.md, which also holds the 200-sample record at sf_cold (`make threshold-200`, extracted). Over its 200 samples the worst tap is tap 5 at 17.3 mV, against the 35 mV limit. Both records were made with the searches' clock edge at 1 ns, before it moved to 0.3 ns.
+The largest figure is at tap 7, 19.73 mV at both sf_cold and ss_cold, against the 35 mV limit. The longer threshold records are kept in doc/thresholds.md, each with the command and commit that made it. The 200-sample records on the extracted array are run at those two corners (`make threshold-200 WORST_CORNER=ss_cold` and `make threshold-200`, into build/signoff/threshold_200_CORNER), and the schematic and extracted thresholds are compared tap by tap at the five corners (`make threshold-compare`). Their figures are given there and not repeated here.
 
-Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a 3.3 ns transient from the operating point, with the sampling edge at 0.3 ns. The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 8 of the 560 searches of the CI run needed the wider search, and no repeated last step of taps 1 and 7 changed its decision (threshold_repeat).
+Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a transient from the operating point, with the sampling edge at 0.3 ns. It stops as soon as T and QB of the slice under search stand at opposite valid levels (10 % and 90 % of VDD), so the search reads only a decided latch, and it runs to 10 ns at most. A slice still undecided at 10 ns ends the run with no figures. The operating point goes straight to gmin stepping and uses the KLU solver (doc/bench_notes.md 2.11). The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 2 of the 700 searches of the CI run needed the wider search, and the latest decision of any step came 4.94 ns after its sampling edge. In all 100 sample runs, no repeated last step of taps 1 and 7 changed its decision (threshold_repeat). The row judged the 80 samples of its four corners at commit bd6b376 and now lists fs_hot as well.
 
 ## 6 Linearity and spectrum
 
-The linearity and spectrum records are long runs of the real-number model (rtl/atrex_model.sv) in Icarus, made outside CI and recorded in doc/model_records.md. The model holds each threshold as a parameter, tap plus slice offset, and takes them from transistor runs. Each corner's nominal thresholds come from the model bench (`make model-corners`, extracted array, no mismatch), and the mismatch cases are the 200 samples of `make threshold-200` at sf_cold (extracted array). `make model-linearity` converts a 65,536-sample ramp for each case and `make model-spectrum` an 8192-point sine of 24.98 MHz. Every figure in this section comes from the model.
+The linearity and spectrum records are long runs of the real-number model (rtl/atrex_model.sv) in Icarus, made outside CI and recorded in doc/model_records.md. They were made on an earlier design of the slices and were not rerun for the present one. Their cases are the nominal thresholds of that design at its four corners (tt, ss_cold, sf_cold and ff_hot, from `make model-corners`, extracted array, no mismatch) and the 200 samples of that design's `make threshold-200` run at sf_cold (extracted array). The model of that time sampled every slice on CLK rising, before it took the measured sampling delays of section 11. The model holds each threshold as a parameter, tap plus slice offset. `make model-linearity` converts a 65,536-sample ramp for each case and `make model-spectrum` an 8192-point sine of 24.98 MHz. Every figure in this section comes from the model.
 
 The worst DNL and INL of each case set are given in the table below, in LSB of 100 mV, with no gain or offset taken out.
 
@@ -133,14 +149,13 @@ The output spectrum of the ideal thresholds is plotted below. Near half the samp
 
 ![Model output spectrum](model_spectrum.png)
 
-
 ## 7 Layout
 
 The comparator array is drawn by layout/atrex_array.tcl, one Magic Tcl script that places the kit's device generators and wires them, and `make layout` writes it to build/layout/atrex_array.gds. The picture below was drawn from that GDS by scripts/plot_layout.py, which `make layout` runs.
 
 ![Comparator array layout](atrex_array.png)
 
-The array is 324.7 um by 97.6 um (31,698 um2, signoff figure atrex_array.area_um2). The ladder column stands on the left, with a shorted dummy bar at each end. The seven slice tiles stand in tap order between two dummy tiles, and the bus tracks run on metal 3 below them, with VSS between the clocks and every analog line. Every matched pair in a slice is an interdigitated ABBA row of single fingers with a shorted dummy finger at each end. The P slice tile is 27.8 um by 55.1 um and the N slice tile 40.9 um by 35.9 um. The extraction holds 335 devices, one for each finger.
+The array is 324.7 um by 97.6 um (31,698 um2, signoff figure atrex_array.area_um2). The ladder column stands on the left, with a shorted dummy bar at each end. The seven slice tiles stand in tap order between two dummy tiles, and the bus tracks run on metal 3 below them, with VSS between the clocks and every analog line. Every matched pair in a slice is an interdigitated ABBA row of single fingers with a shorted dummy finger at each end. The P slice tile is 27.8 um by 70.1 um and the N slice tile 40.9 um by 35.9 um. In the P tile the latch resets and the output inverter pfets stand in a row of their own above the cross-coupled pair, so OA, OB, X1 and X2 stay short and three or two track pitches apart (doc/layout_notes.md 2.9). The extraction holds 335 devices, one for each finger.
 
 The array's own configuration, signoff/atrex_array.toml, finds no DRC error in the kit's KLayout deck or in Magic's full rules, and its LVS matches the hand-written spice/atrex_array.spice. Its one row holds the largest nominal threshold error of the seven slices at 6 mV, with bench drivers for the bias and clocks (benches/array.sp). The errors of each corner are given in the table below in mV (CI run, extracted, no mismatch, 1 mV search step).
 
@@ -149,7 +164,8 @@ The array's own configuration, signoff/atrex_array.toml, finds no DRC error in t
 | tt | -0.5 | 1.5 | 1.5 |
 | ss_cold | -0.5 | 0.5 | 0.5 |
 | sf_cold | -0.5 | 0.5 | 0.5 |
-| ff_hot | -0.5 | 1.5 | 1.5 |
+| ff_hot | -0.5 to 0.5 | 1.5 | 1.5 |
+| fs_hot | -0.5 to 0.5 | 1.5 | 1.5 |
 
 Its planted fault, tests/faults/array_taps_crossed.patch, crosses taps 3 and 4 between the ladder and the bus tracks, and LVS fails on it. A second layout slip, one ladder segment drawn 2 um too long (tests/faults/ladder_segment_length.patch), is planted in signoff/atrex.toml, where the ladder bench loads the extracted taps into the model and its ladder_inl row fails.
 
@@ -160,7 +176,7 @@ Each block is one hand-written subcircuit in spice/, except the encoder. The blo
 | block | devices | function |
 |---|---|---|
 | atrex_ladder | 8 res_high_po | 1 kohm segments at W = 5.73 um, 100 uA |
-| atrex_slice_p | 20 | pfet_01v8_lvt pair 34/0.35 um with its n-well on VDD, nfet_01v8_lvt diode loads 2/2 um, pfet_01v8 tail 128/1 um, nfet StrongARM on CK with an 8/0.5 um input pair, two inverters |
+| atrex_slice_p | 20 | pfet_01v8_lvt pair 34/0.35 um with its n-well on VDD, nfet_01v8_lvt diode loads 4/2 um, pfet_01v8 tail 128/1 um, nfet StrongARM on CK with a 12/0.35 um input pair and a 6/0.15 um clocked tail, two inverters |
 | atrex_slice_n | 20 | nfet_01v8_lvt pair 8/0.4 um, pfet_01v8_lvt diode loads 4/1.25 um, nfet_01v8 tail 48/1 um, pfet StrongARM on CKB, two inverters |
 | atrex_array | level | ladder, seven slices and two dummy ladder bars, the drawn block |
 | atrex_bias | 7 and one res_high_po | beta multiplier with a 4:1 nfet pair and half-width tail copies at 10 uA, so the tails mirror 2:1, and a start-up branch that draws no current once the loop runs |
@@ -169,63 +185,90 @@ Each block is one hand-written subcircuit in spice/, except the encoder. The blo
 | atrex_encoder | 31 kit cells | rtl/atrex_encoder.sv, placed and routed by the stock OpenROAD flow on sky130hd, with a three-buffer clock tree |
 | atrex | level | core and encoder |
 
-The preamp figures of both slice types are given in the table below (noise bench, schematic, P slice at tap 2 and N slice at tap 5, CI run) with the pair margins at taps 1 and 7 (headroom bench, extracted).
+The P loads were widened from 2 um to 4 um so that the tap 1 pair stays saturated at fs_hot (doc/slice_notes.md 3.12). That lowers the P preamp's output common mode to about 0.65 V, which is the gate voltage of the nfet latch pair, so the latch pair was widened to 12/0.35 um and its clocked tail to 6 um for current at that low overdrive (doc/slice_notes.md 3.16).
 
-| figure | tt | ss_cold | sf_cold | ff_hot |
-|---|---|---|---|---|
-| P preamp gain | 1.90 | 1.81 | 2.00 | 1.90 |
-| N preamp gain | 3.24 | 2.90 | 3.04 | 3.54 |
-| P output common mode (V) | 0.74 | 0.73 | 0.72 | 0.76 |
-| N output common mode (V) | 1.00 | 0.81 | 0.72 | 1.18 |
-| P time constant (ns) | 0.49 | 0.54 | 0.46 | 0.42 |
-| N time constant (ns) | 0.55 | 0.56 | 0.44 | 0.52 |
-| tap 1 pair VSD - VDSAT (mV) | 235 | 387 | 460 | 47 |
-| tap 7 pair VDS - VDSAT (mV) | 374 | 236 | 93 | 496 |
+The preamp figures of both slice types are given in the table below (noise bench, schematic, P slice at tap 1 and N slice at tap 7, CI run) with the pair margins at taps 1 and 7 (headroom bench, extracted).
 
-The bias figures are given in the table below (startup bench, CI run, conducting-state currents).
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P preamp gain | 1.43 | 1.35 | 1.48 | 1.48 | 1.25 |
+| N preamp gain | 3.25 | 2.89 | 2.84 | 3.55 | 3.60 |
+| P output common mode (V) | 0.65 | 0.66 | 0.63 | 0.65 | 0.70 |
+| N output common mode (V) | 1.00 | 0.81 | 0.72 | 1.18 | 1.02 |
+| P time constant (ns) | 0.52 | 0.58 | 0.48 | 0.46 | 0.42 |
+| N time constant (ns) | 0.53 | 0.54 | 0.42 | 0.50 | 0.55 |
+| tap 1 pair VSD - VDSAT (mV) | 327 | 468 | 544 | 158 | 38 |
+| tap 7 pair VDS - VDSAT (mV) | 374 | 236 | 93 | 496 | 401 |
 
-| figure | tt | ss_cold | sf_cold | ff_hot |
-|---|---|---|---|---|
-| N tail current (uA) | 19.8 | 14.9 | 20.1 | 27.0 |
-| P tail current (uA) | 19.5 | 14.8 | 20.3 | 26.5 |
-| bias supply current (uA) | 20.0 | 15.2 | 20.6 | 27.1 |
+The bias figures are given in the table below (startup bench, schematic, CI run, conducting-state currents).
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| N tail current (uA) | 19.8 | 14.9 | 20.2 | 27.0 | 26.6 |
+| P tail current (uA) | 19.5 | 14.9 | 20.2 | 26.5 | 26.2 |
+| bias supply current (uA) | 20.0 | 15.2 | 20.6 | 27.1 | 26.7 |
 
 ## 9 Power
 
-The power at tt, 1.8 V and 50 MS/s with a busy input is split by block in the table below. The ladder and the total come from the power bench, the bias and the preamp tails from the conducting-state currents of the startup bench times 1.8 V, and the rest of the VDD power is the dynamic power of the latches, the slice inverters, the clock generator and the encoder with its clock tree, which share VDD and are not measured apart (CI run, extracted).
+The power at tt, 1.8 V and 50 MS/s with a busy input is split by block in the table below. The ladder and the total come from the power bench (extracted). The bias and the preamp tails come from the conducting-state currents of the startup bench times 1.8 V (schematic). The rest of the VDD power is the dynamic power of the latches, the slice inverters, the clock generator and the encoder with its clock tree, which share VDD and are not measured apart (CI run).
 
 | block | power (uW) | source |
 |---|---|---|
-| ladder, from VRH and VRL | 80 | power bench |
-| bias | 36 | startup bench, 20.0 uA |
-| preamp tails, 4 N and 3 P | 248 | startup bench, 137.7 uA |
-| latches, inverters, clock generator and encoder | 219 | power bench less the two rows above |
-| total | 583 | power bench |
+| ladder, from VRH and VRL | 80.0 | power bench |
+| bias | 35.9 | startup bench, 20.0 uA |
+| preamp tails, 4 N and 3 P | 247.5 | startup bench, 137.5 uA |
+| latches, inverters, clock generator and encoder | 221.7 | power bench less the two rows above |
+| total | 585.1 | power bench |
 
 ## 10 Timing
 
-The latches fire a designed delay t_ck after CLK rises and reset t_ck after it falls. The encoder captures T[7:1] on the falling edge of CLK through its clock tree, so a capture after the latch reset reads the reset levels 1111000, which decode to code 7 whatever VIN is. The hold margin is the least time from the clock tree's later leaf falling at the input register to the first slice output leaving its decision, less the hold of sky130_fd_sc_hd__dfrtn_1 taken from the kit's Liberty (0.094 ns at tt, 0.214 ns at ss and sf, 0.073 ns at ff). The diagram below shows three cycles of the 50 MS/s ramp at tt as VIN crosses tap 4 (`make plots` from the CI run, extracted). T4 is high from the second sample on, the input register takes it on the next CLK falling edge, and D[2:0] moves from 3 to 4 on the CLK rising edge one cycle after the sample. The three D bits do not change at exactly the same instant, which shows as a narrow spike where all three change.
+The latches fire a designed delay t_ck after CLK rises and reset t_ck after it falls. The encoder captures T[7:1] on the falling edge of CLK through its clock tree, so a capture after the latch reset reads the reset levels 1111000, which decode to code 7 whatever VIN is. The hold margin is the least time from the clock tree's later leaf falling at the input register to the first slice output leaving its decision, less the hold of sky130_fd_sc_hd__dfrtn_1 taken from the kit's Liberty (0.094 ns at tt, 0.214 ns at ss, sf and fs, which have no Liberty of their own, and 0.073 ns at ff). The diagram below shows three cycles of the 50 MS/s ramp at tt as VIN crosses tap 4 (`make plots` from the CI run, extracted). T4 is high from the second sample on, the input register takes it on the next CLK falling edge, and D[2:0] moves from 3 to 4 on the CLK rising edge one cycle after the sample. The three D bits do not change at exactly the same instant, which shows as a narrow spike where all three change.
 
 ![CLK, slice outputs and code](timing_tt.png)
 
-The timing figures of each corner are given in the table below (CI run, ramp and clkgen benches, extracted). t_decide is the latest slice output edge after CLK rising and t_reset the earliest after CLK falling, both at the encoder's pins.
+The timing figures of each corner are given in the table below (CI run, ramp, ramp_fast and clkgen benches, extracted). t_decide is the latest slice output edge after CLK rising and t_reset the earliest after CLK falling, both at the encoder's pins.
 
-| figure | tt | ss_cold | sf_cold | ff_hot |
-|---|---|---|---|---|
-| CLK to the first latch clock edge (ns) | 0.87 | 1.00 | 0.83 | 0.76 |
-| CKB less CK at the firing edge (ps) | -10 | -7 | -23 | -12 |
-| t_decide (ns) | 2.06 | 2.46 | 1.96 | 1.76 |
-| t_reset (ns) | 1.02 | 1.31 | 1.26 | 0.86 |
-| hold margin of the input register (ns) | 0.74 | 0.83 | 0.82 | 0.63 |
-| hold margin at 100 MS/s (ns) | 0.74 | 0.83 | 0.82 | 0.63 |
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| CLK to the first latch clock edge (ns) | 0.87 | 1.00 | 0.83 | 0.76 | 1.09 |
+| CKB less CK at the firing edge (ps) | -18 | -18 | -34 | -19 | -2 |
+| t_decide (ns) | 2.25 | 2.94 | 2.13 | 1.82 | 2.26 |
+| t_reset (ns) | 1.02 | 1.32 | 1.26 | 0.86 | 1.17 |
+| hold margin of the input register (ns) | 0.74 | 0.83 | 0.82 | 0.63 | 0.75 |
+| hold margin at 100 MS/s (ns) | 0.74 | 0.83 | 0.82 | 0.63 | 0.75 |
 
-The converter converts at 100 MS/s with no code error and no missing code at all four corners (ramp_fast, stretch).
+t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, and the thermometer paths keep 6.81 ns of setup slack at the slow corner (section 12). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
 
-## 11 Encoder
+## 11 Sampling instant
+
+Atrex has no track-and-hold. Each preamp follows VIN with a lag and its latch decides on the preamp output around its firing edge, so each slice decides on VIN as it stood at an instant of its own after CLK rises. The aperture bench (benches/aperture.sp, doc/model_notes.md 4) finds that instant for the tap 1 P slice and the tap 7 N slice on the whole core, with the extracted array, the 200 ohm source and no mismatch. It first finds each slice's static threshold to 62.5 uV. It then drives a ramp of 63 mV/ns, the slope of a full-scale 25 MHz sine at mid-scale, from rest one LSB before that threshold, and bisects the time at which the source crosses the threshold against the clock edge to 2.9 ps, until the decision flips. The sampling delay is that crossing less CLK rising at the core. The slice's offset cancels because the ramp is taken at its own threshold, and the lag of the 200 ohm source into the VIN load is common to both slices. Each slice is searched with a rising and a falling ramp, and delay_p_ns and delay_n_ns are the means of the two directions. The full-scale figures start the ramp from rest at the far reference instead (falling from VRH for the P slice, rising from VRL for the N slice).
+
+The sampling delays of each corner are given in the table below in ns (CI run, aperture bench, extracted). The last row is the error that the skew makes on an input moving at 63 mV/ns, in mV.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P delay, rising ramp | 0.681 | 1.165 | 0.679 | 0.437 | 0.937 |
+| P delay, falling ramp | 0.634 | 0.997 | 0.617 | 0.425 | 0.878 |
+| N delay, rising ramp | 0.277 | 0.459 | 0.386 | 0.147 | 0.442 |
+| N delay, falling ramp | 0.224 | 0.401 | 0.406 | 0.112 | 0.398 |
+| delay_p_ns, mean of the P directions | 0.657 | 1.081 | 0.648 | 0.431 | 0.907 |
+| delay_n_ns, mean of the N directions | 0.250 | 0.430 | 0.396 | 0.130 | 0.420 |
+| skew_ns, P less N, larger direction | 0.410 | 0.706 | 0.293 | 0.313 | 0.495 |
+| delay_p_full_ns, falling from VRH | 0.115 | 0.423 | 0.122 | 0.135 | 0.670 |
+| delay_n_full_ns, rising from VRL | -0.298 | -0.282 | -0.136 | -0.131 | 0.184 |
+| skew times 63 mV/ns (mV) | 26 | 44 | 18 | 20 | 31 |
+
+The P slice samples later than the N slice at every corner, by 0.29 ns (sf_cold) to 0.71 ns (ss_cold), against the plan's 0.2 ns, so the sampling_skew row is unmet. The nfet latch of the P slice sets it, because its gates sit at the P preamp's low output common mode (section 8). A delay that all seven slices shared would only move the sample in time. The skew instead samples the P taps and the N taps of one conversion at different instants, so an input moving at slope S sees the N taps shifted against the P taps by skew times S. On a full-scale 25 MHz sine that is 44 mV at ss_cold, more than the 35 mV threshold budget, and 18 mV to 31 mV at the other corners. The static threshold rows of sections 4 and 5 are not affected.
+
+VIN must hold its value over the window in which the slices sample it. Over the five corners and both polarities, the instants of a ramp from one LSB away lie from 0.11 ns (N slice, falling, ff_hot) to 1.17 ns (P slice, rising, ss_cold) after CLK rising, a window of 1.05 ns, in which an input moving at 63 mV/ns moves 66 mV. After a full-scale step the N slice samples earlier, from 0.30 ns before CLK rising (tt), so the window over every case runs from 0.30 ns before CLK rising to 1.17 ns after it, 1.46 ns wide, or 92 mV at 63 mV/ns. The instant after a full-scale step is up to 0.74 ns earlier for the N slice and 0.57 ns earlier for the P slice (both at ss_cold) than after a ramp of the same direction from one LSB away, 47 mV and 36 mV at 63 mV/ns. This is listed as the finding sampling_after_overload (section 14).
+
+The model samples VIN at CLK rising plus T_SAMPLE_P for taps 1 to 3 and T_SAMPLE_N for taps 4 to 7, one value of each for each corner. The model bench runs the aperture deck on the core without the full-scale searches and loads its means, which equal delay_p_ns and delay_n_ns above in the CI run (t_sample_p_ns and t_sample_n_ns). It then times the model's crossings on the same ramps against the core's, and they differ by 77.5 ps at most (ss_cold, crossing_delta_ps). The model has one delay for each polarity, so it does not show the earlier instant after a full-scale step.
+
+## 12 Encoder
 
 The encoder (rtl/atrex_encoder.sv) captures T[7:1] on CLK falling into its input register, forms the Gray code of "A 3-bit flash ADC", section 1.d, with T numbered from 1 (G2 = T4, G1 = T2 and not T6, G0 = (T1 and not T3) or (T5 and not T7)), converts it to binary and registers D[2:0] on CLK rising. RST_N clears both registers asynchronously and the code reads 0 during reset. Each T bit feeds one Gray bit through one register, so a bubble or a metastable comparator moves the code by one LSB at most.
 
-The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) applies all 128 thermometer inputs, bubbles included, checks a ramp and a near-Nyquist sine through the model against ideal quantization, and asserts RST_N at and between both clock edges while checking every output bit for X or Z (doc/encoder_notes.md). The stock OpenROAD flow (`make flow`, doc/flow_notes.md) places and routes the encoder at the slow and fast Liberty corners with a 5 % derate. It takes the thermometer input delays from a run of the ramp bench at the four corners with the routed encoder (doc/flow_notes.md, extracted), at most 2.47 ns after CLK rising (ss_cold) and at least 0.85 ns after CLK falling (ff_hot). The CI run reads the same edges within 10 ps (section 10). The figures of both benches are given in the table below (CI run).
+The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) applies all 128 thermometer inputs, bubbles included, checks a ramp and a near-Nyquist sine through the model against ideal quantization, and asserts RST_N at and between both clock edges while checking every output bit for X or Z (doc/encoder_notes.md). The stock OpenROAD flow (`make flow`, doc/flow_notes.md) places and routes the encoder at the slow and fast Liberty corners with a 5 % derate. It takes the thermometer input delays from a run of the ramp bench at the five corners with the routed encoder (doc/flow_notes.md 3, extracted), at most 2.94 ns after CLK rising (ss_cold) and at least 0.85 ns after CLK falling (ff_hot). The CI run reads the same edges within 1 ps (section 10). With those delays the thermometer paths keep 6.81 ns of setup slack at the slow corner, and the worst setup path is the reset's recovery check. The figures of both benches are given in the table below (CI run).
 
 | figure | value | bench |
 |---|---|---|
@@ -238,27 +281,30 @@ The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) appli
 
 The routed block is 60 um by 60 um and holds 31 cells, among them three clkbuf_2 of the clock tree (`make flow`, doc/flow_notes.md). Its netlist with the tree is the encoder in every whole-circuit bench.
 
-## 12 Verification
+## 13 Verification
 
-The testbenches are plain ngspice decks in benches/, run by `signoff`, and four command benches: model and ladder (scripts/model_bench.py), encoder_bench (scripts/encoder_bench.py) and encoder_flow (flow/run.sh and scripts/flow_figures.py). Each deck feeds VIN through 200 ohm, drives the clocks through kit buffers with finite edges, loads each block with its next stage and takes VDD, VRL and VRH from the corner. The time of one run of each bench is given in the table below. It is the mean time from each run's first file to its last in the CI run, where signoff keeps one process per core, so it stands for the CPU time of one run, except for the model bench, whose array and core searches run side by side as two ngspice processes.
+The testbenches are plain ngspice decks in benches/, run by `signoff`, and four command benches: model and ladder (scripts/model_bench.py), encoder_bench (scripts/encoder_bench.py) and encoder_flow (flow/run.sh and scripts/flow_figures.py). Each deck feeds VIN through 200 ohm, drives the clocks through kit buffers with finite edges, loads each block with its next stage and takes VDD, VRL and VRH from the corner. The aperture bench measures the sampling instants (section 11). The decision bench times the P slice at tap 1 and the N slice at tap 7 inside the extracted array, and the noise bench holds the same two slices on the schematic.
 
-| bench | circuit | work of one run | runs in CI | time a run |
-|---|---|---|---|---|
-| ramp_slow | atrex | 150 conversions at 50 MS/s | 1 | 733 s |
-| power | atrex | 14 cycles | 1 | 256 s |
-| ramp | atrex | 64 conversions at 50 MS/s | 4 | 366 s |
-| ramp_fast | atrex | 32 conversions at 100 MS/s | 4 | 167 s |
-| threshold | atrex_core | 7 searches of 5 halvings, 8 wider searches in all, 2 repeated steps, 3.3 ns each | 80 | 102 s (151 s at most) |
-| model | atrex_array, atrex_core, the model | taps, array and core searches of 4 halvings, model search | 4 | 105 s, two processes |
-| decision | seven slices, bias, ladder | eight transients of 8 ns | 4 | 45 s |
-| clkgen | atrex_core | two clock cycles | 4 | 49 s |
-| headroom | atrex_core | .dc over 7 taps | 4 | 12 s |
-| ladder | atrex_array, the model | .op and a 4000-sample model ramp | 4 | 3 s |
-| noise | two slices, bias, ladder, latch replicas | two .op, four .ac, four .noise | 4 | 1 s |
-| startup | atrex_bias and tails | two 120 us ramps | 4 | 1 s |
-| encoder_flow | routed encoder | flow results read after `make flow` | 1 | 8 s |
-| encoder_bench | encoder and model in Icarus | 128 inputs, ramp, sine and reset | 1 | 1 s |
-| array | atrex_array with bench drivers | 7 searches of 5 halvings and 2 repeated steps | 4 | 126 s |
+The time of one run of each bench is given in the table below, in seconds at each corner. It comes from `python3 scripts/bench_times.py build/signoff/atrex/spec` on the CI run (`make bench-times`), with the array bench from the same script on build/signoff/atrex_array/spec. It is the time from each run's first file to its last, and signoff keeps one process per core, so it stands for the CPU time of one run. The model bench is the exception, because it runs two of its three ngspice decks at a time. The threshold figure is the mean of the 20 sample runs at each corner, and the longest took 25 s.
+
+| bench | circuit | work of one run | runs in CI | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| ramp_slow | atrex | 150 conversions at 50 MS/s | 1 | 223 | | | | |
+| power | atrex | 14 cycles | 1 | 108 | | | | |
+| ramp | atrex | 64 conversions at 50 MS/s | 5 | 111 | 108 | 127 | 111 | 102 |
+| ramp_fast | atrex | 32 conversions at 100 MS/s | 5 | 59 | 58 | 49 | 36 | 32 |
+| threshold | atrex_core | 7 searches of 5 halvings, 2 wider searches in all, 2 repeated steps, each step until its slice decides | 100 | 16 | 19 | 21 | 16 | 17 |
+| aperture | atrex_core | two level searches of 9 halvings, six ramp searches of 10 halvings | 5 | 68 | 70 | 76 | 57 | 49 |
+| model | atrex_array, atrex_core, the model | taps, array and core searches of 4 halvings, the aperture deck without its full-scale searches, model search | 5 | 74 | 74 | 86 | 66 | 60 |
+| decision | atrex_array, bias, clock buffers, input flip-flops | eight transients of 8 ns | 5 | 28 | 26 | 27 | 27 | 24 |
+| clkgen | atrex_core | two clock cycles | 5 | 14 | 13 | 11 | 10 | 10 |
+| headroom | atrex_core | .dc over 7 taps, .ac at each tap | 5 | 13 | 8 | 8 | 9 | 3 |
+| ladder | atrex_array, the model | .op and a 4000-sample model ramp | 5 | 2 | 1 | 2 | 1 | 1 |
+| noise | two slices, bias, ladder, latch replicas | .op, .ac and .noise of both slices | 5 | 1 | 1 | 1 | 1 | 1 |
+| startup | atrex_bias and tails | two 120 us ramps | 5 | 1 | 1 | 1 | 1 | 1 |
+| encoder_flow | routed encoder | flow results read after `make flow` | 1 | 6 | | | | |
+| encoder_bench | encoder and model in Icarus | 128 inputs, ramp, sine and reset | 1 | under 1 | | | | |
+| array | atrex_array with bench drivers | 7 searches of 5 halvings and 2 repeated steps | 5 | 31 | 31 | 34 | 29 | 25 |
 
 The planted faults are listed below. Each is a patch that signoff applies to a copy of the project, and each was caught in the CI run.
 
@@ -271,8 +317,16 @@ The planted faults are listed below. Each is a patch that signoff applies to a c
 
 The converter has no feedback amplifier, so no stability row applies. Its one self-biased block, atrex_bias, has its start-up shown by the startup bench, which starts every node at 0 V and fails unless both supply ramps end at the conducting-state current. The corner crossings that CI does not run are recorded in doc/crossings.md (`make crossings`, and the ramp and startup benches again with the routed encoder).
 
-The whole of .ci/run took 1711 s (28.5 minutes) on the clean clone of commit ade00ee on 8 cores with an empty HOME, of which about 80 s went to the encoder flow inside `make all` before the sign-off started. Its simulation runs used about 211 CPU minutes, 136 of them in the 80 threshold runs. The two sign-off configurations run side by side. signoff starts the benches in the order of their rows, so the power bench, whose row follows the threshold rows, runs last. Two runs of the design before that change, with the first bracket at +-32 mV in 6 halvings, took 1755 s and 1906 s, which shows how much the machine's speed varies from run to run.
+The whole of .ci/run took 585 s (9.75 minutes) on the clean clone of commit bd6b376 on the 8 cores of this machine, and ended SIGNOFF OPEN for atrex, with only the three pending rows open, and SIGNOFF PASS for atrex_array. About 63 s of it went to `make all` and the script tests before the sign-off started. The run used 64.5 CPU minutes (user time), and the bench runs above add up to 63.7 minutes for atrex and 2.5 minutes for atrex_array. The 100 threshold runs took 29.5 of those minutes. The two sign-off configurations run side by side. The CI run of the earlier datasheet, on commit ade00ee with four corners, took 28.5 minutes and 211 CPU minutes, 136 of them in 80 threshold runs. The threshold search's changes of doc/bench_notes.md 2.11 came between the two runs, and the machine's speed also varies from run to run.
 
-## 13 Open items
+## 14 Open items
 
-Every row, cell and fault of the specification is built, and every specification row is met. signoff/pending lists what stays open, and CI prints it. The project row preamp_gain_p misses the plan's gain of 2.5 (1.81 at ss_cold), and three recorded attempts show it out of reach (section 4). The tap 1 pair is 78 mV short of saturation at the fs, 1.7 V, 85 C, res low crossing, which CI does not run, and the same three attempts leave it short. A find in the plan, about where the array's dummies are drawn, is listed with its reason.
+Every row, cell and fault of the specification is built, and the specification's own rows are met. Three project rows, budgets of the plan, are unmet. They are listed in signoff/pending, which CI prints, and given in the table below.
+
+| row | figure | limit | status |
+|---|---|---|---|
+| preamp_gain_p | 1.25 (fs_hot) to 1.48, noise bench, schematic | at least 2.5 | out of reach, three recorded attempts at tap 1 (doc/slice_notes.md 3.13) |
+| decision_time | 2.39 ns at ss_cold (P slice), decision bench, extracted | at most 2 ns | open, three recorded attempts (doc/slice_notes.md 3.16 to 3.18), the X-node wiring, the reset switches' drains and the X-node resets not yet tried |
+| sampling_skew | 0.29 ns (sf_cold) to 0.71 ns (ss_cold), aperture bench, extracted | within 0.2 ns | open, set by the P latch's speed (section 11) |
+
+signoff/pending also lists one finding without a row, sampling_after_overload. A slice samples up to 0.74 ns earlier (N slice) and 0.57 ns earlier (P slice) after a full-scale step than after an input from one LSB away (section 11), and the model does not show it.
