@@ -121,7 +121,7 @@ The same figures are plotted below (`make plots` from the CI run, extracted).
 
 ![Threshold error of each tap](threshold_error.png)
 
-The largest figure is at tap 7, 19.73 mV at both sf_cold and ss_cold, against the 35 mV limit. The longer threshold records are kept in doc/thresholds.md, each with the command and commit that made it. The 200-sample records on the extracted array are run at those two corners (`make threshold-200 WORST_CORNER=ss_cold` and `make threshold-200`, into build/signoff/threshold_200_CORNER), and the schematic and extracted thresholds are compared tap by tap at the five corners (`make threshold-compare`). Their figures are given there and not repeated here.
+The largest figure is at tap 7, 19.73 mV at both sf_cold and ss_cold, against the 35 mV limit. The longer threshold records are kept in doc/thresholds.md, each with the command and commit that made it. The 200-sample records on the extracted array are run at those two corners (`make threshold-200 WORST_CORNER=ss_cold` and `make threshold-200`, into build/signoff/threshold_200_CORNER), and the schematic and extracted thresholds are compared tap by tap at the five corners (`make threshold-compare`). Over the 200 samples the worst tap is tap 5 at 17.6 mV (sf_cold) and 17.5 mV (ss_cold), and no mean moved by more than 3 mV between the schematic and the extraction (doc/thresholds.md, extracted and schematic, commit a865f88).
 
 Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a transient from the operating point, with the sampling edge at 0.3 ns. It stops as soon as T and QB of the slice under search stand at opposite valid levels (10 % and 90 % of VDD), so the search reads only a decided latch, and it runs to 10 ns at most. A slice still undecided at 10 ns ends the run with no figures. The operating point goes straight to gmin stepping and uses the KLU solver (doc/bench_notes.md 2.11). The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 2 of the 700 searches of the CI run needed the wider search, and the latest decision of any step came 4.94 ns after its sampling edge. In all 100 sample runs, no repeated last step of taps 1 and 7 changed its decision (threshold_repeat). The row judged the 80 samples of its four corners at commit bd6b376 and now lists fs_hot as well.
 

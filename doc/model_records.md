@@ -10,7 +10,7 @@ The real-number model (rtl/atrex_model.sv) compares VIN with seven thresholds on
 | `make model-spectrum` | 8192-point spectrum of a 24.98 MHz sine, 205 cases | build/model_records/spectrum | about 120 s |
 | `make model-plots` | the two plots of section 4 from the runs above | doc/model_linearity.png, doc/model_spectrum.png | 1.1 s |
 
-The cases are read from a threshold file, build/model_records/cases.txt, which `scripts/model_records.py cases` writes. Each line holds a case name, the set that it belongs to, the seven tap voltages (V) and the seven slice offsets (mV). The first case is the ideal one, with ideal taps at VRL + k LSB and no offset, which are the model's default parameters. Four are the corners below, and the other 200 are the samples of `make threshold-200` (extracted array, sf_cold, mismatch, build/signoff/threshold_200, recorded in the threshold records). Each sample's threshold errors error_t1_mv to error_t7_mv are loaded as OFFSET_1 to OFFSET_7 on ideal taps, which gives the same seven thresholds. The threshold bench finds each threshold by bisection to 1 mV, so these thresholds are known to about 0.5 mV.
+The cases are read from a threshold file, build/model_records/cases.txt, which `scripts/model_records.py cases` writes. Each line holds a case name, the set that it belongs to, the seven tap voltages (V) and the seven slice offsets (mV). The first case is the ideal one, with ideal taps at VRL + k LSB and no offset, which are the model's default parameters. Four are the corners below, and the other 200 are the samples of `make threshold-200` (extracted array, sf_cold, mismatch, of the first P slice, in build/signoff/threshold_200 before that folder took the corner's name, recorded in section 4 of the threshold records). Each sample's threshold errors error_t1_mv to error_t7_mv are loaded as OFFSET_1 to OFFSET_7 on ideal taps, which gives the same seven thresholds. The threshold bench finds each threshold by bisection to 1 mV, so these thresholds are known to about 0.5 mV.
 
 Four more cases hold each corner's nominal thresholds, as the model's command bench found them with no mismatch (`make model-corners`, which runs the model bench at tt, ss_cold, sf_cold and ff_hot into build/signoff/model_corners, extracted array). `scripts/model_records.py cases FILE --model FOLDER` reads tap_t1_v to tap_t7_v and offset_t1_mv to offset_t7_mv from the command.log of each corner folder of that run. The run's spec/values.csv holds only the values of the specification's rows, so it can't supply them. `make model-linearity MODEL_CASES=FILE` runs any other threshold file.
 

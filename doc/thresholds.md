@@ -2,54 +2,84 @@
 
 ## 1 Runs
 
-The threshold bench (benches/threshold.sp with benches/threshold_search.sp) finds the seven comparator thresholds of the whole core by bisection within one mismatch sample, to 1 mV. The specification's threshold rows hold |mean| + 3 sigma of each tap's error within 35 mV over 20 fixed-seed samples at every corner, on the extracted array. The records below were made outside CI by the project's make targets, each named with its table. The runs below were made while the bench's repeat check still searched taps 1 and 7 a second time. The check now runs only the last step of those two searches again, after the same seven searches, so the seven figures of every sample are unchanged. Each sample run's figures are reduced by scripts/threshold_stats.py (mean, sigma with n - 1, and |mean| + 3 sigma). The extracted runs simulate the array's Magic extraction (wiring capacitance, no wire resistance) with the bias, clock generator and rig as schematic, and the schematic runs simulate the hand-written array.
+The threshold bench (benches/threshold.sp with benches/threshold_search.sp) finds the seven comparator thresholds of the whole core by bisection within one mismatch sample, to 1 mV. Each search step ends once the slice under search has decided, with T and its own QB at opposite valid levels (doc/bench_notes.md 2.11). The specification's threshold rows hold |mean| + 3 sigma of each tap's error within 35 mV over 20 fixed-seed samples at every corner, on the extracted array. The records below were made outside CI by the project's make targets on commit a865f88, whose circuits, layout and benches are those of the CI run on commit bd6b376. Each sample run's figures are reduced by scripts/threshold_stats.py (mean, sigma with n - 1, and |mean| + 3 sigma). The extracted runs simulate the array's Magic extraction (wiring capacitance, no wire resistance) with the bias, clock generator and rig as schematic, and the schematic runs simulate the hand-written array.
 
 ## 2 Schematic and extracted array, 20 samples at each corner
 
-`make threshold-compare` runs the threshold bench with 20 samples at the four corners, once with `--schematic` and once on the extraction (build/signoff/threshold_schematic and build/signoff/threshold_extracted). Its extracted half uses the same netlist, seeds and bench as the threshold rows of `signoff run signoff/atrex.toml`. The table below sets the two side by side, in mV. The last column marks a tap whose mean moved by more than 3 mV or whose sigma moved by more than 25 %.
+`make threshold-compare` runs the threshold bench with 20 samples at the five corners, once with `--schematic` and once on the extraction (build/signoff/threshold_schematic and build/signoff/threshold_extracted). Its extracted half uses the same netlist, seeds and bench as the threshold rows of `signoff run signoff/atrex.toml`, and its figures equal those of the CI run on commit bd6b376 to the last digit. The table below sets the two side by side, in mV. The last column marks a tap whose mean moved by more than 3 mV or whose sigma moved by more than 25 %.
 
 | corner | tap | mean, schematic | mean, extracted | sigma, schematic | sigma, extracted | abs(mean) + 3 sigma, schematic | abs(mean) + 3 sigma, extracted | moved |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.15 | -0.10 | 5.57 | 5.55 | 16.85 | 16.74 |  |
-| tt | 2 | 1.05 | 0.85 | 5.57 | 5.69 | 17.75 | 17.91 |  |
-| tt | 3 | 0.05 | -0.25 | 4.84 | 4.15 | 14.57 | 12.71 |  |
-| tt | 4 | -1.50 | 1.70 | 4.24 | 5.33 | 14.23 | 17.68 | yes |
-| tt | 5 | 1.05 | 1.80 | 4.76 | 6.74 | 15.34 | 22.01 | yes |
-| tt | 6 | 0.30 | 0.15 | 5.84 | 5.53 | 17.81 | 16.73 |  |
-| tt | 7 | 0.05 | -0.20 | 5.95 | 5.45 | 17.90 | 16.55 |  |
-| ss_cold | 1 | 0.10 | 2.20 | 5.62 | 5.64 | 16.97 | 19.12 |  |
-| ss_cold | 2 | 1.15 | 3.15 | 5.72 | 5.68 | 18.32 | 20.18 |  |
-| ss_cold | 3 | -0.15 | 1.90 | 5.01 | 4.22 | 15.17 | 14.57 |  |
-| ss_cold | 4 | -1.50 | 1.50 | 4.61 | 5.49 | 15.33 | 17.96 |  |
-| ss_cold | 5 | 1.10 | 1.60 | 5.12 | 7.02 | 16.47 | 22.65 | yes |
-| ss_cold | 6 | 0.50 | -0.20 | 6.05 | 5.47 | 18.66 | 16.61 |  |
-| ss_cold | 7 | -0.10 | -0.30 | 6.48 | 5.76 | 19.55 | 17.59 |  |
-| sf_cold | 1 | 0.30 | 0.00 | 5.49 | 5.58 | 16.78 | 16.73 |  |
-| sf_cold | 2 | 1.15 | 0.90 | 5.71 | 5.84 | 18.27 | 18.43 |  |
-| sf_cold | 3 | 0.05 | -0.30 | 4.90 | 4.12 | 14.76 | 12.67 |  |
-| sf_cold | 4 | -1.35 | 1.65 | 4.58 | 5.53 | 15.09 | 18.23 |  |
-| sf_cold | 5 | 1.20 | 1.65 | 5.02 | 7.06 | 16.25 | 22.82 | yes |
-| sf_cold | 6 | 0.50 | -0.15 | 6.05 | 5.51 | 18.66 | 16.68 |  |
-| sf_cold | 7 | -0.10 | -0.25 | 6.47 | 5.71 | 19.50 | 17.38 |  |
-| ff_hot | 1 | 0.05 | -0.05 | 5.43 | 5.70 | 16.35 | 17.15 |  |
-| ff_hot | 2 | 1.00 | 0.60 | 5.57 | 5.64 | 17.70 | 17.51 |  |
-| ff_hot | 3 | -0.10 | -0.50 | 4.75 | 4.24 | 14.35 | 13.23 |  |
-| ff_hot | 4 | -1.75 | 2.10 | 4.14 | 5.57 | 14.17 | 18.80 | yes |
-| ff_hot | 5 | 1.25 | 2.30 | 4.60 | 6.63 | 15.05 | 22.19 | yes |
-| ff_hot | 6 | 0.20 | 0.50 | 5.88 | 5.72 | 17.83 | 17.66 |  |
-| ff_hot | 7 | 0.05 | 0.10 | 5.65 | 5.14 | 17.01 | 15.53 |  |
+| tt | 1 | 0.10 | 0.05 | 5.65 | 4.54 | 17.05 | 13.66 |  |
+| tt | 2 | 1.10 | 0.25 | 5.82 | 3.85 | 18.55 | 11.80 | yes |
+| tt | 3 | -0.10 | 1.35 | 5.20 | 4.03 | 15.69 | 13.44 |  |
+| tt | 4 | -1.35 | -0.25 | 4.27 | 5.35 | 14.16 | 16.30 | yes |
+| tt | 5 | 1.10 | 1.90 | 4.76 | 5.32 | 15.39 | 17.85 |  |
+| tt | 6 | 0.40 | 1.10 | 5.92 | 5.22 | 18.16 | 16.75 |  |
+| tt | 7 | 0.10 | 1.10 | 5.99 | 6.11 | 18.06 | 19.42 |  |
+| ss_cold | 1 | 0.10 | -0.05 | 5.73 | 4.58 | 17.30 | 13.80 |  |
+| ss_cold | 2 | 1.15 | 0.20 | 5.93 | 4.04 | 18.95 | 12.32 | yes |
+| ss_cold | 3 | -0.20 | 1.40 | 5.25 | 4.08 | 15.96 | 13.63 |  |
+| ss_cold | 4 | -1.45 | -0.20 | 4.66 | 5.54 | 15.44 | 16.81 |  |
+| ss_cold | 5 | 1.15 | 1.70 | 5.16 | 5.30 | 16.64 | 17.59 |  |
+| ss_cold | 6 | 0.50 | 0.75 | 6.05 | 5.12 | 18.66 | 16.11 |  |
+| ss_cold | 7 | -0.10 | 0.85 | 6.48 | 6.29 | 19.55 | 19.73 |  |
+| sf_cold | 1 | 0.10 | -0.10 | 5.65 | 4.50 | 17.05 | 13.60 |  |
+| sf_cold | 2 | 1.25 | 0.45 | 5.84 | 3.90 | 18.77 | 12.15 | yes |
+| sf_cold | 3 | 0.05 | 1.30 | 5.26 | 3.98 | 15.82 | 13.24 |  |
+| sf_cold | 4 | -1.35 | -0.20 | 4.48 | 5.70 | 14.78 | 17.31 | yes |
+| sf_cold | 5 | 1.40 | 1.80 | 5.18 | 5.38 | 16.94 | 17.94 |  |
+| sf_cold | 6 | 0.55 | 1.00 | 6.07 | 5.24 | 18.75 | 16.71 |  |
+| sf_cold | 7 | -0.15 | 0.90 | 6.47 | 6.28 | 19.57 | 19.73 |  |
+| ff_hot | 1 | 0.05 | 0.10 | 5.73 | 4.51 | 17.23 | 13.64 |  |
+| ff_hot | 2 | 1.25 | 0.20 | 5.70 | 3.88 | 18.36 | 11.84 | yes |
+| ff_hot | 3 | 0.00 | 1.30 | 4.99 | 4.11 | 14.97 | 13.63 |  |
+| ff_hot | 4 | -1.65 | -0.05 | 4.18 | 5.32 | 14.20 | 16.00 | yes |
+| ff_hot | 5 | 1.50 | 2.35 | 4.70 | 5.24 | 15.60 | 18.08 |  |
+| ff_hot | 6 | 0.25 | 1.30 | 5.92 | 5.63 | 18.01 | 18.18 |  |
+| ff_hot | 7 | 0.10 | 1.45 | 5.60 | 5.93 | 16.91 | 19.25 |  |
+| fs_hot | 1 | 0.10 | 0.00 | 5.77 | 4.64 | 17.41 | 13.92 |  |
+| fs_hot | 2 | 1.35 | 0.15 | 5.70 | 3.86 | 18.44 | 11.72 | yes |
+| fs_hot | 3 | -0.20 | 1.25 | 4.93 | 4.17 | 15.00 | 13.75 |  |
+| fs_hot | 4 | -1.45 | -0.10 | 4.27 | 5.02 | 14.27 | 15.16 |  |
+| fs_hot | 5 | 1.40 | 2.10 | 4.55 | 5.26 | 15.06 | 17.87 |  |
+| fs_hot | 6 | 0.15 | 1.30 | 5.82 | 5.41 | 17.62 | 17.52 |  |
+| fs_hot | 7 | 0.05 | 1.35 | 5.56 | 5.97 | 16.72 | 19.25 |  |
 
-Every tap holds the 35 mV limit on both netlists at every corner. Two taps moved past the marks.
+Every tap holds the 35 mV limit on both netlists at every corner, with 19.73 mV at worst (tap 7, sf_cold and ss_cold, extracted). No mean moved by more than 3 mV.
 
-**Tap 4, mean.** Its mean moved from -1.5 mV to +1.7 mV at tt and from -1.75 mV to +2.1 mV at ff_hot, and by about 3 mV at the other corners. The N slices carry a systematic offset of about +1 mV to +2 mV more on the extraction than on the schematic (the array bench reads +0.5 mV to +1.5 mV on the extraction against -0.5 mV to +0.5 mV on the schematic, doc/layout_notes.md section 3). The N tile's remaining asymmetries are the likely source: DIN carries about 2.1 fF more wiring capacitance than DREF, and X2 couples about 0.5 fF more to TL than X1. The rest of the move is within the scatter of two sets of 20 samples, because the extraction splits every device into fingers, each with its own mismatch draw, so the two netlists do not share their samples. The standard error of a 20-sample mean is about 1.2 mV here, so the difference of two means scatters by about 1.7 mV.
+**Tap 2, sigma.** Its sigma fell by about a third on the extraction at every corner, from 5.7 mV to 5.9 mV on the schematic to 3.9 mV to 4.0 mV. The extraction splits every device into fingers, each with its own mismatch draw, so the two netlists do not share their samples, and the five corners use the same seeds, so this is one set of draws seen five times. The ratio of two independent 20-sample sigma estimates scatters by about 23 %, which makes a fall of a third about a 1.7 sigma event. The 200-sample records of section 3 give tap 2 a sigma of 4.5 mV, between the two.
 
-**Tap 5, sigma.** Its sigma grew by 37 % to 44 %, from 4.6 mV to 5.1 mV on the schematic to 6.6 mV to 7.1 mV on the extraction, at all four corners. The four corners use the same seeds, so this is one set of draws seen four times, not four independent cases. A sigma estimate from 20 samples scatters by about 16 %, and the ratio of two independent estimates by about 23 %, so a 40 % rise on one of seven taps is about a 1.7 sigma event. No layout cause specific to slice 5 was found, since the four N tiles are the same cell and differ only in their tap track. The 200-sample record below settles it.
+**Tap 4, sigma.** Its sigma rose by 25 % to 27 % at tt, sf_cold and ff_hot (4.2 mV to 4.5 mV on the schematic, 5.3 mV to 5.7 mV on the extraction), within the same scatter. The 200-sample records give 5.4 mV.
 
-The P slices' means move by about +2 mV at ss_cold only (taps 1 to 3, within the 3 mV mark). The array bench with bench drivers reads -0.5 mV there, so the move comes with the core's own bias and clock generator at that corner. Its cause was not separated.
+The P slices' means sit about 1.2 mV higher on the extraction at tap 3 and about 1 mV lower at tap 2, and the N slices' about 1 mV higher at taps 4 to 7, within one search step. The array bench with bench drivers reads the nominal error of every slice within 1.5 mV on the extraction (doc/layout_notes.md).
 
-## 3 200 samples at sf_cold
+## 3 200 samples at ss_cold and sf_cold
 
-`make threshold-200` runs the threshold bench with 200 samples on the extracted array at sf_cold, the corner of the worst 20-sample figure (22.8 mV, tap 5) (build/signoff/threshold_200). It ran with the bench as it stands, including the shorter repeat check. The table below gives each tap's statistics over the 200 samples beside the CI run's 20 samples at the same corner, in mV.
+`make threshold-200 WORST_CORNER=ss_cold` and `make threshold-200` (WORST_CORNER = sf_cold) run the threshold bench with 200 samples on the extracted array (build/signoff/threshold_200_ss_cold and build/signoff/threshold_200_sf_cold). sf_cold holds the largest 20-sample figure of the five corners, 19.733 mV at tap 7, and ss_cold the next, 19.730 mV at the same tap. The table below gives each tap's statistics over the 200 samples beside the CI run's 20 samples at the same corner, in mV.
+
+| corner | tap | mean, 200 | sigma, 200 | abs(mean) + 3 sigma, 200 | abs(mean) + 3 sigma, CI's 20 |
+|---|---|---|---|---|---|
+| ss_cold | 1 | -0.41 | 4.53 | 14.00 | 13.80 |
+| ss_cold | 2 | -0.04 | 4.56 | 13.73 | 12.32 |
+| ss_cold | 3 | -0.03 | 5.17 | 15.53 | 13.63 |
+| ss_cold | 4 | 0.95 | 5.42 | 17.22 | 16.81 |
+| ss_cold | 5 | 0.99 | 5.49 | 17.47 | 17.59 |
+| ss_cold | 6 | 1.39 | 5.17 | 16.90 | 16.11 |
+| ss_cold | 7 | 0.62 | 5.44 | 16.93 | 19.73 |
+| sf_cold | 1 | -0.36 | 4.45 | 13.72 | 13.60 |
+| sf_cold | 2 | 0.03 | 4.54 | 13.65 | 12.15 |
+| sf_cold | 3 | 0.04 | 5.09 | 15.31 | 13.24 |
+| sf_cold | 4 | 1.06 | 5.36 | 17.15 | 17.31 |
+| sf_cold | 5 | 1.08 | 5.51 | 17.62 | 17.94 |
+| sf_cold | 6 | 1.51 | 5.14 | 16.94 | 16.71 |
+| sf_cold | 7 | 0.69 | 5.46 | 17.07 | 19.73 |
+
+Every tap holds the 35 mV limit over the 200 samples at both corners, with 17.6 mV at worst (tap 5, sf_cold). Tap 7's 19.7 mV over CI's 20 samples falls to 16.9 mV and 17.1 mV over 200, so it was the scatter of 20 samples. The P taps' sigmas over 200 samples at sf_cold, 4.5 mV to 5.1 mV, are close to the first P slice's 4.8 mV to 5.5 mV there (section 4), so the lower P preamp gain did not widen their spread.
+
+## 4 Records of the first P slice
+
+The first P slice had nfet diode loads of 2/2 um and an 8/0.5 um latch pair, and the records below were made on it, at four corners, with the search's clock edge at 1 ns and a fixed read at 3.3 ns after it. On that design `make threshold-compare` gave at most 22.8 mV (tap 5, sf_cold, extracted) over 20 samples, and `make threshold-200` at sf_cold gave the statistics below in mV. They are kept as the record of that design and were not run again.
 
 | tap | mean, 200 | sigma, 200 | abs(mean) + 3 sigma, 200 | abs(mean) + 3 sigma, CI's 20 |
 |---|---|---|---|---|
@@ -61,4 +91,4 @@ The P slices' means move by about +2 mV at ss_cold only (taps 1 to 3, within the
 | 6 | 0.55 | 5.05 | 15.70 | 16.68 |
 | 7 | 0.53 | 4.76 | 14.81 | 17.38 |
 
-Every tap holds the 35 mV limit over the 200 samples, with 17.3 mV at worst (tap 5). Six of the seven bounds are lower than CI's 20-sample figures, and tap 3's is 2.0 mV higher. Tap 5's sigma over 200 samples is in line with the other N taps, so its 40 % rise in section 2 was the scatter of 20 samples and not a property of slice 5.
+Over those 200 samples every tap held the 35 mV limit, with 17.3 mV at worst (tap 5).
