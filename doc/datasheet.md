@@ -317,7 +317,7 @@ The planted faults are listed below. Each is a patch that signoff applies to a c
 
 The converter has no feedback amplifier, so no stability row applies. Its one self-biased block, atrex_bias, has its start-up shown by the startup bench, which starts every node at 0 V and fails unless both supply ramps end at the conducting-state current. The corner crossings that CI does not run are recorded in doc/crossings.md (`make crossings`, and the ramp and startup benches again with the routed encoder).
 
-The whole of .ci/run took 585 s (9.75 minutes) on the clean clone of commit bd6b376 on the 8 cores of this machine, and ended SIGNOFF OPEN for atrex, with only the three pending rows open, and SIGNOFF PASS for atrex_array. About 63 s of it went to `make all` and the script tests before the sign-off started. The run used 64.5 CPU minutes (user time), and the bench runs above add up to 63.7 minutes for atrex and 2.5 minutes for atrex_array. The 100 threshold runs took 29.5 of those minutes. The two sign-off configurations run side by side. The CI run of the earlier datasheet, on commit ade00ee with four corners, took 28.5 minutes and 211 CPU minutes, 136 of them in 80 threshold runs. The threshold search's changes of doc/bench_notes.md 2.11 came between the two runs, and the machine's speed also varies from run to run.
+The whole of .ci/run took 585 s (9.75 minutes) on the clean clone of commit bd6b376 on the 8 cores of this machine, and ended SIGNOFF OPEN for atrex, with only the three pending rows open, and SIGNOFF PASS for atrex_array. About 63 s of it went to `make all` and the script tests before the sign-off started. The run used 64.5 CPU minutes (user time), and the bench runs above add up to 63.7 minutes for atrex and 2.5 minutes for atrex_array. The 100 threshold runs took 29.5 of those minutes. The two sign-off configurations run side by side. The CI run of the earlier datasheet, on commit ade00ee with four corners, took 28.5 minutes and 211 CPU minutes, 136 of them in 80 threshold runs. The threshold search's changes of doc/bench_notes.md 2.11 came between the two runs, and the machine's speed also varies from run to run. This run was made on a faster machine than that one, which was not available here. The earlier threshold deck took about 29 s a run on this machine at tt (`signoff sim signoff/atrex.toml threshold --corner tt --samples 2` on commit 030fdbc) against 102 s on the earlier machine, so the same CI run would take roughly three times as long there, near the 30-minute budget. That is an estimate from the two machines' times, not a run.
 
 ## 14 Open items
 
