@@ -70,12 +70,17 @@ module atrex_model_search #(
         @(negedge clk);
         vin = level;
         @(posedge clk);
+        read_code(level, code);
+    endtask
+
+    // Code registered on the next rising edge, read just after it
+    // Icarus 13 reads $isunknown of a concatenation as 1, so the reduction
+    // is compared with x instead.
+    task automatic read_code(input real level, output int code);
         @(posedge clk);
         #1;
-        // Icarus 13 reads $isunknown of a concatenation as 1, so the
-        // reduction is compared with x instead.
         if ((^{d2, d1, d0}) === 1'bx) begin
-            $display("error: unknown code at VIN = %.6f V", level);
+            $display("error: unknown code near VIN = %.6f V", level);
             $finish;
         end
         code = {d2, d1, d0};
@@ -96,13 +101,7 @@ module atrex_model_search #(
             vin = level + slope * ($realtime - crossing);
             #(RAMP_STEP);
         end
-        @(posedge clk);
-        #1;
-        if ((^{d2, d1, d0}) === 1'bx) begin
-            $display("error: unknown code on a ramp across %.6f V", level);
-            $finish;
-        end
-        code = {d2, d1, d0};
+        read_code(level, code);
     endtask
 
     // Crossing time of a ramp (ns after CLK rising) at which the decision

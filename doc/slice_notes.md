@@ -81,7 +81,7 @@ The tie on the source is kept as sweeps/attempts/pair_nwell_on_source.patch. `ma
 
 The sigma of tap 1 at ff_hot falls from 6.9 mV to 3.8 mV, from the higher gain and the smaller latch offset together. The N taps do not change beyond the bisection step of 1 mV. The n-well on VDD with the 4 um latch pair was not run through the threshold bench, and the first cut was not run at sf_cold here (its whole run gave a worst tap of 23.7 mV there, as the datasheet records).
 
-**3.7 The N slice misses the 0.1 mV decision at sf_cold.** With VIN 0.1 mV below tap 7 at sf_cold, the N slice still decides high, so Q never falls and the decision bench prints no edge (1e9 ns). A one-off copy of the decision deck with VIN 0.2 mV below the tap, not kept in the project, decided low. The slice's own systematic offset at tap 7 is therefore above 0.1 mV there, and about 0.2 mV at most. Its cause was not separated, and kickback on the taps and VIN and the unequal loads on Q (the flip-flop) and QB (nothing) are the candidates. This is far inside the 6 mV systematic budget, and the 0.1 mV figure carries no row.
+**3.7 The N slice misses the 0.1 mV decision at sf_cold.** With VIN 0.1 mV below tap 7 at sf_cold, the N slice still decides high, so Q never falls and the decision bench prints no edge (1e9 ns). The slice's own systematic offset at tap 7 is therefore above 0.1 mV there. A figure of 0.2 mV quoted here before came from a copy of the deck that is not kept, and is withdrawn. Its cause was not separated, and kickback on the taps and VIN and the unequal loads on Q (the flip-flop) and QB (nothing) are the candidates. This is far inside the 6 mV systematic budget, and the 0.1 mV figure carries no row.
 
 **3.8 The tails did not match the bias diodes.** atrex_bias mirrors 1:1 from standard-threshold diodes (nfet_01v8 W = 48 um, pfet_01v8 W = 128 um, L = 1 um), while the first tails were lvt devices. Each tail is now an exact copy of its bias diode, including fingers and junction areas.
 
