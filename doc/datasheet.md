@@ -6,7 +6,7 @@ Atrex is a 3-bit flash ADC for SKY130 that converts at 50 MS/s from a 1.7 V to 1
 
 Taps 1 to 3 use pfet_01v8_lvt input pairs at L = 0.35 um and taps 4 to 7 nfet_01v8_lvt pairs, because no single polarity keeps its tail saturated over the tap span at ss_cold and sf_cold. A diode-loaded preamp moves its output common mode toward the far rail, so each P preamp drives an nfet StrongARM latch on CK and each N preamp a pfet StrongARM latch on CKB. The ladder and the seven slices form the comparator array, which is drawn in Magic from the kit's device generators. The encoder is placed and routed by the kit's stock OpenROAD flow, and a real-number SystemVerilog model (rtl/atrex_model.sv) serves the chip's simulations.
 
-Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree. The headroom, decision, aperture, threshold, ramp, power and clkgen benches of signoff/atrex.toml simulate that netlist. "Schematic" means the hand-written netlists alone, which the noise bench (the two slices with the bias and ladder) and the startup bench (the bias with its tail loads) simulate. "Model" means the real-number model, loaded with thresholds and sampling delays from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit bd6b376, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents, make targets outside CI, one script test, the corner list of the threshold_repeat row and the model's default timing parameters, which the model bench sets at every corner. A second run of .ci/run on a clean clone of commit f9e500b, which holds all of those but the last documents, passed in 611 s and gave every row the same value, with the threshold_repeat row now judged at fs_hot as well.
+Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree. The headroom, decision, aperture, threshold, ramp, power and clkgen benches of signoff/atrex.toml simulate that netlist. "Schematic" means the hand-written netlists alone, which the noise bench (the two slices with the bias and ladder) and the startup bench (the bias with its tail loads) simulate. "Model" means the real-number model, loaded with thresholds and sampling delays from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit bd6b376, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents, make targets outside CI, one script test, the corner list of the threshold_repeat row and the model's default timing parameters, which the model bench sets at every corner. Later runs of .ci/run on clean clones of commit f9e500b (611 s) and of commit 4f54562 (600 s), which hold all of those and a testbench task shared by two model searches, passed and gave every row the same value, with the threshold_repeat row now judged at fs_hot as well.
 
 ## 2 Pins
 
@@ -123,7 +123,7 @@ The same figures are plotted below (`make plots` from the CI run, extracted).
 
 The largest figure is at tap 7, 19.73 mV at both sf_cold and ss_cold, against the 35 mV limit. The longer threshold records are kept in doc/thresholds.md, each with the command and commit that made it. The 200-sample records on the extracted array are run at those two corners (`make threshold-200 WORST_CORNER=ss_cold` and `make threshold-200`, into build/signoff/threshold_200_CORNER), and the schematic and extracted thresholds are compared tap by tap at the five corners (`make threshold-compare`). Over the 200 samples the worst tap is tap 5 at 17.6 mV (sf_cold) and 17.5 mV (ss_cold), and no mean moved by more than 3 mV between the schematic and the extraction (doc/thresholds.md, extracted and schematic, commit a865f88).
 
-Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a transient from the operating point, with the sampling edge at 0.3 ns. It stops as soon as T and QB of the slice under search stand at opposite valid levels (10 % and 90 % of VDD), so the search reads only a decided latch, and it runs to 10 ns at most. A slice still undecided at 10 ns ends the run with no figures. The operating point goes straight to gmin stepping and uses the KLU solver (doc/bench_notes.md 2.11). The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 2 of the 700 searches of the CI run needed the wider search, and the latest decision of any step came 4.94 ns after its sampling edge. In all 100 sample runs, no repeated last step of taps 1 and 7 changed its decision (threshold_repeat). The row judged the 80 samples of its four corners at commit bd6b376, and all 100 in the second run named in section 1.
+Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a transient from the operating point, with the sampling edge at 0.3 ns. It stops as soon as T and QB of the slice under search stand at opposite valid levels (10 % and 90 % of VDD), so the search reads only a decided latch, and it runs to 10 ns at most. A slice still undecided at 10 ns ends the run with no figures. The operating point goes straight to gmin stepping and uses the KLU solver (doc/bench_notes.md 2.11). The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 2 of the 700 searches of the CI run needed the wider search, and the latest decision of any step came 4.94 ns after its sampling edge. In all 100 sample runs, no repeated last step of taps 1 and 7 changed its decision (threshold_repeat). The row judged the 80 samples of its four corners at commit bd6b376, and all 100 in the later runs named in section 1.
 
 ## 6 Linearity and spectrum
 
