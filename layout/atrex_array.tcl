@@ -288,7 +288,7 @@ proc draw_slice_p {} {
     set latch_w    12.0 ;  set latch_l    0.35 ;  set latch_fingers  2
     set ncross_w    2.0 ;  set ncross_l   0.15 ;  set ncross_fingers 2
     set pcross_w    2.0 ;  set pcross_l   0.35 ;  set pcross_fingers 2
-    set reset_w     1.0 ;  set reset_l    0.35
+    set reset_w     0.42;  set reset_l    0.35
     set invn_w      1.0 ;  set invn_l     0.15
     set invp_w      2.0 ;  set invp_l     0.35
 

@@ -59,15 +59,16 @@ xm5    OA   OB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 xm6    OB   OA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* reset switches, outputs and inner nodes to VDD while CK is low
-xr1    OA   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xr2    OB   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xr3    X1   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xr4    X2   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* reset switches, outputs and inner nodes to VDD while CK is low; the
+* kit's smallest width, for the least drain charge on the latch nodes
+xr1    OA   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xr2    OB   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xr3    X1   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xr4    X2   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * ----------------------------------------------------------------------------
 * Output inverters

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um, its latch input pair is 12/0.35 um and its clocked latch tail is 6/0.15 um. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
+Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um, its latch input pair is 12/0.35 um, its clocked latch tail is 6/0.15 um and its four reset switches are 0.42/0.35 um (3.21). The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
 
 Every figure below comes from the schematic with the real atrex_bias and ladder and a 200 ohm source, from a committed testbench run by `signoff sim signoff/atrex.toml BENCH --corner CORNER`, or by `signoff sim sweeps/crossings.toml BENCH --corner fs_hot` for the fs, 1.7 V, 85 C, res low crossing before it became the lock's fifth corner. The headroom figures of section 2 and 3.12 and the decision figures of section 2 and 3.16 are the exception, since the headroom and decision benches simulate the extracted array. Each figure names its bench and corner. The first cut also quoted load sweeps, latch offsets and regeneration times from development decks that are not kept in the project. Those figures are withdrawn, and the decision times now come from the decision bench.
 
@@ -34,7 +34,7 @@ The figures of the present slices are given in the table below. The noise bench 
 | P decision, 0.1 mV (ns), extracted | 1.97 | 2.69 | 1.69 | 1.58 | 1.84 | decision |
 | N decision, 0.1 mV (ns), extracted | 0.86 | 1.17 | 0.93 | 0.70 | 0.79 | decision |
 
-The P decision at 1 mV misses the 2 ns budget at ss_cold (3.16 to 3.18). The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The decision bench prints decision_1mv_ns, the worse of the two slices' Q edges at 1 mV, with the 0.1 mV edges and the QB edges of the other sign beside it.
+The P decision at 1 mV misses the 2 ns budget at ss_cold (3.16 to 3.21). The table predates the smaller resets of 3.21, whose figures are given there. The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The decision bench prints decision_1mv_ns, the worse of the two slices' Q edges at 1 mV, with the 0.1 mV edges and the QB edges of the other sign beside it.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis. The preamp part is the preamp's integrated .noise over its gain. The latch part is the noise of the latch input pair integrated on X1, X2, OA and OB, referred to the latch input by the integration gain ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015) and then divided by the preamp gain. The noise bench gives the formula and prints its terms.
 
@@ -230,3 +230,59 @@ Removing a third of the OA and OB wiring and half of their mutual part gained ab
 | P noise, total (mV rms) | 3.5/2 um | 0.52 | 0.45 | 0.43 | 0.69 | 0.77 |
 
 The narrower loads gain 0.21 ns at ss_cold and still leave the P decision 0.18 ns over 2 ns there, while the tap 1 pair keeps only 19 mV at fs_hot. The pair margin falls by about 19 mV for each 0.2 ns gained at ss_cold, so loads narrow enough for 2 ns would put the tap 1 pair out of saturation at fs_hot again. The attempt is not kept. The three recorded attempts on the decision time (the latch pair of 3.16, the tile of 3.17 and these loads) leave the P decision at ss_cold 0.62 ns, 0.39 ns and 0.18 ns over the plan's 2 ns, and the row decision_time stays unmet with its best figure of the kept slice, 2.39 ns at ss_cold on the extraction. The converter still converts at 50 MS/s and at 100 MS/s with no code error at five corners, because the encoder captures T half a period after CLK rises.
+
+**3.19 Recorded attempt: no X-node resets.** The P latch's X-node resets xr3 and xr4 were removed, so the slice holds 18 devices. X1 and X2 now rest near VDD less an nfet threshold while CK is low, charged through the inner cross-coupled nfets from OA and OB. In the P tile the reset row holds xr1 and xr2 alone, and the X1 and X2 tracks in c5 and their risers from c3, which existed only for the X resets, are gone, so the shorter X wiring comes with this lever. The extraction puts X1 at 7.52 fF of wiring instead of 12.54 fF (3.17), X2 at 7.05 fF, and OA at 13.49 fF instead of 15.38 fF. The patch is sweeps/attempts/latch_no_x_reset.patch, made against commit c2aee15. Its figures come from `signoff sim signoff/atrex.toml decision aperture headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/no_x_reset` and `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 1 --out build/signoff/no_x_reset_noise` on commit c2aee15 with the patch applied and `make layout` run (decision, aperture and headroom extracted, noise schematic). `signoff run signoff/atrex_array.toml -j 2` ends SIGNOFF PASS on it, with DRC, LVS, the array row and the planted LVS fault caught.
+
+The noise bench changes with the circuit. With no X reset the first phase of the integration is absent, because the inner cross-coupled nfets conduct from the clock edge, and X follows OA down while OA moves by V_O. The P latch's integrated charge is therefore (C_X + C_O) V_O in place of C_X V_X + C_O V_O, the replica pair's drain sits at VDD - V_X - V_O / 2, halfway through that swing, and a 1 uA sink on X1 and X2 holds the inner nfets on in reset so that the capacitance run finds the X pole. The N latch keeps its X resets and its estimate. The figures are given in the table below, with the slice of 3.17 (decision, aperture and headroom from 3.17, noise from `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/base_noise` on commit c2aee15).
+
+| figure | slice | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| P decision, 1 mV (ns) | 3.17 | 1.68 | 2.39 | 1.47 | 1.25 | 1.48 |
+| P decision, 1 mV (ns) | latch_no_x_reset | 1.50 | 2.01 | 1.30 | 1.15 | 1.33 |
+| P decision, 0.1 mV (ns) | latch_no_x_reset | 1.91 | 2.38 | 1.55 | no edge | no edge |
+| P sampling delay (ns) | latch_no_x_reset | 0.50 | 0.79 | 0.51 | 0.27 | 0.75 |
+| P less N sampling delay (ns) | 3.17 | 0.41 | 0.71 | 0.29 | 0.31 | 0.50 |
+| P less N sampling delay (ns) | latch_no_x_reset | 0.27 | 0.38 | 0.14 | 0.16 | 0.33 |
+| aperture search_ok | latch_no_x_reset | 1 | 1 | 1 | 1 | 1 |
+| P latch integration time (ps) | 3.17 | 137 | 312 | 157 | 49 | 81 |
+| P latch integration time (ps) | latch_no_x_reset | 85 | 261 | 143 | 9.8 | 4.7 |
+| P noise, latch part (mV rms) | 3.17 | 0.30 | 0.21 | 0.23 | 0.50 | 0.50 |
+| P noise, latch part (mV rms) | latch_no_x_reset | 0.40 | 0.25 | 0.25 | 1.14 | 2.14 |
+| input noise, worse slice (mV rms) | 3.17 | 0.53 | 0.45 | 0.43 | 0.69 | 0.73 |
+| input noise, worse slice (mV rms) | latch_no_x_reset | 0.59 | 0.47 | 0.45 | 1.24 | 2.21 |
+
+The tail margins (181 mV at ss_cold, 197 mV at sf_cold), the tap 1 pair margin (37.6 mV at fs_hot at worst), the VIN load (0.233 pF at worst) and the N slice's figures are those of 3.17 to the digits shown. The P decision at 1 mV gains 0.10 ns to 0.38 ns and reaches 2.01 ns at ss_cold, 14 ps over the budget, and the sampling skew falls by 0.14 ns to 0.33 ns but stays outside 0.2 ns at tt, ss_cold and fs_hot. The noise estimate fails the 1 mV row at ff_hot and fs_hot. There the bench's V_O, the pfet_01v8_lvt threshold that the replica reads, is 50 mV and 16 mV, so once the first phase is gone the pair integrates for only 10 ps and 5 ps. The same V_O is in the estimate of 3.17, where C_X V_X carries it. The 0.1 mV decisions that the slice of 3.17 made at ff_hot and fs_hot now fail, which points the same way, since a shorter integration leaves more of the latch's own offset at the input. The attempt is not kept.
+
+**3.20 Recorded attempt: no X-node resets and the smallest output resets (cumulative).** On top of 3.19, the output resets xr1 and xr2 were narrowed from 1 um to 0.42 um, the kit's smallest width, which takes drain junction and overlap charge off OA and OB. They still pull OA and OB to VDD well within the reset phase at 50 MS/s. The patch is sweeps/attempts/latch_no_x_small_resets.patch, made against commit c2aee15, with the noise bench of 3.19. Its figures come from `signoff sim signoff/atrex.toml decision aperture noise headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/latch_no_x_small_resets` on commit c2aee15 with the patch applied and `make layout` run (decision, aperture and headroom extracted, noise schematic). `signoff extract signoff/atrex_array.toml atrex_array` matches it, and DRC and the array row were not run on it. They are given in the table below.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P decision, 1 mV (ns) | 1.48 | 1.99 | 1.28 | 1.13 | 1.30 |
+| P decision, 0.1 mV (ns) | 1.86 | 2.36 | 1.53 | 1.64 | no edge |
+| P sampling delay (ns) | 0.49 | 0.78 | 0.49 | 0.26 | 0.74 |
+| P less N sampling delay (ns) | 0.26 | 0.37 | 0.11 | 0.15 | 0.33 |
+| aperture search_ok | 1 | 1 | 1 | 1 | 1 |
+| P latch integration time (ps) | 70 | 203 | 112 | 8.4 | 4.0 |
+| P noise, latch part (mV rms) | 0.44 | 0.28 | 0.28 | 1.23 | 2.33 |
+| input noise, worse slice (mV rms) | 0.62 | 0.49 | 0.47 | 1.32 | 2.39 |
+
+The margins, the VIN load and the N slice's figures are those of 3.19. The P decision at 1 mV meets the 2 ns budget at every corner, with 1.99 ns at ss_cold, so this attempt meets the decision_time row at five corners. The sampling skew stays outside 0.2 ns at tt, ss_cold and fs_hot (0.26 ns to 0.37 ns), and the noise estimate fails the 1 mV row at ff_hot and fs_hot for the reason given in 3.19. The narrower resets gain 12 ps to 21 ps over 3.19. The attempt is not kept, because it gives up the noise row for a decision time that sits 7 ps inside its budget.
+
+**3.21 Recorded attempt: the smallest reset switches, X resets kept (kept).** All four resets of the P latch were narrowed from 1 um to 0.42 um on the slice of 3.17, with the X resets in place and the tile otherwise unchanged, so the noise bench keeps its estimate. The patch is sweeps/attempts/latch_small_resets.patch, made against commit c2aee15. Its figures come from `signoff sim signoff/atrex.toml decision aperture noise headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/latch_small_resets` on commit c2aee15 with the patch applied and `make layout` run (decision, aperture and headroom extracted, noise schematic), and `signoff run signoff/atrex_array.toml -j 2` on the same tree. They are given in the table below, with the three attempts side by side at 1 mV.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P decision, 1 mV (ns) | 1.65 | 2.36 | 1.45 | 1.22 | 1.45 |
+| P decision, 0.1 mV (ns) | 1.93 | 2.65 | 1.67 | 1.52 | 1.76 |
+| P sampling delay (ns) | 0.64 | 1.05 | 0.62 | 0.42 | 0.89 |
+| P less N sampling delay (ns) | 0.39 | 0.67 | 0.26 | 0.30 | 0.49 |
+| aperture search_ok | 1 | 1 | 1 | 1 | 1 |
+| P latch integration time (ps) | 123 | 281 | 140 | 43 | 73 |
+| P noise, latch part (mV rms) | 0.32 | 0.22 | 0.24 | 0.53 | 0.53 |
+| input noise, worse slice (mV rms) | 0.54 | 0.46 | 0.44 | 0.72 | 0.75 |
+| P decision, 1 mV (ns), 3.19 | 1.50 | 2.01 | 1.30 | 1.15 | 1.33 |
+| P decision, 1 mV (ns), 3.20 | 1.48 | 1.99 | 1.28 | 1.13 | 1.30 |
+
+The margins, the VIN load and the N slice's figures are those of 3.17 to the digits shown. The extraction puts X1 at 12.39 fF of wiring and OA at 15.23 fF, 0.15 fF less than 3.17. The smaller resets gain about 20 ps to 35 ps at 1 mV and hold every other row, while the noise estimate rises by 0.01 mV to 0.02 mV, because X carries less charge in its first phase. The slice is kept, since it is the only one of the three that holds the noise row, but it leaves the P decision at 2.36 ns at ss_cold and the sampling skew at 0.26 ns to 0.67 ns.
+
+The three attempts show where the nfet latch's time goes. Removing the X resets, with their drains and tracks, gains 0.38 ns at ss_cold, about a sixth of the decision, and takes away most of the integration at ff_hot and fs_hot, where the first phase carried it. Together with the smaller output resets it meets the 2 ns budget at five corners by 7 ps (3.20), yet removes only part of the skew's excess, and by the noise bench's estimate leaves the fast-pfet corners with almost no integration. Lighter reset drains alone are worth about 30 ps. Neither candidate lever of the nfet latch meets decision_time and sampling_skew together with the noise row.
