@@ -25,9 +25,13 @@ comparator slice noise, gain, common mode and time constant
 * which for the first phase alone and square-law devices is the familiar
 * (2 k T gamma / C_X) (V_ov / V_X). The bench takes gamma from the drain
 * noise of a replica pair, I_D, gm, V_X and V_O from replica devices, and C_X
-* and C_O from .ac of the slice's own nodes, and divides by the preamp gain.
-* The noise of the cross-coupled devices is left out, since it enters after
-* the input pair's gain.
+* and C_O from .ac of the slice's own nodes. The noise of the cross-coupled
+* devices is left out, since it enters after the input pair's gain.
+*
+* The latch part is referred to VIN by the effective gain from VIN to the
+* latch gate during a decision (effective_gain.sp), not by the DC gain. The
+* latch's kick and its share of the preamp output charge move that gain
+* away from the DC gain with the latch in reset.
 *
 * C_X and C_O are taken in reset, where the reset switches are on and add
 * their channel charge (roughly 1.5 fF of the 7 to 8 fF at X in the P
@@ -62,18 +66,42 @@ rinp SRCP VINP 200
 vinn SRCN 0 1.2 ac 1
 rinn SRCN VINN 200
 
-* latches held in reset through the clock source resistance
-vck  CKS  0 0
-rck  CKS  CK 100
-vckb CKBS 0 {vdd}
-rckb CKBS CKB 100
+* Kit buffers hold the latches in reset for the operating point, .ac and
+* .noise, and fire them at 0.2 ns in the effective gain search.
+vdrv  VDRV  0 {vdd}
+vckin CKIN  0 pulse(0 {vdd} 0.2n 100p 100p 20n 40n)
+vckbi CKBIN 0 pulse({vdd} 0 0.2n 100p 100p 20n 40n)
+xckbuf  CKIN  0 0 VDRV VDRV CK  sky130_fd_sc_hd__clkbuf_4
+xckbbuf CKBIN 0 0 VDRV VDRV CKB sky130_fd_sc_hd__clkbuf_4
+cwire_ck  CK  0 5f
+cwire_ckb CKB 0 5f
 
-xp VINP TAP1 CK  VBP QP VDD 0 atrex_slice_p
+* ----------------------------------------------------------------------------
+* P latch
+* ----------------------------------------------------------------------------
+
+* The P latch type is set here and nowhere else: the clock net of xp (CK
+* for the nfet StrongARM, CKB for a pfet StrongARM) and the kit model of
+* its input device on DIN, whose threshold the effective gain search shifts.
+xp VINP TAP1 CK VBP QP VDD 0 atrex_slice_p
+
+.control
+set p_latch_device = "@m.xp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+.endc
+
+* ----------------------------------------------------------------------------
+* N slice and loads
+* ----------------------------------------------------------------------------
+
 xn VINN TAP7 CKB VBN QN VDD 0 atrex_slice_n
 
 * Q loads
 xlp QP 0 0 VDD VDD YP sky130_fd_sc_hd__inv_1
 xln QN 0 0 VDD VDD YN sky130_fd_sc_hd__inv_1
+
+* the smaller of the two slices' |Q - QB|, for the search's stop
+bdecided DECIDED 0 v = min(abs(v(qp) - v(xp.qb)), abs(v(qn) - v(xn.qb)))
+rdecided DECIDED 0 1meg
 
 * Differential test currents into the latch input, inner and output
 * nodes, for the node capacitances. Their AC magnitude is zero except in
@@ -171,6 +199,8 @@ vronr xron.dref VDD 0
 vronj xron.oa xron.ob 0
 irno  VDD xron.oa 2u
 
+.include effective_gain.sp
+
 .control
 set num_threads=1
 
@@ -252,6 +282,14 @@ set gp = "$&gain_p"
 set gn = "$&gain_n"
 echo "gain_p = $gp"
 echo "gain_n = $gn"
+set egp = "$&const.effective_gain_p"
+set egn = "$&const.effective_gain_n"
+echo "effective_gain_p = $egp"
+echo "effective_gain_n = $egn"
+echo "effective_gain_p_pos = $&const.effective_gain_p_pos"
+echo "effective_gain_p_neg = $&const.effective_gain_p_neg"
+echo "effective_gain_n_pos = $&const.effective_gain_n_pos"
+echo "effective_gain_n_neg = $&const.effective_gain_n_neg"
 let tau_skew_ns = abs(tau_p - tau_n)
 echo "tau_p = $&tau_p"
 echo "tau_n = $&tau_n"
@@ -380,8 +418,8 @@ let tint_p = charge_p / $idp * 1e12
 let tint_n = charge_n / $idn * 1e12
 let noise_pre_p_mv = 1e3 * $onp / $gp
 let noise_pre_n_mv = 1e3 * $onn / $gn
-let noise_latch_p_mv = 1e3 * vl_p / $gp
-let noise_latch_n_mv = 1e3 * vl_n / $gn
+let noise_latch_p_mv = 1e3 * vl_p / $egp
+let noise_latch_n_mv = 1e3 * vl_n / $egn
 let totp = sqrt(noise_pre_p_mv^2 + noise_latch_p_mv^2)
 let totn = sqrt(noise_pre_n_mv^2 + noise_latch_n_mv^2)
 let input_noise_mv = totp
@@ -398,7 +436,9 @@ echo "noise_latch_p_mv = $&noise_latch_p_mv"
 echo "noise_latch_n_mv = $&noise_latch_n_mv"
 echo "noise_total_p_mv = $&totp"
 echo "noise_total_n_mv = $&totn"
-echo "input_noise_mv = $&input_noise_mv"
+if const.gain_agreed > 0
+  echo "input_noise_mv = $&input_noise_mv"
+end
 .endc
 
 .end
