@@ -41,3 +41,5 @@ The CPU time of one run is given below for sample 1 at each corner, with the dec
 | sf_cold | 32.9 | 22.6 | 0.69 |
 | ff_hot | 24.2 | 17.0 | 0.70 |
 | fs_hot | 21.3 | 17.0 | 0.80 |
+
+**2.12 A threshold shift set by alter removed the corner's own shift.** The first effective gain search (benches/effective_gain.sp, commit 3c6d940) set delvto of the latch device on DIN to +10 mV, 0 and -10 mV outright. The kit's device subcircuits already carry the corner's VTH0 shift in delvto (models_fet.spice, swx_vth), so one latch device lost it. With no shift the thresholds lay -15.6 mV (P) and +18.2 mV (N) from their taps at ff_hot and beyond the search's 20 mV bracket at ss_cold, sf_cold and fs_hot, while tt, whose corner shift is near zero, read 0.2 mV or less (`signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2` on commit 3c6d940, schematic). The search now reads delvto after the operating point, adds each shift to it, and puts it back at the end. The thresholds with no shift then lie within 0.3 mV of the taps at the five corners (doc/slice_notes.md 3.26).

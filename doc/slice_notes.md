@@ -36,7 +36,7 @@ The figures of the present slices are given in the table below. The noise bench 
 
 The P decision at 1 mV misses the 2 ns budget at ss_cold (3.16 to 3.18). The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The decision bench prints decision_1mv_ns, the worse of the two slices' Q edges at 1 mV, with the 0.1 mV edges and the QB edges of the other sign beside it.
 
-The noise figures are estimates, because ngspice has no periodic noise analysis. The preamp part is the preamp's integrated .noise over its gain. The latch part is the noise of the latch input pair integrated on X1, X2, OA and OB, referred to the latch input by the integration gain ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015) and then divided by the preamp gain. The noise bench gives the formula and prints its terms.
+The noise figures are estimates, because ngspice has no periodic noise analysis. The preamp part is the preamp's integrated .noise over its gain. The latch part is the noise of the latch input pair integrated on X1, X2, OA and OB, referred to the latch input by the integration gain ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015) and then divided by the effective gain from VIN to the latch gate during a decision, which the noise bench measures at each corner (3.26). The noise rows of the table above come from the CI run, which divided the latch part by the preamp's DC gain. The noise bench gives the formula and prints its terms.
 
 ## 3 Notes
 
@@ -230,3 +230,34 @@ Removing a third of the OA and OB wiring and half of their mutual part gained ab
 | P noise, total (mV rms) | 3.5/2 um | 0.52 | 0.45 | 0.43 | 0.69 | 0.77 |
 
 The narrower loads gain 0.21 ns at ss_cold and still leave the P decision 0.18 ns over 2 ns there, while the tap 1 pair keeps only 19 mV at fs_hot. The pair margin falls by about 19 mV for each 0.2 ns gained at ss_cold, so loads narrow enough for 2 ns would put the tap 1 pair out of saturation at fs_hot again. The attempt is not kept. The three recorded attempts on the decision time (the latch pair of 3.16, the tile of 3.17 and these loads) leave the P decision at ss_cold 0.62 ns, 0.39 ns and 0.18 ns over the plan's 2 ns, and the row decision_time stays unmet with its best figure of the kept slice, 2.39 ns at ss_cold on the extraction. The converter still converts at 50 MS/s and at 100 MS/s with no code error at five corners, because the encoder captures T half a period after CLK rises.
+
+**3.26 Effective gain from VIN to the latch gate.** The noise bench used to refer the latch part of the noise to VIN by the preamp's DC gain with the latch in reset, which misses the latch's kick and its share of the preamp output charge (review finding F2). It now measures the effective gain during a decision (benches/effective_gain.sp). Kit buffers fire both latches at 0.2 ns, VIN comes through the 200 ohm source, and each step is a short transient from the operating point at its VIN that is read once Q and QB of both slices have parted. The VIN thresholds of the P slice at tap 1 and the N slice at tap 7 are bisected to 9.8 uV with no shift and with a threshold shift of +10 mV and -10 mV on the latch device on DIN (xm2, delvto). Each sign gives 10 mV over the move of the threshold, and the lower of the two refers the latch noise. If the two signs differ by more than 10 %, the bench prints no input_noise_mv. The DC gains, their rows and the preamp part of the noise are unchanged. The bench takes 6 s to 12 s a corner.
+
+The figures are given in the table below, from `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/noise5` on commit 05f4906 (schematic).
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P preamp DC gain, tap 1 | 1.43 | 1.35 | 1.48 | 1.48 | 1.25 |
+| P effective gain, +10 mV | 1.770 | 1.743 | 1.870 | 1.773 | 1.581 |
+| P effective gain, -10 mV | 1.776 | 1.752 | 1.870 | 1.779 | 1.599 |
+| N preamp DC gain, tap 7 | 3.25 | 2.89 | 2.84 | 3.55 | 3.60 |
+| N effective gain, +10 mV | 4.888 | 3.916 | 3.814 | 5.835 | 5.902 |
+| N effective gain, -10 mV | 4.819 | 3.842 | 3.744 | 5.802 | 5.902 |
+| P noise, latch part (mV rms) | 0.25 | 0.16 | 0.18 | 0.42 | 0.40 |
+| P noise, total (mV rms) | 0.49 | 0.43 | 0.41 | 0.63 | 0.66 |
+| N noise, latch part (mV rms) | 0.09 | 0.08 | 0.09 | 0.11 | 0.10 |
+| N noise, total (mV rms) | 0.39 | 0.36 | 0.37 | 0.42 | 0.40 |
+| input noise, worse slice (mV rms) | 0.49 | 0.43 | 0.41 | 0.63 | 0.66 |
+
+The effective gain of the P slice is 1.20 to 1.30 times its DC gain, and that of the N slice 1.32 to 1.64 times, so the latch part falls at every corner. The worst input noise is 0.66 mV at fs_hot, against 0.73 mV with the DC gain (section 2). The two signs agree within 1.1 % for the P slice and 1.9 % for the N slice, and with no shift the thresholds lie 0.13 mV (P) and 0.28 mV (N) or less from their taps.
+
+The plan's latch offset budget is the latch pair's sigma divided by the effective gain, at most 3.2 mV. With the kit's matching constants a pair has sqrt(2) times the single-device constant over sqrt(WL), which gives 3.77 mV for the P latch's nfet_01v8_lvt pair (12/0.35 um) and 7.70 mV for the N latch's pfet_01v8_lvt pair (10/0.4 um). Referred to VIN they give the figures in the table below (mV).
+
+| latch pair | referred by | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| P, nfet 12/0.35 um | effective gain | 2.13 | 2.16 | 2.01 | 2.13 | 2.38 |
+| P, nfet 12/0.35 um | DC gain | 2.64 | 2.80 | 2.54 | 2.54 | 3.02 |
+| N, pfet 10/0.4 um | effective gain | 1.60 | 2.00 | 2.06 | 1.33 | 1.30 |
+| N, pfet 10/0.4 um | DC gain | 2.37 | 2.66 | 2.71 | 2.17 | 2.14 |
+
+Both latches meet the budget at every corner, and the P latch keeps 0.82 mV of it at fs_hot, its worst corner, where the DC gain left 0.18 mV. A pfet StrongARM for the P slice would need an effective gain of at least 1.24 with a 20/0.75 um pair (sigma 3.98 mV) and at least 1.70 with a 16/0.5 um pair (sigma 5.45 mV). The noise bench measures that gain for whichever P latch it holds, since the P latch's clock net and device model are set in one section of benches/noise.sp.
