@@ -11,7 +11,7 @@ PYTHON   ?= /usr/bin/python3
 export LIBERTY
 export TMPDIR := /tmp
 
-.PHONY: all flow encoder layout test unit signoff ramp crossings threshold-200 threshold-compare plots bench-times \
+.PHONY: all flow encoder layout test unit signoff ramp rate crossings threshold-200 threshold-compare plots bench-times \
         model-corners model-cases model-linearity model-spectrum model-plots clean
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -114,6 +114,21 @@ crossings: all
 # Threshold records outside CI, recorded in doc/thresholds.md
 WORST_CORNER ?= sf_cold
 LOCK_CORNERS := tt,ss_cold,sf_cold,ff_hot,fs_hot
+
+# Highest clock rate of a clean 64-conversion ramp outside CI, for the
+# datasheet. The ramp rows miss at the faster rates, which does not stop the
+# target, but a run that gives no figures does.
+RATES        ?= 50 100 150 200 250
+RATE_CORNERS ?= $(LOCK_CORNERS)
+RATE_OUT     := build/signoff/rate
+
+rate: all
+	periods=$$(echo $(RATES) | awk '{for (i = 1; i <= NF; i++) printf "%s%.6gn", (i > 1 ? "," : ""), 1000 / $$i}'); \
+	signoff sim signoff/atrex.toml ramp --corner $(RATE_CORNERS) --at tclk=$$periods -j 2 \
+	  --out $(RATE_OUT) > build/rate.log 2>&1 || true
+	$(PYTHON) scripts/rate_table.py $(RATE_OUT)/spec/ramp $(RATE_CORNERS) $$(echo $(RATES) | tr ' ' ',') \
+	  > build/rate_table.md
+	cat build/rate_table.md
 
 threshold-200: all
 	signoff sim signoff/atrex.toml threshold --corner $(WORST_CORNER) --samples 200 \

@@ -10,9 +10,14 @@ Atrex ramp at 50 MS/s
 * input ramp
 vsig sig 0 pwl(0 {vlow} {2*tclk} {vlow} {(2+conversions)*tclk} {vhigh})
 
+* The run follows tclk, so make rate can set another clock rate with --at.
+.csparam tran_step={tclk/1000}
+.csparam tran_stop={(conversions+3)*tclk}
+.csparam tran_max={tclk/100}
+
 .control
 set num_threads=1
-tran 20p 1.34u 0 200p
+tran $&tran_step $&tran_stop 0 $&tran_max
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -96,6 +96,7 @@ The records outside CI are make targets, each recorded in doc/:
 | target | record | document |
 |---|---|---|
 | `make crossings` | shortest benches at the corner crossings | doc/crossings.md |
+| `make rate` | 64-conversion ramp at 50 to 250 MS/s at the five corners (RATES and RATE_CORNERS narrow it), with each corner's highest rate with no code error and no missing code, in build/rate_table.md | doc/datasheet.md |
 | `make threshold-compare` | threshold bench on the schematic and on the extraction at the five corners | doc/thresholds.md |
 | `make threshold-200 WORST_CORNER=CORNER` | 200 mismatch samples at one corner (sf_cold unless given), in build/signoff/threshold_200_CORNER | doc/thresholds.md |
 | `make model-corners` | model bench at the five corners | doc/model_notes.md |
