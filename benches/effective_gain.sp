@@ -4,9 +4,9 @@
 
 * The including deck holds the P slice xp on TAP1 and the N slice xn on
 * TAP7, fed from vinp and vinn through 200 ohm, with CK rising and CKB
-* falling at 0.2 ns from kit buffers. It sets p_latch_device to the instance path and model of
-* the P latch's input device on DIN (xp.xm2), and runs this block before its
-* own. The node DECIDED holds the smaller of |Q - QB| of the two slices.
+* falling at 0.2 ns from kit buffers. It sets p_latch_device to the delvto
+* of the P latch's input device on DIN (xp.xm2), and runs this block before
+* its own. Its node DECIDED holds the smaller of |Q - QB| of the two slices.
 *
 * A 10 mV threshold shift of the latch device on DIN stands for 10 mV at
 * that latch gate. The VIN threshold of each slice is found with no shift,
@@ -20,13 +20,14 @@ set num_threads=1
 
 set n_latch_device = "@m.xn.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
-* The kit's own corner shift of VTH0 is already held in delvto, so each
-* shift is added to the value read here, and the value is put back at the
-* end.
 op
 let tap_low = v(tap1)
 let tap_high = v(tap7)
 let supply_level = v(vdd)
+
+* The kit's device subcircuits already hold the corner's VTH0 shift in
+* delvto, so each shift is added to the value read here, and that value is
+* put back at the end.
 let base_p = $p_latch_device
 let base_n = $n_latch_device
 
@@ -38,7 +39,6 @@ let gain_shift[2] = -gain_offset
 let gain_found_p = vector(3)
 let gain_found_n = vector(3)
 let gain_parted = 0.8 * op1.supply_level
-let gain_decided = 1
 
 * ----------------------------------------------------------------------------
 * Search
@@ -145,8 +145,8 @@ end
 * ----------------------------------------------------------------------------
 
 * The two signs must move the threshold in opposite directions and give
-* gains within 10 % of each other, or no effective gain is set and the
-* including deck prints no input noise.
+* gains within 10 % of each other, or the including deck prints no input
+* noise.
 let move_p_pos = gain_found_p[1] - gain_found_p[0]
 let move_p_neg = gain_found_p[2] - gain_found_p[0]
 let move_n_pos = gain_found_n[1] - gain_found_n[0]

@@ -86,6 +86,7 @@ cwire_ckb CKB 0 5f
 xp VINP TAP1 CK VBP QP VDD 0 atrex_slice_p
 
 .control
+set num_threads=1
 set p_latch_device = "@m.xp.xm2.msky130_fd_pr__nfet_01v8_lvt[delvto]"
 .endc
 
