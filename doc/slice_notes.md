@@ -285,6 +285,16 @@ The margins, the VIN load and the N slice's figures are those of 3.19. The P dec
 
 The margins, the VIN load and the N slice's figures are those of 3.17 to the digits shown. The extraction puts X1 at 12.39 fF of wiring and OA at 15.23 fF, 0.15 fF less than 3.17. The smaller resets gain about 20 ps to 35 ps at 1 mV and hold every other row, while the noise estimate rises by 0.01 mV to 0.02 mV, because X carries less charge in its first phase. The slice is kept, since it is the only one of the three that holds the noise row, but it leaves the P decision at 2.36 ns at ss_cold and the sampling skew at 0.26 ns to 0.67 ns.
 
+With the effective gain of 3.26 merged, the kept slice gives the figures in the table below, from `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 1 --out build/signoff/latch_small_resets_gain` on commit 42ca24b (schematic). The latch pair's sigma, sqrt(2) x 5.46 mV um / sqrt(WL) = 3.77 mV for the 12/0.35 um nfet pair, is referred by the effective gain. A threshold run of 4 mismatch samples on the extracted array (`signoff sim signoff/atrex.toml threshold --corner ss_cold,fs_hot --samples 4 -j 2` on commit aec1c9f), run once as a check and not as the rows' 20 samples, gave a largest |mean| + 3 sigma of 17.9 mV at tap 1 (fs_hot), 7.8 mV at tap 2, 9.1 mV at tap 3 and 18.8 mV at worst over taps 4 to 7, and repeat_flips of 0 in all 8 runs.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P effective gain | 1.779 | 1.752 | 1.874 | 1.773 | 1.584 |
+| N effective gain | 4.819 | 3.842 | 3.744 | 5.802 | 5.902 |
+| P latch pair sigma over effective gain (mV) | 2.12 | 2.15 | 2.01 | 2.13 | 2.38 |
+| P noise, latch part (mV rms) | 0.26 | 0.17 | 0.19 | 0.45 | 0.42 |
+| input noise, worse slice (mV rms) | 0.50 | 0.43 | 0.42 | 0.65 | 0.68 |
+
 The three attempts show where the nfet latch's time goes. Removing the X resets, with their drains and tracks, gains 0.38 ns at ss_cold, about a sixth of the decision, and takes away most of the integration at ff_hot and fs_hot, where the first phase carried it. Together with the smaller output resets it meets the 2 ns budget at five corners by 7 ps (3.20), yet removes only part of the skew's excess, and by the noise bench's estimate leaves the fast-pfet corners with almost no integration. Lighter reset drains alone are worth about 30 ps. Neither candidate lever of the nfet latch meets decision_time and sampling_skew together with the noise row.
 
 **3.26 Effective gain from VIN to the latch gate.** The noise bench used to refer the latch part of the noise to VIN by the preamp's DC gain with the latch in reset, which misses the latch's kick and its share of the preamp output charge (review finding F2). It now measures the effective gain during a decision (benches/effective_gain.sp). Kit buffers fire both latches at 0.2 ns, VIN comes through the 200 ohm source, and each step is a short transient from the operating point at its VIN that is read once Q and QB of both slices have parted. The VIN thresholds of the P slice at tap 1 and the N slice at tap 7 are bisected to 9.8 uV with no shift and with a threshold shift of +10 mV and -10 mV on the latch device on DIN (xm2, delvto). Each sign gives 10 mV over the move of the threshold, and the lower of the two refers the latch noise. If the two signs differ by more than 10 %, the bench prints no input_noise_mv. The DC gains, their rows and the preamp part of the noise are unchanged. The bench takes 6 s to 12 s a corner.
