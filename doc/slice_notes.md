@@ -233,7 +233,7 @@ The narrower loads gain 0.21 ns at ss_cold and still leave the P decision 0.18 n
 
 **3.26 Effective gain from VIN to the latch gate.** The noise bench used to refer the latch part of the noise to VIN by the preamp's DC gain with the latch in reset, which misses the latch's kick and its share of the preamp output charge (review finding F2). It now measures the effective gain during a decision (benches/effective_gain.sp). Kit buffers fire both latches at 0.2 ns, VIN comes through the 200 ohm source, and each step is a short transient from the operating point at its VIN that is read once Q and QB of both slices have parted. The VIN thresholds of the P slice at tap 1 and the N slice at tap 7 are bisected to 9.8 uV with no shift and with a threshold shift of +10 mV and -10 mV on the latch device on DIN (xm2, delvto). Each sign gives 10 mV over the move of the threshold, and the lower of the two refers the latch noise. If the two signs differ by more than 10 %, the bench prints no input_noise_mv. The DC gains, their rows and the preamp part of the noise are unchanged. The bench takes 6 s to 12 s a corner.
 
-The figures are given in the table below, from `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/noise5` on commit 05f4906 (schematic).
+The figures are given in the table below, from `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/noise5` on commit 05f4906 and again on commit 7e63a63, which gave the same figures (schematic).
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
