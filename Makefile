@@ -8,6 +8,10 @@ LIBERTY  := $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(CELLS_HD)/spice/sky130_fd_sc_hd.spice
 PYTHON   ?= /usr/bin/python3
 
+# cores for the records outside CI; signoff's own default when empty
+JOBS     ?=
+SIM_JOBS := $(if $(JOBS),-j $(JOBS))
+
 export LIBERTY
 export TMPDIR := /tmp
 
@@ -108,7 +112,7 @@ bench-times:
 CROSSINGS := fs_cold,ss_hot,ff_hot_low,ff_cold,tt_res_low,tt_res_high
 
 crossings: all
-	signoff sim sweeps/crossings.toml startup noise headroom clkgen ramp threshold decision --corner $(CROSSINGS) \
+	signoff sim sweeps/crossings.toml startup noise headroom clkgen ramp threshold decision --corner $(CROSSINGS) $(SIM_JOBS) \
 	  --samples 0 --out build/signoff/crossings | tee build/crossings.log
 
 # Threshold records outside CI, recorded in doc/thresholds.md
@@ -124,21 +128,21 @@ RATE_OUT     := build/signoff/rate
 
 rate: all
 	periods=$$(echo $(RATES) | awk '{for (i = 1; i <= NF; i++) printf "%s%.6gn", (i > 1 ? "," : ""), 1000 / $$i}'); \
-	signoff sim signoff/atrex.toml ramp --corner $(RATE_CORNERS) --at tclk=$$periods -j 2 \
+	signoff sim signoff/atrex.toml ramp --corner $(RATE_CORNERS) --at tclk=$$periods $(or $(SIM_JOBS),-j 2) \
 	  --out $(RATE_OUT) > build/rate.log 2>&1 || true
 	$(PYTHON) scripts/rate_table.py $(RATE_OUT)/spec/ramp $(RATE_CORNERS) $$(echo $(RATES) | tr ' ' ',') \
 	  > build/rate_table.md
 	cat build/rate_table.md
 
 threshold-200: all
-	signoff sim signoff/atrex.toml threshold --corner $(WORST_CORNER) --samples 200 \
+	signoff sim signoff/atrex.toml threshold --corner $(WORST_CORNER) --samples 200 $(SIM_JOBS) \
 	  --out build/signoff/threshold_200_$(WORST_CORNER) | tee build/threshold_200_$(WORST_CORNER).log
 	$(PYTHON) scripts/threshold_stats.py build/signoff/threshold_200_$(WORST_CORNER)/spec/threshold
 
 threshold-compare: all
-	signoff sim signoff/atrex.toml threshold --corner $(LOCK_CORNERS) --schematic \
+	signoff sim signoff/atrex.toml threshold --corner $(LOCK_CORNERS) --schematic $(SIM_JOBS) \
 	  --out build/signoff/threshold_schematic | tee build/threshold_schematic.log
-	signoff sim signoff/atrex.toml threshold --corner $(LOCK_CORNERS) \
+	signoff sim signoff/atrex.toml threshold --corner $(LOCK_CORNERS) $(SIM_JOBS) \
 	  --out build/signoff/threshold_extracted | tee build/threshold_extracted.log
 	$(PYTHON) scripts/threshold_stats.py build/signoff/threshold_schematic/spec/threshold \
 	  build/signoff/threshold_extracted/spec/threshold
@@ -182,7 +186,7 @@ THRESHOLD_RUNS := build/signoff/threshold_200_$(WORST_CORNER)/spec/threshold
 MODEL_CASES    ?= $(MODEL_OUT)/cases.txt
 
 model-corners: all
-	signoff sim signoff/atrex.toml model --corner $(LOCK_CORNERS) \
+	signoff sim signoff/atrex.toml model --corner $(LOCK_CORNERS) $(SIM_JOBS) \
 	  --out build/signoff/model_corners | tee build/model_corners.log
 
 model-cases:
