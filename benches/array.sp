@@ -6,7 +6,7 @@ Atrex comparator array thresholds with bench bias and clocks
 
 .include ../spice/atrex_array.spice
 
-xdut vdd 0 vin vrh vrl ck ckb vbn vbp t7 t6 t5 t4 t3 t2 t1 atrex_array
+xdut vdd 0 vin vrh vrl ckb vbn vbp t7 t6 t5 t4 t3 t2 t1 atrex_array
 
 * supplies and references
 vdd  vdd  0 {vdd}
@@ -33,7 +33,8 @@ xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65
 * Clock drivers
 * ----------------------------------------------------------------------------
 
-* CK rises and CKB falls at 0.3 ns, each from its own kit buffer
+* CKB falls at 0.3 ns from a kit buffer. CK clocks only the input
+* register, since every latch fires on CKB.
 vck  ck_src  0 pulse(0 {vdd} 0.3n 100p 100p 10n 40n)
 vckb ckb_src 0 pulse({vdd} 0 0.3n 100p 100p 10n 40n)
 xckbuf  ck_src  0 0 vdrv vdrv ck  sky130_fd_sc_hd__clkbuf_4

@@ -31,9 +31,9 @@ evbn  rvbn 0 xdut.vbn 0 1
 evin  rvin 0 vin 0 1
 
 * replica latches in reset, as in the core
-xrep1 rvin rvin 0   rvbp rq1 vdd 0 atrex_slice_p
-xrep2 rvin rvin 0   rvbp rq2 vdd 0 atrex_slice_p
-xrep3 rvin rvin 0   rvbp rq3 vdd 0 atrex_slice_p
+xrep1 rvin rvin vdd rvbp rq1 vdd 0 atrex_slice_p
+xrep2 rvin rvin vdd rvbp rq2 vdd 0 atrex_slice_p
+xrep3 rvin rvin vdd rvbp rq3 vdd 0 atrex_slice_p
 xrep4 rvin rvin vdd rvbn rq4 vdd 0 atrex_slice_n
 xrep5 rvin rvin vdd rvbn rq5 vdd 0 atrex_slice_n
 xrep6 rvin rvin vdd rvbn rq6 vdd 0 atrex_slice_n

@@ -63,12 +63,10 @@ vinn SRCN 0 1.2 ac 1
 rinn SRCN VINN 200
 
 * latches held in reset through the clock source resistance
-vck  CKS  0 0
-rck  CKS  CK 100
 vckb CKBS 0 {vdd}
 rckb CKBS CKB 100
 
-xp VINP TAP1 CK  VBP QP VDD 0 atrex_slice_p
+xp VINP TAP1 CKB VBP QP VDD 0 atrex_slice_p
 xn VINN TAP7 CKB VBN QN VDD 0 atrex_slice_n
 
 * Q loads
@@ -106,40 +104,34 @@ rtemp TEMPK 0 1meg
 * control block, so no slice noise reaches a replica.
 
 * ----------------------------------------------------------------------------
-* Latch replicas, P slice (nfet latch)
+* Latch replicas, P slice (pfet latch)
 * ----------------------------------------------------------------------------
 
-* Input pair and clocked tail in the integration phase, CK high, with both
-* gates on the preamp common mode. The drain sources sense the differential
-* drain current for gamma, and OA and OB are held at VSS, which turns the
-* inner cross-coupled pair off.
-xrlp  0 0 VDD VDD RQLP VDD 0 atrex_slice_p
+* input pair and clocked tail, CKB low, OA and OB held at VDD
+xrlp  VDD VDD 0 VDD RQLP VDD 0 atrex_slice_p
 vrgp  xrlp.din  0 dc 0.7 ac 1
 vrgpr xrlp.dref xrlp.din 0
-vrdp1 xrlp.x1 0 {vdd}
-vrdp2 xrlp.x2 0 {vdd}
-vrop  xrlp.oa 0 0
-vrobp xrlp.ob 0 0
+vrdp1 xrlp.x1 0 0
+vrdp2 xrlp.x2 0 0
+vrop  xrlp.oa VDD 0
+vrobp xrlp.ob VDD 0
 hrp1 RNP1 0    vrdp1 1k
 hrp2 RNP  RNP1 vrdp2 -1k
 
-* V_X, threshold of the inner cross-coupled nfet with its gate and drain at
-* VDD and its source at X, found as a follower at 1 uA. The latch inputs
-* sit at VSS, so the input pair is off.
-xrxp  0 0 VDD VDD RQXP VDD 0 atrex_slice_p
-vrxpi xrxp.din  0 0
-vrxpr xrxp.dref 0 0
-vrxpa xrxp.oa VDD 0
-vrxpb xrxp.ob VDD 0
-irpx  xrxp.x1 0 1u
+* V_X, inner cross-coupled pfet as a follower at 1 uA
+xrxp  VDD VDD 0 VDD RQXP VDD 0 atrex_slice_p
+vrxpi xrxp.din  VDD 0
+vrxpr xrxp.dref VDD 0
+vrxpa xrxp.oa 0 0
+vrxpb xrxp.ob 0 0
+irpx  VDD xrxp.x1 1u
 
-* V_O, threshold of the outer cross-coupled pfets, OA and OB joined as one
-* diode at 1 uA a device
-xrop  0 0 VDD VDD RQOP VDD 0 atrex_slice_p
-vropi xrop.din  0 0
-vropr xrop.dref 0 0
+* V_O, outer cross-coupled nfets as one diode at 1 uA a device
+xrop  VDD VDD 0 VDD RQOP VDD 0 atrex_slice_p
+vropi xrop.din  VDD 0
+vropr xrop.dref VDD 0
 vropj xrop.oa xrop.ob 0
-irpo  xrop.oa 0 2u
+irpo  VDD xrop.oa 2u
 
 * ----------------------------------------------------------------------------
 * Latch replicas, N slice (pfet latch)
@@ -189,20 +181,19 @@ op
 let cm_p = (v(xp.din) + v(xp.dref)) / 2
 let cm_n = (v(xn.din) + v(xn.dref)) / 2
 set tk = "$&v(tempk)"
-set vsup = "$&v(vdd)"
 echo "cm_p = $&cm_p"
 echo "cm_n = $&cm_n"
 
 * replica thresholds; the drains sit halfway through the inner node's swing
-let vx_p = abs(@m.xrxp.xm3.msky130_fd_pr__nfet_01v8_lvt[vth])
-let vo_p = abs(@m.xrop.xm5.msky130_fd_pr__pfet_01v8_lvt[vth])
+let vx_p = abs(@m.xrxp.xm3.msky130_fd_pr__pfet_01v8_lvt[vth])
+let vo_p = abs(@m.xrop.xm5.msky130_fd_pr__nfet_01v8_lvt[vth])
 let vx_n = abs(@m.xrxn.xm3.msky130_fd_pr__pfet_01v8_lvt[vth])
 let vo_n = abs(@m.xron.xm5.msky130_fd_pr__nfet_01v8_lvt[vth])
 set vxp = "$&vx_p"
 set vop = "$&vo_p"
 set vxn = "$&vx_n"
 set von = "$&vo_n"
-let drain_p = $vsup - $vxp / 2
+let drain_p = $vxp / 2
 let drain_n = $vxn / 2
 alter vrgp dc = $&cm_p
 alter vrgn dc = $&cm_n
@@ -212,8 +203,8 @@ alter vrdn1 dc = $&drain_n
 alter vrdn2 dc = $&drain_n
 
 op
-let id_p = abs(@m.xrlp.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
-let gm_p = @m.xrlp.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let id_p = abs(@m.xrlp.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+let gm_p = @m.xrlp.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let id_n = abs(@m.xrln.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
 let gm_n = @m.xrln.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
 set idp = "$&id_p"

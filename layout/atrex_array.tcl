@@ -284,11 +284,11 @@ proc draw_slice_p {} {
     set pair_w     34.0 ;  set pair_l     0.35 ;  set pair_fingers   2
     set tail_w    128.0 ;  set tail_l     1.0  ;  set tail_nf        8
     set load_w      4.0 ;  set load_l     2.0  ;  set load_fingers   2
-    set clk_w       6.0 ;  set clk_l      0.15
-    set latch_w    12.0 ;  set latch_l    0.35 ;  set latch_fingers  2
-    set ncross_w    2.0 ;  set ncross_l   0.15 ;  set ncross_fingers 2
-    set pcross_w    2.0 ;  set pcross_l   0.35 ;  set pcross_fingers 2
-    set reset_w     1.0 ;  set reset_l    0.35
+    set clk_w       8.0 ;  set clk_l      0.35
+    set latch_w    16.0 ;  set latch_l    0.5  ;  set latch_fingers  2
+    set pcross_w    4.0 ;  set pcross_l   0.35 ;  set pcross_fingers 2
+    set ncross_w    1.0 ;  set ncross_l   0.15 ;  set ncross_fingers 2
+    set reset_w     1.0 ;  set reset_l    0.15
     set invn_w      1.0 ;  set invn_l     0.15
     set invp_w      2.0 ;  set invp_l     0.35
 
@@ -304,8 +304,8 @@ proc draw_slice_p {} {
     set vbp_top     1.0
     set well_space  1.29  ;# pair well to tail well, over the 1.27 rule
     set latch_axis  7.275 ;# common axis of the three latch rows
-    set ck_gap      5.0   ;# c2 track of CK to the end of the DIN track
-    set invn_gap    0.6   ;# cross-coupled nfet row to the inverter nfets
+    set ck_gap      5.0   ;# c2 track of CKB to the end of the DIN track
+    set invp_gap    0.3   ;# merges the wells of the inner cross row and the inverter pfets
 
     set pair_fw  [expr {$pair_w / $pair_fingers}]
     set load_fw  [expr {$load_w / $load_fingers}]
@@ -339,75 +339,75 @@ proc draw_slice_p {} {
     set loads [slice_row xload nfet_01v8_lvt $left $y $load_fw $load_l bottom [slice_abba xlin xlref $load_fingers]]
     set load_top [lindex [dict get [lindex $loads 0] ring] 3]
 
-    set top [slice_channel c2 [expr {$load_top + 0.52}] {VSS DIN DREF VSS.b CK}]
+    set top [slice_channel c2 [expr {$load_top + 0.52}] {VSS DIN DREF VSS.b CKB}]
     set y [expr {$top + 0.5}]
 
     # ------------------------------------------------------------------
-    # Latch tail and input pair
+    # Latch tail and input pair, each in its own n-well on VDD
     # ------------------------------------------------------------------
 
     set latch_width [expr {(2 * $latch_fingers + 2) * (1.6 + $latch_l - 0.17) + 0.17}]
-    set latch [slice_row xlatch nfet_01v8_lvt [expr {$latch_axis - $latch_width / 2.0}] $y \
+    set latch [slice_row xlatch pfet_01v8_lvt [expr {$latch_axis - $latch_width / 2.0}] $y \
         $latch_fw $latch_l bottom [slice_abba xm1 xm2 $latch_fingers]]
     set clk_x [expr {[lindex [dict get [lindex $loads end-1] sd] 0] + $ck_gap}]
-    set clk [slice_finger xclk nfet_01v8_lvt $clk_x $y $clk_w $clk_l 1 bottom viagr 100]
+    set clk [slice_finger xclk pfet_01v8_lvt $clk_x $y $clk_w $clk_l 1 bottom viagr 100]
     set latch_top [lindex [dict get [lindex $latch 0] ring] 3]
 
     # Empty pitches keep OA and OB apart from each other and from their
     # shields, and X1 from X2. At the 0.18 um track gap their lateral
     # coupling was most of their wiring, which slowed the latch at the low
     # common mode of the P preamp.
-    set top [slice_channel c3 [expr {$latch_top + 0.52}] {TL VSS X1 - X2 VSS.b - OA - - OB - VSS.c}]
+    set top [slice_channel c3 [expr {$latch_top + 0.52}] {TL VDD X1 - X2 VDD.b - OA - - OB - VDD.c}]
     set y [expr {$top + 0.5}]
 
     # ------------------------------------------------------------------
-    # nfet cross-coupled pair and inverter nfets
-    # ------------------------------------------------------------------
-
-    set ncross_width [expr {(2 * $ncross_fingers + 2) * (1.6 + $ncross_l - 0.17) + 0.17}]
-    set ncross [slice_row xncross nfet_01v8_lvt [expr {$latch_axis - $ncross_width / 2.0}] $y \
-        $ncross_fw $ncross_l top [slice_abba xm3 xm4 $ncross_fingers]]
-    set x [expr {[lindex [dict get [lindex $ncross end] ring] 2] + $invn_gap}]
-    set invn [slice_row xinvn nfet_01v8_lvt $x $y $invn_w $invn_l bottom {xqn xqbn}]
-    set invn_right [lindex [dict get [lindex $invn end] ring] 2]
-    set ncross_top [lindex [dict get [lindex $ncross 0] ring] 3]
-
-    set top [slice_channel c4 [expr {$ncross_top + 0.52}] {VSS Q QB VSS.b - OA - - OB - VSS.c}]
-    set y [expr {$top + 0.5}]
-
-    # ------------------------------------------------------------------
-    # pfet cross-coupled pair
+    # pfet cross-coupled pair and inverter pfets
     # ------------------------------------------------------------------
 
     set pcross_width [expr {(2 * $pcross_fingers + 2) * (1.6 + $pcross_l - 0.17) + 0.17}]
     set pcross [slice_row xpcross pfet_01v8_lvt [expr {$latch_axis - $pcross_width / 2.0}] $y \
-        $pcross_fw $pcross_l bottom [slice_abba xm5 xm6 $pcross_fingers]]
-    set pcross_right [lindex [dict get [lindex $pcross end] ring] 2]
-    set row_top [lindex [dict get [lindex $pcross 0] ring] 3]
+        $pcross_fw $pcross_l top [slice_abba xm3 xm4 $pcross_fingers]]
+    set x [expr {[lindex [dict get [lindex $pcross end] ring] 2] + $invp_gap}]
+    set invp [slice_row xinvp pfet_01v8_lvt $x $y $invp_w $invp_l bottom {xqp xqbp}]
+    set invp_right [lindex [dict get [lindex $invp end] ring] 2]
+    set pcross_top [tcl::mathfunc::max [lindex [dict get [lindex $pcross 0] ring] 3] \
+        [lindex [dict get [lindex $invp 0] ring] 3]]
 
-    set top [slice_channel c5 [expr {$row_top + 0.52}] {VDD - OA - - OB - VDD.b X1 - X2 VDD.c}]
+    set top [slice_channel c4 [expr {$pcross_top + 0.52}] {VDD Q QB VDD.b - OA - - OB - VDD.c}]
     set y [expr {$top + 0.5}]
 
     # ------------------------------------------------------------------
-    # Reset switches and inverter pfets
+    # nfet cross-coupled pair
     # ------------------------------------------------------------------
 
-    # The resets face up, so CK stays above this row, and the inverter pfets
-    # face down onto OA and OB. Each end holds one inverter, so OA and OB
-    # reach no further than the cross-coupled rows. The 0.3 um gaps merge
-    # the wells of rings that can't share a bar.
-    set reset_pitch [expr {1.6 + $reset_l - 0.17}]
-    set row_width [expr {2 * (1.6 + $invp_l) + 0.6 + 4 * $reset_pitch + 0.17}]
-    set x [expr {$latch_axis - $row_width / 2.0}]
-    set qp [slice_finger xqp pfet_01v8_lvt $x $y $invp_w $invp_l 1 bottom viagl 100]
-    set x [expr {[lindex [dict get $qp ring] 2] + 0.3}]
-    set resets [slice_row xreset pfet_01v8_lvt $x $y $reset_w $reset_l top {xr3 xr1 xr2 xr4} {}]
-    set x [expr {[lindex [dict get [lindex $resets end] ring] 2] + 0.3}]
-    set qbp [slice_finger xqbp pfet_01v8_lvt $x $y $invp_w $invp_l 1 bottom viagr 100]
-    set row_right [lindex [dict get $qbp ring] 2]
-    set row_top [tcl::mathfunc::max [lindex [dict get $qp ring] 3] [lindex [dict get [lindex $resets 0] ring] 3]]
+    set ncross_width [expr {(2 * $ncross_fingers + 2) * (1.6 + $ncross_l - 0.17) + 0.17}]
+    set ncross [slice_row xncross nfet_01v8_lvt [expr {$latch_axis - $ncross_width / 2.0}] $y \
+        $ncross_fw $ncross_l bottom [slice_abba xm5 xm6 $ncross_fingers]]
+    set ncross_right [lindex [dict get [lindex $ncross end] ring] 2]
+    set row_top [lindex [dict get [lindex $ncross 0] ring] 3]
 
-    slice_channel c6 [expr {$row_top + 0.52}] {VDD - CK - VDD.b QB Q VDD.c}
+    set top [slice_channel c5 [expr {$row_top + 0.52}] {VSS - OA - - OB - VSS.b X1 - X2 VSS.c}]
+    set y [expr {$top + 0.5}]
+
+    # ------------------------------------------------------------------
+    # Reset switches and inverter nfets
+    # ------------------------------------------------------------------
+
+    # The resets face up, so CKB stays above this row, and the inverter
+    # nfets face down onto OA and OB. Each end holds one inverter, so OA and
+    # OB reach no further than the cross-coupled rows.
+    set reset_pitch [expr {1.6 + $reset_l - 0.17}]
+    set row_width [expr {2 * (1.6 + $invn_l) + 0.6 + 4 * $reset_pitch + 0.17}]
+    set x [expr {$latch_axis - $row_width / 2.0}]
+    set qn [slice_finger xqn nfet_01v8_lvt $x $y $invn_w $invn_l 1 bottom viagl 100]
+    set x [expr {[lindex [dict get $qn ring] 2] + 0.3}]
+    set resets [slice_row xreset nfet_01v8_lvt $x $y $reset_w $reset_l top {xr3 xr1 xr2 xr4} {}]
+    set x [expr {[lindex [dict get [lindex $resets end] ring] 2] + 0.3}]
+    set qbn [slice_finger xqbn nfet_01v8_lvt $x $y $invn_w $invn_l 1 bottom viagr 100]
+    set row_right [lindex [dict get $qbn ring] 2]
+    set row_top [tcl::mathfunc::max [lindex [dict get $qn ring] 3] [lindex [dict get [lindex $resets 0] ring] 3]]
+
+    slice_channel c6 [expr {$row_top + 0.52}] {VSS - CKB - VSS.b QB Q VSS.c}
 
     # ------------------------------------------------------------------
     # Wiring: preamp
@@ -468,15 +468,15 @@ proc draw_slice_p {} {
         }
         incr index
     }
-    slice_dummy [lindex $latch 0] left c3 VSS
-    slice_dummy [lindex $latch end] right c3 VSS
+    slice_dummy [lindex $latch 0] left c3 VDD
+    slice_dummy [lindex $latch end] right c3 VDD
 
     # clock switch: its strips reach the c3 tracks inside its own diffusion
-    slice_connect $clk c2 CK c3 VSS TL
-    slice_ring_tie $clk right c3 VSS
+    slice_connect $clk c2 CKB c3 VDD TL
+    slice_ring_tie $clk right c3 VDD
 
     set index 0
-    foreach d [lrange $ncross 1 end-1] {
+    foreach d [lrange $pcross 1 end-1] {
         if {$index % 4 == 0 || $index % 4 == 3} {
             slice_connect $d c4 OB c3 {*}[slice_sides a X1 OA $index]
         } else {
@@ -484,38 +484,38 @@ proc draw_slice_p {} {
         }
         incr index
     }
-    slice_dummy [lindex $ncross 0] left c3 VSS.c
-    slice_dummy [lindex $ncross end] right c3 VSS.c
+    slice_dummy [lindex $pcross 0] left c3 VDD.c
+    slice_dummy [lindex $pcross end] right c3 VDD.c
 
     set index 0
-    foreach d [lrange $pcross 1 end-1] {
+    foreach d [lrange $ncross 1 end-1] {
         if {$index % 4 == 0 || $index % 4 == 3} {
-            slice_connect $d c4 OB c5 {*}[slice_sides a VDD OA $index]
+            slice_connect $d c4 OB c5 {*}[slice_sides a VSS OA $index]
         } else {
-            slice_connect $d c4 OA c5 {*}[slice_sides b VDD OB $index]
+            slice_connect $d c4 OA c5 {*}[slice_sides b VSS OB $index]
         }
         incr index
     }
-    slice_dummy [lindex $pcross 0] left c5 VDD
-    slice_dummy [lindex $pcross end] right c5 VDD
+    slice_dummy [lindex $ncross 0] left c5 VSS
+    slice_dummy [lindex $ncross end] right c5 VSS
 
     # resets in the order xr3 xr1 xr2 xr4, drains toward the middle
     foreach d $resets net {X1 OA OB X2} position {0 1 2 3} {
         if {$position < 2} {
-            slice_connect $d c6 CK c5 VDD.c $net
+            slice_connect $d c6 CKB c5 VSS.c $net
         } else {
-            slice_connect $d c6 CK c5 $net VDD.c
+            slice_connect $d c6 CKB c5 $net VSS.c
         }
     }
 
     # inverters
-    slice_connect [lindex $invn 0] c3 OA c4 VSS Q
-    slice_connect [lindex $invn 1] c3 OB c4 QB VSS
-    slice_ring_tie [lindex $invn end] right c4 VSS
-    slice_connect $qp  c5 OA c6 VDD Q
-    slice_connect $qbp c5 OB c6 QB VDD
-    slice_ring_tie $qp left c6 VDD
-    slice_ring_tie $qbp right c6 VDD
+    slice_connect [lindex $invp 0] c3 OA c4 VDD Q
+    slice_connect [lindex $invp 1] c3 OB c4 QB VDD
+    slice_ring_tie [lindex $invp end] right c4 VDD
+    slice_connect $qn  c5 OA c6 VSS Q
+    slice_connect $qbn c5 OB c6 QB VSS
+    slice_ring_tie $qn left c6 VSS
+    slice_ring_tie $qbn right c6 VSS
 
     # latch risers, mirrored about the latch axis
     slice_riser [expr {$latch_axis - 2.0}] {{c3 X1} {c5 X1}}
@@ -525,8 +525,8 @@ proc draw_slice_p {} {
 
     # Q and QB rise right of the latch rows, clear of the OA and OB tracks.
     # Q goes on past the top VDD track to its port stub.
-    set q_x  [expr {max($invn_right, $pcross_right, $row_right) + 0.7}]
-    set q_y  [expr {[slice_track c6 VDD.c] + 0.6}]
+    set q_x  [expr {max($invp_right, $ncross_right, $row_right) + 0.7}]
+    set q_y  [expr {[slice_track c6 VSS.c] + 0.6}]
     slice_riser $q_x {{c4 Q} {c6 Q}} 0.4 $q_y
     slice_riser [expr {$q_x + 0.8}] {{c4 QB} {c6 QB}}
 
@@ -534,13 +534,13 @@ proc draw_slice_p {} {
     # Supplies, clock and port stubs
     # ------------------------------------------------------------------
 
-    slice_riser $vss_x {{c2 VSS} {c2 VSS.b} {c3 VSS} {c3 VSS.b} {c3 VSS.c}
-                        {c4 VSS} {c4 VSS.b} {c4 VSS.c}}            0.8 $stub_via
-    # CK climbs to the resets just right of Q and QB, so its c6 track stays short
-    slice_riser $ck_x  {{c2 CK}}                                  0.4 $stub_via
-    slice_riser [expr {$q_x + 1.8}] {{c2 CK} {c6 CK}}
-    slice_riser $vdd_x {{c1 VDD} {c5 VDD} {c5 VDD.b} {c5 VDD.c}
-                        {c6 VDD} {c6 VDD.b} {c6 VDD.c}}            0.8 $stub_via
+    slice_riser $vss_x {{c2 VSS} {c2 VSS.b} {c5 VSS} {c5 VSS.b} {c5 VSS.c}
+                        {c6 VSS} {c6 VSS.b} {c6 VSS.c}}            0.8 $stub_via
+    # CKB climbs to the resets just right of Q and QB, so its c6 track stays short
+    slice_riser $ck_x  {{c2 CKB}}                                 0.4 $stub_via
+    slice_riser [expr {$q_x + 1.8}] {{c2 CKB} {c6 CKB}}
+    slice_riser $vdd_x {{c1 VDD} {c3 VDD} {c3 VDD.b} {c3 VDD.c}
+                        {c4 VDD} {c4 VDD.b} {c4 VDD.c}}            0.8 $stub_via
 
     # ------------------------------------------------------------------
     # Matched tracks and their shields
@@ -555,18 +555,18 @@ proc draw_slice_p {} {
     foreach {channel shield nets} {
         c1 CSP.b {DIN DREF}
         c2 VSS.b {DIN DREF}
-        c3 VSS   {X1 X2}
-        c3 VSS.b {X1 X2 OA OB}
-        c3 VSS.c {OA OB}
-        c4 VSS   {Q QB}
-        c4 VSS.b {Q QB OA OB}
-        c4 VSS.c {OA OB}
-        c5 VDD   {OA OB}
-        c5 VDD.b {OA OB X1 X2}
-        c5 VDD.c {X1 X2}
-        c6 VDD   {CK}
-        c6 VDD.b {CK QB Q}
-        c6 VDD.c {QB Q}
+        c3 VDD   {X1 X2}
+        c3 VDD.b {X1 X2 OA OB}
+        c3 VDD.c {OA OB}
+        c4 VDD   {Q QB}
+        c4 VDD.b {Q QB OA OB}
+        c4 VDD.c {OA OB}
+        c5 VSS   {OA OB}
+        c5 VSS.b {OA OB X1 X2}
+        c5 VSS.c {X1 X2}
+        c6 VSS   {CKB}
+        c6 VSS.b {CKB QB Q}
+        c6 VSS.c {QB Q}
     } {
         slice_shield $channel $shield $nets
     }
@@ -578,13 +578,13 @@ proc draw_slice_p {} {
         VIN  [list [expr {$vin_x - 0.25}] 0 [expr {$vin_x + 0.25}] [slice_track c0 VIN]] \
         VREF [list [expr {$pair_axis - 0.25}] 0 [expr {$pair_axis + 0.25}] [slice_track c0 VREF]] \
         VBP  [list [expr {$vbp_x - 0.25}] 0 [expr {$vbp_x + 0.25}] $vbp_top] \
-        CK   [list [expr {$ck_x - 0.25}]  0 [expr {$ck_x + 0.25}]  $stub_top] \
+        CKB  [list [expr {$ck_x - 0.25}]  0 [expr {$ck_x + 0.25}]  $stub_top] \
         VDD  [list [expr {$vdd_x - 0.5}]  0 [expr {$vdd_x + 0.5}]  $stub_top]]
     dict set ports Q [list [expr {$q_x - 0.25}] [expr {$q_y - 0.2}] [expr {$q_x + 0.25}] [expr {$q_y + 0.4}]]
     dict for {name box} $ports { rect m2 {*}$box }
 
     # inner nets named for the testbenches' probes
-    foreach net {CSP DIN} {
+    foreach net {CSP DIN DREF} {
         label_at $net m2 [lindex $::slice_track_x(c1,$net) 0] [slice_track c1 $net]
     }
     return $ports
@@ -1228,9 +1228,9 @@ proc draw_ladder {x0 y0} {
 # ----------------------------------------------------------------------------
 
 # Bus tracks on m3 below the tile row, nearest first, as name and width.
-# VSS runs between the clocks and every analog line.
+# VSS runs between the clock and every analog line.
 set tracks {
-    VDD 2.0   CK 0.5    VSS 0.6   CKB 0.5   VSS 1.0   VBP 0.5   VBN 0.5
+    VDD 2.0   VSS 0.6   CKB 0.5   VSS 1.0   VBP 0.5   VBN 0.5
     VSS 0.6   VIN 0.6   VSS 0.6   TAP1 0.5  TAP2 0.5  TAP3 0.5  TAP4 0.5
     TAP5 0.5  TAP6 0.5  TAP7 0.5  VSS 1.0
 }
@@ -1342,7 +1342,7 @@ proc draw_array {tiles} {
     foreach {name key} {VRL vrl VRH vrh} {
         label_on $name m1 {*}[dict get $ladder $key]
     }
-    foreach name {VDD VSS CK CKB VBP VBN VIN} {
+    foreach name {VDD VSS CKB VBP VBN VIN} {
         lassign [lindex [dict get $rows $name] 0] yc width
         label_on $name m3 $left [expr {$yc - $width / 2.0}] [expr {$left + 1.0}] [expr {$yc + $width / 2.0}]
     }

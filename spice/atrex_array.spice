@@ -6,15 +6,15 @@
 .include atrex_slice_p.spice
 .include atrex_slice_n.spice
 
-.subckt atrex_array VDD VSS VIN VRH VRL CK CKB VBN VBP T7 T6 T5 T4 T3 T2 T1
+.subckt atrex_array VDD VSS VIN VRH VRL CKB VBN VBP T7 T6 T5 T4 T3 T2 T1
 
 * ladder
 xladder VRH TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 VRL VSS atrex_ladder
 
 * pfet-input slices, taps 1 to 3
-xslice1 VIN TAP1 CK VBP T1 VDD VSS atrex_slice_p
-xslice2 VIN TAP2 CK VBP T2 VDD VSS atrex_slice_p
-xslice3 VIN TAP3 CK VBP T3 VDD VSS atrex_slice_p
+xslice1 VIN TAP1 CKB VBP T1 VDD VSS atrex_slice_p
+xslice2 VIN TAP2 CKB VBP T2 VDD VSS atrex_slice_p
+xslice3 VIN TAP3 CKB VBP T3 VDD VSS atrex_slice_p
 
 * nfet-input slices, taps 4 to 7
 xslice4 VIN TAP4 CKB VBN T4 VDD VSS atrex_slice_n

@@ -7,9 +7,9 @@
 .subckt atrex_core VDD VSS VIN VRH VRL CLK T7 T6 T5 T4 T3 T2 T1
 
 * comparator array, the drawn block
-xarray VDD VSS VIN VRH VRL CK CKB VBN VBP T7 T6 T5 T4 T3 T2 T1 atrex_array
+xarray VDD VSS VIN VRH VRL CKB VBN VBP T7 T6 T5 T4 T3 T2 T1 atrex_array
 
-* bias and clocks
+* bias and clocks; every latch fires on CKB, so CK is left open
 xbias  VDD VSS VBN VBP atrex_bias
 xclock CLK CK CKB VDD VSS atrex_clkgen
 
@@ -17,7 +17,6 @@ xclock CLK CK CKB VDD VSS atrex_clkgen
 * Each runs about 50 um on metal 3 at about 0.1 fF/um. The array's own
 * wiring comes from its extraction, or from nothing on the schematic.
 cwire_vin  VIN  VSS 5f
-cwire_ck   CK   VSS 5f
 cwire_ckb  CKB  VSS 5f
 cwire_vbn  VBN  VSS 5f
 cwire_vbp  VBP  VSS 5f

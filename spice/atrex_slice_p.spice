@@ -2,10 +2,10 @@
 * atrex_slice_p.spice        pfet-input comparator slice, taps 1 to 3
 * ============================================================================
 
-* Q is high when VIN is above VREF, from regeneration until CK falls, and
-* low while CK is low. Junction areas use 0.29 um of diffusion per side.
+* Q is high when VIN is above VREF, from regeneration until CKB rises, and
+* high while CKB is high. Junction areas use 0.29 um of diffusion per side.
 
-.subckt atrex_slice_p VIN VREF CK VBP Q VDD VSS
+.subckt atrex_slice_p VIN VREF CKB VBP Q VDD VSS
 
 * ----------------------------------------------------------------------------
 * Preamp
@@ -33,40 +33,40 @@ xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 + ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * ----------------------------------------------------------------------------
-* StrongARM latch, fires on CK rising
+* StrongARM latch, fires on CKB falling
 * ----------------------------------------------------------------------------
 
-* clocked tail; short and wide for a fast start, as tall as a pair finger
-xclk   TL   CK   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
-+ ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+* clocked tail; as the N slice's, wide for a fast start
+xclk   TL   CKB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
++ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
-* input pair; WL = 4.2 um2 for a latch pair sigma near 3.9 mV. The gates
-* sit at the preamp common mode, near 0.65 V, so W/L is raised to 34 for
-* current at that low overdrive. A wider pair at the same area decides
-* later, because its Cgd kicks DIN and DREF down as X1 and X2 fall
-xm1    X1   DREF TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35
-+ ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
-xm2    X2   DIN  TL   VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35
-+ ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+* input pair; the gates sit near 0.65 V, so the pair sees a VSG near 1 V.
+* Its gate charge is taken from the preamp output, so a larger pair lowers
+* the gain from VIN to the latch gate; WL = 8 um2 gives 5.4 mV of pair sigma
+xm1    X1   DREF TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
++ ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+xm2    X2   DIN  TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
++ ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 
-* cross-coupled pairs; small, since they act only once the inputs have split
-xm3    OA   OB   X1   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xm4    OB   OA   X2   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xm5    OA   OB   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xm6    OB   OA   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* cross-coupled pairs; as the N slice's, since they act only once the
+* inputs have split
+xm3    OA   OB   X1   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xm4    OB   OA   X2   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xm5    OA   OB   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xm6    OB   OA   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* reset switches, outputs and inner nodes to VDD while CK is low
-xr1    OA   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+* reset switches, outputs and inner nodes to VSS while CKB is high
+xr1    OA   CKB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xr2    OB   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xr2    OB   CKB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xr3    X1   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xr3    X1   CKB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xr4    X2   CK   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xr4    X2   CKB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * ----------------------------------------------------------------------------
