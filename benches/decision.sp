@@ -114,12 +114,12 @@ let p_return = vector(4)
 * latch's tail node has risen and lifted DIN and DREF most. And it gives
 * the time from the reset edge (CKB rising) until DIN and DREF are back
 * within 1 mV of their levels before the firing edge; 1e9 ns if they are
-* not back by the end of the run.
+* not back by the end of the run, 13 ns after the reset edge.
 let index = 0
 foreach offset -1e-3 1e-3 -1e-4 1e-4
   let level = tap_low + $offset
   alter vsig dc = $&level
-  tran 5p 16n 0 10p
+  tran 5p 20n 0 10p
   let t_clock = 1
   let t_reset = 1
   let t_edge = 1
@@ -157,13 +157,11 @@ foreach offset -1e-3 1e-3 -1e-4 1e-4
     let margin = vecmin(margin_ref * in_window + 10 * (1 - in_window))
   end
 
-  * return after the reset edge; rest is the level 0.1 ns before firing
-  let rest_index = 0
-  while time[rest_index] < t_clock - 0.1e-9
-    let rest_index = rest_index + 1
-  end
-  let rest_din = v(xarray.xslice1_din)[rest_index]
-  let rest_dref = v(xarray.xslice1_dref)[rest_index]
+  * Return after the reset edge. The rest levels are those of the operating
+  * point, since the tail node starts to kick DIN and DREF up before CKB
+  * reaches half the supply.
+  let rest_din = v(xarray.xslice1_din)[0]
+  let rest_dref = v(xarray.xslice1_dref)[0]
   let away = (abs(v(xarray.xslice1_din) - rest_din) gt 1e-3) or (abs(v(xarray.xslice1_dref) - rest_dref) gt 1e-3)
   let after_reset = time gt t_reset
   let last_away = vecmax(time * away * after_reset)
