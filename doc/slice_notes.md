@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch of the opposite polarity and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um, its latch input pair is 12/0.35 um and its clocked latch tail is 6/0.15 um. The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
+Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um, and its latch is a pfet StrongARM on CKB like the N slice's, with a 16/0.5 um input pair and an 8/0.35 um clocked tail (3.22). The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
 
 Every figure below comes from the schematic with the real atrex_bias and ladder and a 200 ohm source, from a committed testbench run by `signoff sim signoff/atrex.toml BENCH --corner CORNER`, or by `signoff sim sweeps/crossings.toml BENCH --corner fs_hot` for the fs, 1.7 V, 85 C, res low crossing before it became the lock's fifth corner. The headroom figures of section 2 and 3.12 and the decision figures of section 2 and 3.16 are the exception, since the headroom and decision benches simulate the extracted array. Each figure names its bench and corner. The first cut also quoted load sweeps, latch offsets and regeneration times from development decks that are not kept in the project. Those figures are withdrawn, and the decision times now come from the decision bench.
 
@@ -230,3 +230,34 @@ Removing a third of the OA and OB wiring and half of their mutual part gained ab
 | P noise, total (mV rms) | 3.5/2 um | 0.52 | 0.45 | 0.43 | 0.69 | 0.77 |
 
 The narrower loads gain 0.21 ns at ss_cold and still leave the P decision 0.18 ns over 2 ns there, while the tap 1 pair keeps only 19 mV at fs_hot. The pair margin falls by about 19 mV for each 0.2 ns gained at ss_cold, so loads narrow enough for 2 ns would put the tap 1 pair out of saturation at fs_hot again. The attempt is not kept. The three recorded attempts on the decision time (the latch pair of 3.16, the tile of 3.17 and these loads) leave the P decision at ss_cold 0.62 ns, 0.39 ns and 0.18 ns over the plan's 2 ns, and the row decision_time stays unmet with its best figure of the kept slice, 2.39 ns at ss_cold on the extraction. The converter still converts at 50 MS/s and at 100 MS/s with no code error at five corners, because the encoder captures T half a period after CLK rises.
+
+**3.22 Recorded attempt: a pfet StrongARM on CKB for the P slice.** The P latch was replaced by a pfet StrongARM with the N slice's topology, clocked by CKB, so every slice fires on one edge and Q of the P slice rests at 1 in reset. Its input pair is 16/0.5 um, the clocked tail 8/0.35 um, the pfet cross-coupled pair 4/0.35 um, the nfet cross-coupled pair 1/0.15 um and the four resets nfet 1/0.15 um. The preamp is unchanged. The P tile was redrawn with the same rows (doc/layout_notes.md 2.10), and CK left the array. The patch is sweeps/attempts/pfet_latch_16u_0u5.patch, made against commit c2aee15, and the tree is commit 5ac1fd5 on branch try-pfet. Its figures come from `signoff sim signoff/atrex.toml decision aperture noise headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pfet_16u_0u5` on that commit after `make layout` (decision, aperture and headroom on the extracted array, noise on the schematic), and they are given in the table below.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P decision, 1 mV (ns) | 0.77 | 1.20 | 1.09 | 0.62 | 0.81 |
+| N decision, 1 mV (ns) | 0.86 | 1.17 | 0.93 | 0.71 | 0.78 |
+| P sampling delay (ns) | 0.20 | 0.36 | 0.33 | 0.12 | 0.49 |
+| N sampling delay (ns) | 0.27 | 0.46 | 0.42 | 0.15 | 0.44 |
+| P less N sampling delay, skew_ns (ns) | -0.15 | -0.21 | -0.14 | -0.07 | 0.05 |
+| aperture search_ok | 1 | 1 | 1 | 1 | 1 |
+| tap 1 pair VSD - VDSAT during integration (mV) | 210 | 411 | 500 | -15 | -82 |
+| P output return after the reset edge (ns) | 6.93 | 6.04 | 4.95 | 6.74 | 6.51 |
+| tap 1 pair VSD - VDSAT in reset (mV) | 327 | 468 | 544 | 158 | 38 |
+| P tail VDS - VDSAT (mV) | 468 | 254 | 197 | 682 | 537 |
+| smallest tail VDS - VDSAT (mV) | 200 | 181 | 197 | 211 | 155 |
+| VIN load (pF) | 0.223 | 0.221 | 0.227 | 0.229 | 0.232 |
+| effective gain, P | 2.03 | none | none | none | none |
+| P noise, total (mV rms) | 0.49 | none | none | none | none |
+
+The decision bench now holds CKB low for 5 ns, as at 100 MS/s, and prints latch_pair_margin_t1_mv, the least VSD - VDSAT of the tap 1 pair between the firing edge and the Q edge (VDSAT from a replica pair that copies the extracted CSP, DIN and DREF of slice 1), and p_return_ns, the time from CKB rising until DIN and DREF of slice 1 are back within 1 mV of their operating point. Both are the worst of the four P runs. The return must fit in the reset phase at 100 MS/s, 5 ns less the clock generator's delay. The largest t_ck in doc/bias_clkgen_notes.md is 1.063 ns (ss_cold, reset edge), and fs_hot is not listed there, so 1.1 ns was taken and the return must be at most 3.9 ns.
+
+The pfet latch meets the 2 ns decision budget at every corner with 0.8 ns to spare at ss_cold (1.20 ns against 2.39 ns for the nfet latch of 3.17), and the P-to-N skew falls from 0.29 ns to 0.71 ns to within 0.2 ns at four corners. The P slice now samples earlier than the N slice, and ss_cold misses by 14 ps (-0.214 ns). The preamp's operating point in reset, its tail margins and the VIN load are those of section 2 to the digits shown.
+
+The candidate fails both checks of review finding L1. As CKB falls, the tail node rises to VDD and lifts DIN and DREF by about 0.12 V at tt, and the tap 1 pair leaves saturation during the integration at ff_hot (-15 mV) and fs_hot (-82 mV). On the reset edge the tail node and X1 and X2 fall and pull DIN and DREF down to about 0.30 V at tt, below the nfet loads' threshold, so they recover first on the pair current alone and then with the preamp time constant. They return within 1 mV in 4.95 ns to 6.93 ns, against 3.9 ns, so at 100 MS/s the next decision starts on a preamp output that has not settled. At 50 MS/s the reset phase is 10 ns less t_ck, which the return fits at every corner.
+
+The pair sigma is sqrt(2) x 10.89 mV um / sqrt(8 um2) = 5.4 mV. With the effective gain of 2.03 at tt the latch offset at VIN is 2.7 mV, inside 3.2 mV. At the other four corners the effective gain search of benches/effective_gain.sp stops with "a threshold lies at the edge of its bracket", after transients that end in "Too many iterations without convergence", so the noise bench prints neither the gain nor the noise there and the comparator_noise row is not measured. The cause was not found. The same search with the P replicas of the noise bench removed fails the same way at ss_cold, so it lies in the transient of the P slice on CKB and not in the replicas. No size of the pair was therefore judged against 3.2 mV at five corners, and the question whether any size meets it stays open. The schematic trial of architecture section 3 (5.4 mV / 1.03 at fs_hot) is not a committed bench and is not repeated here as a figure.
+
+A threshold run of 4 mismatch samples on the extracted array (`signoff sim signoff/atrex.toml threshold --corner ss_cold,fs_hot --samples 4 -j 2 --out build/signoff/pfet_16u_0u5_threshold`, commit 5ac1fd5), run once as a check and not as the row's 20 samples, gives the sigma of taps 1, 2 and 3 as 4.9 mV, 6.7 mV and 10.8 mV at ss_cold and 8.7 mV, 10.0 mV and 11.4 mV at fs_hot, against 5.5 mV, 2.4 mV and 2.6 mV for the nfet latch at ss_cold (3.17). The largest |mean| + 3 sigma is 35.4 mV at tap 3 at fs_hot, over 35 mV, and 25.2 mV at worst over taps 4 to 7. No decision flipped on a repeat (repeat_flips 0 in all 8 runs). The larger P spread agrees with the weaker matching of the pfet pair and its lower effective gain away from tt.
+
+The attempt is kept as the branch's design, because it is the only one run. It is not acceptable under L1 at 100 MS/s.
