@@ -44,7 +44,7 @@ The wiring capacitance of the tap 1 slice's latch nodes in the extraction of `si
 
 The run ends SIGNOFF PASS, with DRC, LVS, extraction, the array row (1.5 mV at tt, ff_hot and fs_hot, 0.5 mV at ss_cold and sf_cold, as before) and the planted LVS fault caught. The largest remaining couplings of OA are to VSS (4.95 fF), OB (4.15 fF), VDD (2.93 fF) and X1 (2.52 fF), and the extraction does not separate how much of the OA to OB and OA to X1 part lies inside the cross-coupled rows, where the gate of each finger and the m1 strips of its source and drain sit 0.2 um apart. Three asymmetries are left. X1 carries 0.53 fF more than X2, mostly to VSS. CK couples 1.6 fF to QB and 0.04 fF to Q, because its new riser runs 1 um from the QB riser, which loads the two output inverters unequally but does not reach OA or OB (CK to OA and OB is 0.04 fF). CK carries 8.5 fF more over the array, from its c6 tracks and the second riser in each P tile. A first cut of the re-route that also put OA and OB below X1 and X2 in c3 failed LVS, with the drains of the latch pair on the nets of OA and OB. In that order the latch pair's X hooks rising from below span the same heights as the OA and OB hooks coming down from the cross-coupled drains, so two of them can meet where their x positions coincide, which is the likely cause. c3 keeps X1 and X2 nearest the latch row.
 
-**2.10 The P latch was redrawn as a pfet StrongARM on CKB.** The P tile keeps its five rows and channels, and the device types and supplies above the loads change with the latch (doc/slice_notes.md 3.22). The latch input pair (16/0.5 um, two 8 um fingers a side in ABBA with a dummy at each end) and the clocked tail (one 8 um pfet finger, as tall as a pair finger) each sit in their own n-well on VDD. The row above holds the pfet cross-coupled pair in ABBA with its dummies and the two inverter pfets, 0.3 um apart so that their wells merge. The row above that holds the nfet cross-coupled pair, and the top row the four nfet resets between the two inverter nfets, with their gates on CKB in c6. Channels c3 and c4 carry VDD shields and c5 and c6 VSS shields, the VDD riser on the right now reaches c3 and c4 and the VSS riser on the left c5 and c6. DREF is labelled beside DIN for the decision bench's probes. The array's CK track, port and label are gone, and the P tiles drop their clock to the CKB track. `signoff run signoff/atrex_array.toml -j 2` on the tree of commit 9ff8cec ends SIGNOFF PASS, with DRC, LVS, extraction, the array row (1.5 mV at worst, at ff_hot) and the planted LVS fault caught. The fault patch tests/faults/array_taps_crossed.patch was regenerated at its new line numbers with the same slip.
+**2.10 The P latch was redrawn as a pfet StrongARM on CKB.** The P tile keeps its five rows and channels, and the device types and supplies above the loads change with the latch (doc/slice_notes.md 3.22). The latch input pair (16/0.5 um, two 8 um fingers a side in ABBA with a dummy at each end) and the clocked tail (one 8 um pfet finger, as tall as a pair finger) each sit in their own n-well on VDD. The row above holds the pfet cross-coupled pair in ABBA with its dummies and the two inverter pfets, 0.3 um apart so that their wells merge. The row above that holds the nfet cross-coupled pair, and the top row the four nfet resets between the two inverter nfets, with their gates on CKB in c6. Channels c3 and c4 carry VDD shields and c5 and c6 VSS shields, the VDD riser on the right now reaches c3 and c4 and the VSS riser on the left c5 and c6. DREF is labelled beside DIN for the decision bench's probes. The array's CK track, port and label are gone, and the P tiles drop their clock to the CKB track. `signoff run signoff/atrex_array.toml -j 2` on commit 34b44f9 ends SIGNOFF PASS, with DRC, LVS, extraction, the array row (1.5 mV at worst, at ff_hot) and the planted LVS fault caught. The fault patch tests/faults/array_taps_crossed.patch was regenerated at its new line numbers with the same slip.
 
 ## 3 Figures
 
