@@ -20,10 +20,15 @@ set num_threads=1
 
 set n_latch_device = "@m.xn.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
+* The kit's own corner shift of VTH0 is already held in delvto, so each
+* shift is added to the value read here, and the value is put back at the
+* end.
 op
 let tap_low = v(tap1)
 let tap_high = v(tap7)
 let supply_level = v(vdd)
+let base_p = $p_latch_device
+let base_n = $n_latch_device
 
 setplot const
 let gain_offset = 0.01
@@ -54,9 +59,10 @@ stop when v(decided) > $&gain_parted
 
 let gain_pass = 0
 while gain_pass < 3
-  let shift = gain_shift[gain_pass]
-  alter $p_latch_device = $&shift
-  alter $n_latch_device = $&shift
+  let shift_p = op1.base_p + gain_shift[gain_pass]
+  let shift_n = op1.base_n + gain_shift[gain_pass]
+  alter $p_latch_device = $&shift_p
+  alter $n_latch_device = $&shift_n
 
   let centre_p = op1.tap_low
   let centre_n = op1.tap_high
@@ -122,8 +128,10 @@ while gain_pass < 3
   let gain_pass = gain_pass + 1
 end
 
-alter $p_latch_device = 0
-alter $n_latch_device = 0
+let shift_p = op1.base_p
+let shift_n = op1.base_n
+alter $p_latch_device = $&shift_p
+alter $n_latch_device = $&shift_n
 delete all
 save all
 
