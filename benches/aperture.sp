@@ -14,7 +14,7 @@ vclk clk_src 0 pulse(0 {vdd} 0.3n 100p 100p 10n 40n)
 
 .control
 set num_threads=1
-save v(t1) v(t7) v(xdut.xarray.xslice1_qb) v(xdut.xarray.xslice7_qb) v(clk) v(vrl) v(vrh) v(vdd)
+save v(t1) v(t7) v(xdut.xarray.xslice1_qb) v(xdut.xarray.xslice7_qb) v(clk) v(xdut.ckb) v(vrl) v(vrh) v(vdd)
 op
 let low_level = v(vrl)
 let high_level = v(vrh)
@@ -223,6 +223,31 @@ while search < searches
 end
 
 * ----------------------------------------------------------------------------
+* Reset window at 100 MS/s
+* ----------------------------------------------------------------------------
+
+* One period at 100 MS/s gives the clock generator's firing and reset
+* delays at the array's CKB port. The P preamp must settle between the reset
+* edge and the P slice's next sampling instant, so the window is 5 ns less
+* the longer of the two delays, plus the earlier P sampling delay.
+let edge = level_edge
+alter @vclk[pulse] = [ 0 $&supply $&edge 100p 100p 4.9n 40n ]
+alter @vsig[pulse] = [ 0.9 0.9 0 1n 1n 20n 40n ]
+let stop = edge + 8e-9
+tran 100p $&stop
+meas tran clock_rise when v(clk)=$half rise=1
+meas tran clock_fall when v(clk)=$half fall=1
+meas tran fire_at when v(xdut.ckb)=$half fall=1
+meas tran reset_at when v(xdut.ckb)=$half rise=1
+let fire_delay = fire_at - clock_rise
+let reset_delay = reset_at - clock_fall
+set fire_value = "$&fire_delay"
+set reset_value = "$&reset_delay"
+setplot const
+let fire_delay_ns = $fire_value * 1e9
+let reset_delay_ns = $reset_value * 1e9
+
+* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
@@ -251,6 +276,17 @@ if searches > 4
   print delay_p_full_ns delay_n_full_ns
 end
 print delay_p_ns delay_n_ns skew_rise_ns skew_fall_ns skew_ns search_ok
+
+let clock_delay_ns = fire_delay_ns
+if reset_delay_ns > clock_delay_ns
+  let clock_delay_ns = reset_delay_ns
+end
+let sampling_p_ns = delay_p_rise_ns
+if delay_p_fall_ns < sampling_p_ns
+  let sampling_p_ns = delay_p_fall_ns
+end
+let p_return_limit_ns = 5 - clock_delay_ns + sampling_p_ns
+print fire_delay_ns reset_delay_ns p_return_limit_ns
 .endc
 
 .end
