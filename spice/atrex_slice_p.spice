@@ -36,17 +36,20 @@ xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 * StrongARM latch, fires on CKB falling
 * ----------------------------------------------------------------------------
 
-* clocked tail; as the N slice's, wide for a fast start
-xclk   TL   CKB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-+ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* clocked tail; half the pair's width, so TL rises no faster than the
+* preamp can follow
+xclk   TL   CKB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * input pair; the gates sit near 0.65 V, so the pair sees a VSG near 1 V.
-* Its gate charge is taken from the preamp output, so a larger pair lowers
-* the gain from VIN to the latch gate; WL = 8 um2 gives 5.4 mV of pair sigma
-xm1    X1   DREF TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
-+ ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-xm2    X2   DIN  TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
-+ ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+* Its channel charge is drawn from the preamp output as the pair turns on
+* and given back as it turns off, which kicks DIN and DREF up on the firing
+* edge and down on the reset edge. WL = 2.8 um2 keeps that kick small, at
+* 9.2 mV of pair sigma
+xm1    X1   DREF TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
++ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xm2    X2   DIN  TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
++ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
 * cross-coupled pairs; as the N slice's, since they act only once the
 * inputs have split
