@@ -283,9 +283,9 @@ proc draw_slice_p {} {
     # device table (total W per device, L, fingers per side)
     set pair_w     34.0 ;  set pair_l     0.35 ;  set pair_fingers   2
     set tail_w    128.0 ;  set tail_l     1.0  ;  set tail_nf        8
-    set load_w      5.0 ;  set load_l     2.0  ;  set load_fingers   2
-    set clk_w       2.0 ;  set clk_l      0.35
-    set latch_w     4.0 ;  set latch_l    0.35 ;  set latch_fingers  2
+    set load_w      4.0 ;  set load_l     2.0  ;  set load_fingers   2
+    set clk_w       4.0 ;  set clk_l      0.35
+    set latch_w     8.0 ;  set latch_l    0.35 ;  set latch_fingers  2
     set pcross_w    4.0 ;  set pcross_l   0.35 ;  set pcross_fingers 2
     set ncross_w    1.0 ;  set ncross_l   0.15 ;  set ncross_fingers 2
     set reset_w     1.0 ;  set reset_l    0.15

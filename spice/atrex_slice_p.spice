@@ -24,13 +24,13 @@ xpin   DIN  VIN  CSP  VDD  sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35
 xpref  DREF VREF CSP  VDD  sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35
 + ad={34*0.29} as={34*0.29} pd={2*(34+0.29)} ps={2*(34+0.29)}
 
-* diode loads; W/L = 2.5 holds the output common mode low enough that the
-* tap 1 pair stays saturated at fs_hot through the latch's firing kick, and
-* WL = 10 um2 keeps the load mismatch near 2 mV at the input
-xlin   DIN  DIN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-+ ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
-xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2
-+ ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
+* diode loads; W/L = 2 holds the output common mode at 0.63 V (sf_cold) to
+* 0.70 V (fs_hot), low enough that the tap 1 pair stays saturated at fs_hot,
+* and WL = 8 um2 keeps the load mismatch near 2 mV at the input
+xlin   DIN  DIN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * ----------------------------------------------------------------------------
 * StrongARM latch, fires on CKB falling
@@ -38,18 +38,18 @@ xlref  DREF DREF VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=2
 
 * clocked tail; half the pair's width, so TL rises no faster than the
 * preamp can follow
-xclk   TL   CKB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xclk   TL   CKB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * input pair; the gates sit near 0.65 V, so the pair sees a VSG near 1 V.
 * Its channel charge is drawn from the preamp output as the pair turns on
 * and given back as it turns off, which kicks DIN and DREF up on the firing
-* edge and down on the reset edge. WL = 1.4 um2 keeps that kick small, at
-* 13 mV of pair sigma
-xm1    X1   DREF TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xm2    X2   DIN  TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* edge and down on the reset edge. WL = 2.8 um2 keeps that kick small, at
+* 9.2 mV of pair sigma
+xm1    X1   DREF TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
++ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xm2    X2   DIN  TL   VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
++ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
 * cross-coupled pairs; as the N slice's, since they act only once the
 * inputs have split

@@ -46,6 +46,8 @@ The run ends SIGNOFF PASS, with DRC, LVS, extraction, the array row (1.5 mV at t
 
 **2.10 The P latch was redrawn as a pfet StrongARM on CKB.** The P tile keeps its five rows and channels, and the device types and supplies above the loads change with the latch (doc/slice_notes.md 3.22). The latch input pair (16/0.5 um, two 8 um fingers a side in ABBA with a dummy at each end) and the clocked tail (one 8 um pfet finger, as tall as a pair finger) each sit in their own n-well on VDD. The row above holds the pfet cross-coupled pair in ABBA with its dummies and the two inverter pfets, 0.3 um apart so that their wells merge. The row above that holds the nfet cross-coupled pair, and the top row the four nfet resets between the two inverter nfets, with their gates on CKB in c6. Channels c3 and c4 carry VDD shields and c5 and c6 VSS shields, the VDD riser on the right now reaches c3 and c4 and the VSS riser on the left c5 and c6. DREF is labelled beside DIN for the decision bench's probes. The array's CK track, port and label are gone, and the P tiles drop their clock to the CKB track. `signoff run signoff/atrex_array.toml -j 2` on commit 34b44f9 ends SIGNOFF PASS, with DRC, LVS, extraction, the array row (1.5 mV at worst, at ff_hot) and the planted LVS fault caught. The fault patch tests/faults/array_taps_crossed.patch was regenerated at its new line numbers with the same slip.
 
+**2.11 The P latch rows for the smaller latch gates.** The two further attempts on the pfet P latch (doc/slice_notes.md 3.23 and 3.24) change only the sizes in draw_slice_p, and the rows, channels and ABBA orders of 2.10 are kept. Attempt 3.23 draws the latch pair as two 4 um fingers a side at L = 0.35 um and the clocked tail as one 4 um finger, and attempt 3.24 draws two 2 um fingers a side, a 2 um clocked tail and the P diode loads as two 2.5 um fingers a side. The clocked tail stays as tall as a pair finger, so the channel above clears both. The array keeps its outline, which the ladder column sets. `signoff run signoff/atrex_array.toml -j 2` ends SIGNOFF PASS on both, commit 95b0107 and afe3832, with DRC, LVS, extraction, the array row (0.5 mV at every corner on 95b0107, at most 1.5 mV, at tt on afe3832) and the planted LVS fault caught.
+
 ## 3 Figures
 
 The array's nominal threshold errors on its own bench (benches/array.sp, bench bias and clocks, no mismatch, 1 mV search step) are given in the table below. The first four rows come from `signoff sim signoff/atrex_array.toml array` at commit 5b7f95d, with `--schematic` for the hand-written netlist, on the first-cut slices (P pair n-well on its source, 4 um P latch pair) and that commit's search (5 ns steps). The last five rows come from `signoff run signoff/atrex_array.toml` on commit 5b2d48d (extracted), with the 4 um P diode loads (2.7). On commit 4adcb73, with the 12/0.35 um P latch pair (2.8), the same run reads 1.5 mV at tt, ff_hot and fs_hot and 0.5 mV at ss_cold and sf_cold. The re-routed P tile (2.9) reads the same.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um, and its latch is a pfet StrongARM on CKB like the N slice's, with a 16/0.5 um input pair and an 8/0.35 um clocked tail (3.22). The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
+Each slice is a diode-loaded preamp with a 20 uA tail, a StrongARM latch and two output inverters, 20 devices in all. The P slice's input pair has its n-well on VDD, its nfet diode loads are 4/2 um, and its latch is a pfet StrongARM on CKB like the N slice's, with an 8/0.35 um input pair and a 4/0.35 um clocked tail (3.23). That latch meets the decision time and the sampling skew at five corners, but not review finding L1, which no size of the pfet latch tried has met together with both (3.22 to 3.24). The notes below record the problems met while sizing the two slices, with the cause and the fix or the reason for none.
 
 Every figure below comes from the schematic with the real atrex_bias and ladder and a 200 ohm source, from a committed testbench run by `signoff sim signoff/atrex.toml BENCH --corner CORNER`, or by `signoff sim sweeps/crossings.toml BENCH --corner fs_hot` for the fs, 1.7 V, 85 C, res low crossing before it became the lock's fifth corner. The headroom figures of section 2 and 3.12 and the decision figures of section 2 and 3.16 are the exception, since the headroom and decision benches simulate the extracted array. Each figure names its bench and corner. The first cut also quoted load sweeps, latch offsets and regeneration times from development decks that are not kept in the project. Those figures are withdrawn, and the decision times now come from the decision bench.
 
@@ -231,7 +231,7 @@ Removing a third of the OA and OB wiring and half of their mutual part gained ab
 
 The narrower loads gain 0.21 ns at ss_cold and still leave the P decision 0.18 ns over 2 ns there, while the tap 1 pair keeps only 19 mV at fs_hot. The pair margin falls by about 19 mV for each 0.2 ns gained at ss_cold, so loads narrow enough for 2 ns would put the tap 1 pair out of saturation at fs_hot again. The attempt is not kept. The three recorded attempts on the decision time (the latch pair of 3.16, the tile of 3.17 and these loads) leave the P decision at ss_cold 0.62 ns, 0.39 ns and 0.18 ns over the plan's 2 ns, and the row decision_time stays unmet with its best figure of the kept slice, 2.39 ns at ss_cold on the extraction. The converter still converts at 50 MS/s and at 100 MS/s with no code error at five corners, because the encoder captures T half a period after CLK rises.
 
-**3.22 Recorded attempt: a pfet StrongARM on CKB for the P slice.** The P latch was replaced by a pfet StrongARM with the N slice's topology, clocked by CKB, so every slice fires on one edge and Q of the P slice rests at 1 in reset. Its input pair is 16/0.5 um, the clocked tail 8/0.35 um, the pfet cross-coupled pair 4/0.35 um, the nfet cross-coupled pair 1/0.15 um and the four resets nfet 1/0.15 um. The preamp is unchanged. The P tile was redrawn with the same rows (doc/layout_notes.md 2.10), and CK left the array. The patch is sweeps/attempts/pfet_latch_16u_0u5.patch, made against commit c2aee15, and the tree is commit 5ac1fd5 on branch try-pfet. Its figures come from `signoff sim signoff/atrex.toml decision aperture noise headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pfet_16u_0u5` on that commit after `make layout` (decision, aperture and headroom on the extracted array, noise on the schematic), and they are given in the table below.
+**3.22 Recorded attempt: a pfet StrongARM on CKB for the P slice.** The P latch was replaced by a pfet StrongARM with the N slice's topology, clocked by CKB, so every slice fires on one edge and Q of the P slice rests at 1 in reset. Its input pair is 16/0.5 um, the clocked tail 8/0.35 um, the pfet cross-coupled pair 4/0.35 um, the nfet cross-coupled pair 1/0.15 um and the four resets nfet 1/0.15 um. The preamp is unchanged. The P tile was redrawn with the same rows (doc/layout_notes.md 2.10), and CK left the array. The patch is sweeps/attempts/pfet_latch_16u_0u5.patch, made against commit c2aee15, and the tree is commit 5ac1fd5 on branch try-pfet. Its figures come from `signoff sim signoff/atrex.toml decision aperture noise headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pfet_16u_0u5` on that commit after `make layout` (decision, aperture and headroom on the extracted array, noise on the schematic). The effective gain, the noise and the reset window come from `signoff sim signoff/atrex.toml aperture noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pfet_16u_0u5_rerun` on commit 3fc25be, which is the same slice and tile with the mended effective gain search (3.25) and the reset window of the aperture bench. The aperture figures of that run equal those of the first to the digits shown. All are given in the table below.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -243,21 +243,86 @@ The narrower loads gain 0.21 ns at ss_cold and still leave the P decision 0.18 n
 | aperture search_ok | 1 | 1 | 1 | 1 | 1 |
 | tap 1 pair VSD - VDSAT during integration (mV) | 210 | 411 | 500 | -15 | -82 |
 | P output return after the reset edge (ns) | 6.93 | 6.04 | 4.95 | 6.74 | 6.51 |
+| reset window, p_return_limit_ns (ns) | 4.25 | 4.12 | 4.13 | 4.32 | 4.35 |
 | tap 1 pair VSD - VDSAT in reset (mV) | 327 | 468 | 544 | 158 | 38 |
 | P tail VDS - VDSAT (mV) | 468 | 254 | 197 | 682 | 537 |
 | smallest tail VDS - VDSAT (mV) | 200 | 181 | 197 | 211 | 155 |
 | VIN load (pF) | 0.223 | 0.221 | 0.227 | 0.229 | 0.232 |
-| effective gain, P | 2.03 | none | none | none | none |
-| P noise, total (mV rms) | 0.49 | none | none | none | none |
+| effective gain, P | 2.03 | 1.59 | 1.67 | 2.38 | 1.60 |
+| latch pair sigma / effective gain (mV) | 2.68 | 3.42 | 3.26 | 2.29 | 3.41 |
+| P noise, latch part (mV rms) | 0.24 | 0.21 | 0.20 | 0.30 | 0.40 |
+| P noise, total (mV rms) | 0.49 | 0.44 | 0.41 | 0.56 | 0.66 |
 
-The decision bench now holds CKB low for 5 ns, as at 100 MS/s, and prints latch_pair_margin_t1_mv, the least VSD - VDSAT of the tap 1 pair between the firing edge and the Q edge (VDSAT from a replica pair that copies the extracted CSP, DIN and DREF of slice 1), and p_return_ns, the time from CKB rising until DIN and DREF of slice 1 are back within 1 mV of their operating point. Both are the worst of the four P runs. The return must fit in the reset phase at 100 MS/s, 5 ns less the clock generator's delay. The largest t_ck in doc/bias_clkgen_notes.md is 1.063 ns (ss_cold, reset edge), and fs_hot is not listed there, so 1.1 ns was taken and the return must be at most 3.9 ns.
+The decision bench now holds CKB low for 5 ns, as at 100 MS/s, and prints latch_pair_margin_t1_mv, the least VSD - VDSAT of the tap 1 pair between the firing edge and the Q edge (VDSAT from a replica pair that copies the extracted CSP, DIN and DREF of slice 1), and p_return_ns, the time from CKB rising until DIN and DREF of slice 1 are back within 1 mV of their operating point. Both are the worst of the four P runs. The return must fit in the time from the reset edge to the P slice's next sampling instant at 100 MS/s. The aperture bench prints that window as p_return_limit_ns, which is 5 ns less the longer of the clock generator's firing and reset delays (CLK to CKB at the array's port, one 100 MS/s period through atrex_clkgen), plus the earlier of the P slice's two sampling delays. The first record of this note took a fixed 3.9 ns instead.
 
 The pfet latch meets the 2 ns decision budget at every corner with 0.8 ns to spare at ss_cold (1.20 ns against 2.39 ns for the nfet latch of 3.17), and the P-to-N skew falls from 0.29 ns to 0.71 ns to within 0.2 ns at four corners. The P slice now samples earlier than the N slice, and ss_cold misses by 14 ps (-0.214 ns). The preamp's operating point in reset, its tail margins and the VIN load are those of section 2 to the digits shown.
 
-The candidate fails both checks of review finding L1. As CKB falls, the tail node rises to VDD and lifts DIN and DREF by about 0.12 V at tt, and the tap 1 pair leaves saturation during the integration at ff_hot (-15 mV) and fs_hot (-82 mV). On the reset edge the tail node and X1 and X2 fall and pull DIN and DREF down to about 0.30 V at tt, below the nfet loads' threshold, so they recover first on the pair current alone and then with the preamp time constant. They return within 1 mV in 4.95 ns to 6.93 ns, against 3.9 ns, so at 100 MS/s the next decision starts on a preamp output that has not settled. At 50 MS/s the reset phase is 10 ns less t_ck, which the return fits at every corner.
+The candidate fails both checks of review finding L1. As CKB falls, the tail node rises to VDD and lifts DIN and DREF by about 0.12 V at tt, and the tap 1 pair leaves saturation during the integration at ff_hot (-15 mV) and fs_hot (-82 mV). On the reset edge the tail node and X1 and X2 fall and pull DIN and DREF down to about 0.30 V at tt, below the nfet loads' threshold, so they recover first on the pair current alone and then with the preamp time constant. They return within 1 mV in 4.95 ns to 6.93 ns, against a window of 4.12 ns to 4.35 ns, so at 100 MS/s the next decision starts on a preamp output that has not settled. At 50 MS/s the reset phase is 10 ns less t_ck, which the return fits at every corner.
 
-The pair sigma is sqrt(2) x 10.89 mV um / sqrt(8 um2) = 5.4 mV. With the effective gain of 2.03 at tt the latch offset at VIN is 2.7 mV, inside 3.2 mV. At the other four corners the effective gain search of benches/effective_gain.sp stops with "a threshold lies at the edge of its bracket", after transients that end in "Too many iterations without convergence", so the noise bench prints neither the gain nor the noise there and the comparator_noise row is not measured. The cause was not found. The same search with the P replicas of the noise bench removed fails the same way at ss_cold, so it lies in the transient of the P slice on CKB and not in the replicas. No size of the pair was therefore judged against 3.2 mV at five corners, and the question whether any size meets it stays open. The schematic trial of architecture section 3 (5.4 mV / 1.03 at fs_hot) is not a committed bench and is not repeated here as a figure.
+The pair sigma is sqrt(2) x 10.89 mV um / sqrt(8 um2) = 5.4 mV. Divided by the effective gain it is 2.68 mV at tt and 2.29 mV at ff_hot, and 3.26 mV to 3.42 mV at ss_cold, sf_cold and fs_hot, over the 3.2 mV budget. The first record of this note found no effective gain away from tt, because the search then removed the kit's corner shift from the latch device (3.25). The noise row is met at five corners, with 0.66 mV at worst (fs_hot).
 
-A threshold run of 4 mismatch samples on the extracted array (`signoff sim signoff/atrex.toml threshold --corner ss_cold,fs_hot --samples 4 -j 2 --out build/signoff/pfet_16u_0u5_threshold`, commit 5ac1fd5), run once as a check and not as the row's 20 samples, gives the sigma of taps 1, 2 and 3 as 4.9 mV, 6.7 mV and 10.8 mV at ss_cold and 8.7 mV, 10.0 mV and 11.4 mV at fs_hot, against 5.5 mV, 2.4 mV and 2.6 mV for the nfet latch at ss_cold (3.17). The largest |mean| + 3 sigma is 35.4 mV at tap 3 at fs_hot, over 35 mV, and 25.2 mV at worst over taps 4 to 7. No decision flipped on a repeat (repeat_flips 0 in all 8 runs). The larger P spread agrees with the weaker matching of the pfet pair and its lower effective gain away from tt.
+A threshold run of 4 mismatch samples on the extracted array (`signoff sim signoff/atrex.toml threshold --corner ss_cold,fs_hot --samples 4 -j 2 --out build/signoff/pfet_16u_0u5_threshold`, commit 5ac1fd5), run once as a check and not as the row's 20 samples, gives the sigma of taps 1, 2 and 3 as 4.9 mV, 6.7 mV and 10.8 mV at ss_cold and 8.7 mV, 10.0 mV and 11.4 mV at fs_hot, against 5.5 mV, 2.4 mV and 2.6 mV for the nfet latch at ss_cold (3.17). The largest |mean| + 3 sigma is 35.4 mV at tap 3 at fs_hot, over 35 mV, and 25.2 mV at worst over taps 4 to 7. No decision flipped on a repeat (repeat_flips 0 in all 8 runs). The larger P spread agrees with the weaker matching of the pfet pair and its lower effective gain away from tt, but the 4-sample spreads of 3.23 and 3.24 do not follow the latch budget.
 
-The attempt is kept as the branch's design, because it is the only one run. It is not acceptable under L1 at 100 MS/s.
+The attempt fails L1 at 100 MS/s, sampling_skew at ss_cold and the latch offset budget at three corners, and it is not kept (3.24).
+
+**3.23 Recorded attempt: a smaller pfet latch gate.** The kicks of L1 are the latch pair's channel charge, drawn from DIN and DREF as the pair turns on when TL rises to VDD and given back as it turns off on the reset edge, when TL falls to a threshold above the P output and X1 and X2 fall to VSS. That charge grows with the pair's gate area and its overdrive near 1 V, and each P output can restore it only with its branch current of 10 uA, first with its nfet load cut off and then with the preamp's time constant. The gate area is therefore the main lever on both the kick and the return, and the pair's matching pulls the other way. The latch pair was cut from 16/0.5 um to 8/0.35 um (2.8 um2 against 8 um2) and the clocked tail from 8/0.35 um to 4/0.35 um. The preamp, the cross-coupled pairs and the resets are unchanged, and the P tile keeps its rows (doc/layout_notes.md 2.11). The patch is sweeps/attempts/pfet_latch_8u_0u35.patch, made against commit c2aee15, and the tree is commit 95b0107. Its figures come from `signoff sim signoff/atrex.toml decision aperture noise headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pfet_8u_0u35` on that commit after `make layout` (decision, aperture and headroom on the extracted array, noise on the schematic), and they are given in the table below.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P decision, 1 mV (ns) | 0.87 | 1.29 | 1.14 | 0.72 | 0.97 |
+| N decision, 1 mV (ns) | 0.85 | 1.16 | 0.92 | 0.70 | 0.78 |
+| P sampling delay (ns) | 0.28 | 0.44 | 0.39 | 0.20 | 0.60 |
+| N sampling delay (ns) | 0.27 | 0.45 | 0.42 | 0.14 | 0.44 |
+| P less N sampling delay, skew_ns (ns) | 0.09 | -0.13 | -0.07 | 0.10 | 0.18 |
+| aperture search_ok | 1 | 1 | 1 | 1 | 1 |
+| tap 1 pair VSD - VDSAT during integration (mV) | 262 | 433 | 517 | 64 | -30 |
+| P output return after the reset edge (ns) | 4.95 | 4.54 | 3.88 | 5.10 | 5.22 |
+| reset window, p_return_limit_ns (ns) | 4.34 | 4.22 | 4.21 | 4.40 | 4.49 |
+| tap 1 pair VSD - VDSAT in reset (mV) | 327 | 468 | 544 | 158 | 38 |
+| P tail VDS - VDSAT (mV) | 468 | 254 | 197 | 682 | 537 |
+| smallest tail VDS - VDSAT (mV) | 200 | 181 | 197 | 211 | 155 |
+| VIN load (pF) | 0.223 | 0.221 | 0.227 | 0.229 | 0.232 |
+| P preamp time constant (ns) | 0.45 | 0.51 | 0.42 | 0.39 | 0.36 |
+| time constant skew (ns) | 0.08 | 0.03 | 0.00 | 0.11 | 0.19 |
+| effective gain, P | 1.95 | 1.60 | 1.70 | 2.28 | 1.75 |
+| latch pair sigma / effective gain (mV) | 4.72 | 5.74 | 5.42 | 4.04 | 5.24 |
+| P noise, total (mV rms) | 0.53 | 0.47 | 0.44 | 0.61 | 0.68 |
+
+Both rows are met at five corners. The P decision takes 1.29 ns at worst (ss_cold), and the skew lies between -0.13 ns and 0.18 ns, because the smaller pair integrates more slowly and moves the P sampling instant later. The kicks fell by less than the gate area. The tap 1 pair now stays saturated through the integration at ff_hot (64 mV) but not at fs_hot (-30 mV, against -82 mV), and the return shortened by 1.1 ns to 2.0 ns but still misses the window at four corners, by 0.3 ns to 0.7 ns, and fits only at sf_cold. The return is a common-mode recovery, because the reset kick is common to DIN and DREF and the 1 mV criterion applies to each.
+
+The effective gain hardly moved with the gate (1.60 against 1.59 at ss_cold), so the smaller pair's sigma of sqrt(2) x 10.89 mV um / sqrt(2.8 um2) = 9.2 mV reaches VIN as 4.0 mV to 5.7 mV, over the 3.2 mV budget at every corner. A threshold run of 4 mismatch samples (`signoff sim signoff/atrex.toml threshold --corner ss_cold,fs_hot --samples 4 -j 2 --out build/signoff/pfet_8u_0u35_threshold`, commit 95b0107, extracted array) gives the sigma of taps 1, 2 and 3 as 3.7 mV, 7.8 mV and 12.7 mV at ss_cold and 2.4 mV, 9.1 mV and 6.8 mV at fs_hot. The largest |mean| + 3 sigma is 43.1 mV at tap 3 at ss_cold, over 35 mV, and 28.3 mV at fs_hot (tap 2), against 19.7 mV at worst over taps 4 to 7. A 4-sample sigma scatters by about 40 %, so the attempts' spreads at one tap are not told apart by these runs (3.24). No decision flipped on a repeat (repeat_flips 0 in all 8 runs).
+
+The attempt meets decision_time and sampling_skew at five corners and fails L1 on both checks. It is kept as the branch's design (3.24).
+
+**3.24 Recorded attempt: the smallest latch gate and wider P loads.** Attempt 3.23 showed the kicks and the return falling with the gate area but not far enough, so this attempt takes every lever on L1 at once, to find whether candidate (b) can pass L1 at all within the slice's 20 devices. The latch pair is cut to 4/0.35 um (1.4 um2, two 2 um fingers a side), the clocked tail to 2/0.35 um, and the P diode loads are widened from 4/2 um to 5/2 um, which lowers the P output common mode by 20 mV to 30 mV (noise bench cm_p, 0.668 V at fs_hot) for the tap 1 pair's headroom and gives the loads more gm for the return. The cross-coupled pairs and the resets are unchanged. The patch is sweeps/attempts/pfet_latch_4u_0u35_loads_5u.patch, made against commit c2aee15, and the tree is commit afe3832. Its figures come from `signoff sim signoff/atrex.toml decision aperture noise headroom --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pfet_4u_0u35` on that commit after `make layout` (decision, aperture and headroom on the extracted array, noise on the schematic), and they are given in the table below. "no edge" is the bench's 1e9 ns, printed when the 1 mV Q edge is not found because the slice decides the other way.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| P decision, 1 mV below the tap (ns) | no edge | no edge | no edge | 1.24 | no edge |
+| P decision, 1 mV above the tap (ns) | 1.10 | 1.64 | 1.46 | 0.91 | 1.21 |
+| N decision, 1 mV (ns) | 0.85 | 1.16 | 0.91 | 0.69 | 0.77 |
+| P sampling delay (ns) | 0.37 | 0.59 | 0.54 | 0.26 | 0.67 |
+| N sampling delay (ns) | 0.27 | 0.45 | 0.41 | 0.14 | 0.44 |
+| P less N sampling delay, skew_ns (ns) | 0.18 | 0.25 | 0.18 | 0.17 | 0.27 |
+| aperture search_ok | 1 | 1 | 1 | 1 | 1 |
+| tap 1 pair VSD - VDSAT during integration (mV) | 323 | 474 | 553 | 146 | 36 |
+| P output return after the reset edge (ns) | 4.09 | 3.71 | 3.14 | 4.29 | 4.32 |
+| reset window, p_return_limit_ns (ns) | 4.43 | 4.37 | 4.36 | 4.47 | 4.56 |
+| tap 1 pair VSD - VDSAT in reset (mV) | 350 | 488 | 565 | 186 | 66 |
+| P tail VDS - VDSAT (mV) | 471 | 256 | 199 | 685 | 542 |
+| smallest tail VDS - VDSAT (mV) | 200 | 181 | 199 | 211 | 155 |
+| VIN load (pF) | 0.223 | 0.221 | 0.227 | 0.228 | 0.231 |
+| P preamp gain, tap 1 | 1.31 | 1.24 | 1.36 | 1.38 | 1.23 |
+| P preamp time constant (ns) | 0.46 | 0.52 | 0.43 | 0.40 | 0.39 |
+| time constant skew (ns) | 0.07 | 0.02 | 0.01 | 0.10 | 0.16 |
+| effective gain, P | 1.80 | 1.50 | 1.58 | 2.14 | 1.85 |
+| latch pair sigma / effective gain (mV) | 7.21 | 8.70 | 8.26 | 6.07 | 7.05 |
+| P noise, total (mV rms) | 0.55 | 0.49 | 0.46 | 0.63 | 0.66 |
+
+This slice passes both checks of L1 at five corners. The tap 1 pair keeps 36 mV of saturation margin through the integration at fs_hot and 146 mV at ff_hot, and the P output is back within 1 mV of its rest 0.18 ns (ff_hot) to 1.22 ns (sf_cold) inside the reset window. It fails both rows. With 1 mV at its input the P slice decides the wrong way at four corners, so decision_time is not measured, and its systematic offset at tap 1 on the extraction is therefore above 1 mV. The small pair integrates slowly and the P slice now samples 0.17 ns to 0.27 ns after the N slice, over 0.2 ns at ss_cold and fs_hot. Its pair sigma of sqrt(2) x 10.89 mV um / sqrt(1.4 um2) = 13.0 mV reaches VIN as 6.1 mV to 8.7 mV, against the 3.2 mV budget. A threshold run of 4 mismatch samples (`signoff sim signoff/atrex.toml threshold --corner ss_cold,fs_hot --samples 4 -j 2 --out build/signoff/pfet_4u_0u35_threshold`, commit afe3832, extracted array) gives the sigma of taps 1, 2 and 3 as 1.5 mV, 10.7 mV and 7.0 mV at ss_cold and 5.7 mV, 7.6 mV and 7.9 mV at fs_hot. The largest |mean| + 3 sigma is 32.7 mV at tap 2 at ss_cold and 26.9 mV at fs_hot (tap 3), inside 35 mV, and 20.4 mV at worst over taps 4 to 7. No decision flipped on a repeat. The 4-sample spreads of the three attempts do not rank with their latch budgets (a tap 1 sigma of 1.5 mV at ss_cold is unlikely for a latch term of 8.7 mV), and the cause was not separated. The spread at fs_hot must therefore be judged on the row's 20 samples before the latch budget of section 5 is taken as the bound on it.
+
+Across the three attempts the return falls with the latch gate area (6.93 ns, 4.95 ns and 4.09 ns at tt for 8, 2.8 and 1.4 um2), while the effective gain stays between 1.5 and 2.4 at every size, so the latch offset at VIN grows as one over the square root of the gate area. If the effective gain stays near 1.59 at ss_cold, as it did from 1.4 um2 to 8 um2, the 3.2 mV budget needs a gate of at least 9.2 um2 (5.1 mV of pair sigma), while L1 was passed only at 1.4 um2 with the 5/2 um loads and missed at 2.8 um2 with the 4/2 um loads. No size of the pair tried meets both, and the trend of the three leaves no size between them that could. The clocked tail and the loads were changed together with the gate in 3.23 and here, so their own share of the return is not separated, but the loads can be widened only as far as the P gain and the tap 1 headroom allow. Within the slice's 20 devices candidate (b) passed L1 only with a latch that misses decision_time, sampling_skew and the offset budget. No attempt passes L1 and both rows at five corners.
+
+Attempt 3.23 is kept as the branch's design, because it is the only one of the three that meets decision_time and sampling_skew at five corners. It fails L1 and is not acceptable at 100 MS/s. At 50 MS/s its reset phase is 5 ns longer, which every return of the three attempts fits.
+
+**3.25 The effective gain search lost the kit's corner shift.** The kit's pfet_01v8_lvt and nfet_01v8_lvt subcircuits carry each corner's VTH0 shift in the instance's delvto (for pfet_01v8_lvt -0.09 V at ss, -0.149 V at sf, +0.09 V at ff and +0.155 V at fs, scaled by the device's size). The search of benches/effective_gain.sp set delvto of the P and N latch devices on DIN outright to 0 and +-10 mV, which took that shift off one device of each latch. Away from tt both slices then decided one way over the whole +-20 mV bracket, and the search stopped with "a threshold lies at the edge of its bracket". The "Too many iterations without convergence" of its transients follows every stop of a run by its `stop when` condition, at tt too, and is not a fault. The search now reads each device's delvto after the operating point, adds its shift to it and puts the value back at the end (commit d92c01c). That is the change of commit 05f4906 on branch try-gain, which the merge here (commit 7d72187) had taken from before it, so branch try-gain already holds it and the nfet latch's search is right there. With it the noise bench gives both effective gains at five corners for every attempt of 3.22 to 3.24.
