@@ -214,13 +214,13 @@ The cases found while drawing and extracting the array are given in the table be
      - Fix
      - Test or run
      - Status
-   * - L1
+   * - A1
      - The extracted array read -4.5 mV (P) and +2.5 mV (N) of systematic threshold error at tt and -9.5 mV at tap 1 at ff_hot, against at most 1.5 mV on the schematic, because CK ran beside OB in the P tile and several N latch nodes were loaded unequally.
      - high
      - Both tiles re-routed so that each side of every matched pair sees the same neighbours, with supply tracks between clocks and matched nodes.
      - array_systematic row of signoff/atrex_array.toml at its four corners
      - Met, 1.5 mV worst (tt and ff_hot, array bench, extracted).
-   * - L2
+   * - A2
      - A via3 painted below Magic's contact size gets no cut and no DRC error, which left the taps unconnected.
      - medium
      - via3 painted at 0.32 um.
@@ -300,3 +300,71 @@ One reviewer read the specification and the changed plan with the landed netlist
      - Disable the start-up with a switch in series with its pull-down path.
      - pd_supply_current at ff_hot on the extracted bias
      - Open. Power-down is not built yet.
+
+8 Third review of the built converter
+=====================================
+
+The converter after the P slice's mend at fs_hot was reviewed by reading its netlists, benches, configurations and pending list, by a clean-clone CI run and by decks on the extracted array, and a trial on the schematic compared the present P latch with a pfet latch. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 24 18 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - The P preamp's output common mode of 0.63 V to 0.70 V leaves the P slice's nfet StrongARM about 0.15 V of overdrive at ss_cold, so it decides 1 mV in 2.39 ns there, samples VIN 0.29 ns to 0.71 ns after the N slice, and a 64-conversion ramp at 200 MS/s at ss_cold gives a 1 LSB error. The README said that each latch sits where its preamp's common mode gives it the most overdrive.
+     - high
+     - Two P latches were judged on the same rows at five corners with three recorded attempts each: the nfet StrongARM on CK with lighter X nodes (doc/slice_notes.md 3.19 to 3.21) and a pfet StrongARM on CKB (3.22 to 3.24). The nfet latch with the smallest resets is kept (3.27). ``make rate`` finds the highest clean clock rate at each corner. The README names each slice's latch and the reason.
+     - decision_time and sampling_skew at five corners, extracted; ``make rate``
+     - CHOICE_STATUS
+   * - F2
+     - The noise bench referred the latch's noise to VIN by the preamp's DC gain with the latch in reset, which misses the latch's kick and its share of the preamp's charge, by a factor of up to two.
+     - high
+     - The noise bench bisects the VIN threshold of each end-tap slice with a 10 mV threshold shift of one latch input device and without it, in both signs, and refers the latch part of the noise by that effective gain (benches/effective_gain.sp, doc/slice_notes.md 3.26). If the two signs differ by more than 10 % it prints no noise figure. The latch offset budget of the plan is judged with the same gain.
+     - comparator_noise at five corners with effective_gain_p and effective_gain_n printed
+     - NOISE_STATUS
+
+9 Review of the plan change for the P latch
+===========================================
+
+One reviewer read the plan with a pfet StrongARM on CKB as the P slice's only latch, with the landed netlists and benches, and worked cases by hand. The plan then kept both latches as candidates. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 24 18 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - A pfet latch's firing edge lifts the P preamp outputs toward the tap 1 pair's triode edge, and its reset edge pulls them below the nfet loads' threshold, from where they return slowly.
+     - high
+     - A pfet latch is kept only if the extraction shows the tap 1 pair saturated through the latch's integration and the P output back within 1 mV of its rest before the next sampling instant at 100 MS/s, at every corner.
+     - the decision bench's latch_pair_margin_t1_mv and p_return_ns and the aperture bench's p_return_limit_ns, in the pfet attempts' trees
+     - Confirmed. No pfet attempt passes both checks together with decision_time, sampling_skew and the latch budget: the 8/0.35 um pair leaves the pair -30 mV out of saturation at fs_hot and returns 0.3 ns to 0.7 ns late at four corners, and the 4/0.35 um pair passes L1 but misses both rows (doc/slice_notes.md 3.23, 3.24). The pfet latch was not kept.
+   * - L2
+     - A large pfet latch gate shares the preamp's differential charge and halves the gain that the latch sees, so its offset and noise at VIN grow.
+     - high
+     - As F2.
+     - comparator_noise with the effective gain; threshold rows at five corners
+     - Measured. The pfet latch's effective gain stays at 1.5 to 2.4 for gates of 1.4 um2 to 8 um2, so a gate small enough for L1 misses the 3.2 mV latch budget (4.0 mV to 8.7 mV), and 4-sample threshold checks reach 43.1 mV at tap 3 (doc/slice_notes.md 3.22 to 3.24). The kept nfet latch's effective gain is 1.58 to 1.87 against a DC gain of 1.25 to 1.48 (3.21).
+   * - L3
+     - The benches, the rows and the model assume CK and a P reset level of 0, which a pfet P latch changes.
+     - medium
+     - The benches, the model's reset level and the clock_skew row follow the latch if the pfet latch is chosen.
+     - CI at five corners and the model agreement row
+     - Not needed. The nfet latch on CK is kept, so CK, the reset level 1111000 and the clock_skew row stay. The pfet attempts' trees carry the bench changes that their own runs needed.
+   * - L4
+     - A pfet P latch would leak in power-down through its lvt pair and clocked tail, by hand 9.4 uA to 10.7 uA with the encoder at ff_hot, against the 10 uA budget.
+     - medium
+     - Measure the array's power-down leakage with the chosen latch before the power-down budget is closed.
+     - pd_supply_current at ff_hot
+     - L4_STATUS

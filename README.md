@@ -2,7 +2,7 @@
 
 Atrex is a 3-bit, 50 MS/s flash ADC for the SkyWater SKY130 process. It is the coarse quantizer of a two-step readout ADC in a sensor-interface chip, and runs from 1.7 V to 1.9 V over -20 C to 85 C. Seven comparators compare the input with the taps of a resistor ladder between VRL (0.5 V) and VRH (1.3 V), so one LSB is 100 mV. A clocked encoder turns the thermometer code into Gray code and then binary, and registers it. The main figure of the converter is its worst threshold error without trim, which must stay within 0.35 LSB (35 mV).
 
-The lower three comparators have pfet_01v8_lvt input pairs and the upper four nfet_01v8_lvt pairs, because no single input polarity keeps its tail current source saturated over the whole tap span at the slow, cold, 1.7 V corner. Each preamp drives a StrongARM latch of the opposite polarity, where its output common mode gives the latch the most overdrive.
+The lower three comparators have pfet_01v8_lvt input pairs and the upper four nfet_01v8_lvt pairs, because no single input polarity keeps its tail current source saturated over the whole tap span at the slow, cold, 1.7 V corner. The N slices drive a pfet StrongARM latch on CKB, which their preamps' output common mode of 0.72 V to 1.18 V turns well on. The P slices drive an nfet StrongARM latch on CK. Their preamp output sits at 0.63 V to 0.70 V, low enough to keep the tap 1 pair saturated at fs_hot, which leaves that latch little overdrive, so the P slice decides later than the N slice and sets the converter's speed. A pfet StrongARM on CKB decides faster there, but its clock edges kick the P preamp outputs toward the tap 1 pair's triode edge and away from their rest, and no size of it tried held those kicks, its matching and the two speed rows together (doc/slice_notes.md 3.27).
 
 ## 1 Block diagram
 
@@ -91,7 +91,7 @@ Build everything from source and run every test and sign-off configuration:
 
 .ci/run installs what the tests need, checks that the tools above are present, and then runs `make test`. `make all` runs the encoder through the stock OpenROAD flow (`make flow`), writes its routed netlist as a SPICE subcircuit of kit cells (`make encoder`) and draws the array. signoff/atrex_array.toml signs off the drawn array alone (DRC, LVS, extraction and its own row), and signoff/atrex.toml the converter with the array extracted and the routed encoder, the model's benches, and the encoder's testbench and flow.
 
-The records outside CI are make targets, each recorded in doc/:
+The records outside CI are make targets, each recorded in doc/. JOBS=N limits the cores that their simulations take (signoff's own default otherwise, and two for `make rate`):
 
 | target | record | document |
 |---|---|---|
