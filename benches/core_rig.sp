@@ -5,7 +5,7 @@
 .include ../spice/atrex_core.spice
 
 * analog core
-xdut vdd 0 vin vrh vrl clk t7 t6 t5 t4 t3 t2 t1 atrex_core
+xdut vdd 0 vin vrh vrl clk pd t7 t6 t5 t4 t3 t2 t1 atrex_core
 
 * supplies and references
 vdd  vdd  0 {vdd}
@@ -18,6 +18,11 @@ rsig sig vin 200
 
 * clock driver, its source set by each testbench
 xclkbuf clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__clkbuf_4
+
+* power-down driver, held low unless a testbench sets pd_src
+.param pd_level = 0
+vpd pd_src 0 {pd_level}
+xpdbuf pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
 * encoder input register as the load
 xreg1 clk t1 vdrv 0 0 vdrv vdrv q1 sky130_fd_sc_hd__dfrtn_1

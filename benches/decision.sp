@@ -29,7 +29,7 @@ vrl  VRL  0 {vrl}
 vdrv VDRV 0 {vdd}
 
 xarray VDD 0 VIN VRH VRL CK CKB VBN VBP Q7 Q6 Q5 Q4 Q3 Q2 Q1 atrex_array
-xbias  VDD 0 VBN VBP atrex_bias
+xbias  VDD 0 VBN VBP 0 atrex_bias
 
 * ----------------------------------------------------------------------------
 * Input and clocks

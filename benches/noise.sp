@@ -54,7 +54,7 @@ vrh  VRH 0 {vrh}
 vrl  VRL 0 {vrl}
 xlad VRH TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 VRL 0 atrex_ladder
 
-xbias VDD 0 VBN VBP atrex_bias
+xbias VDD 0 VBN VBP 0 atrex_bias
 
 * ----------------------------------------------------------------------------
 * Slices at tap 1 and tap 7

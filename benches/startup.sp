@@ -14,7 +14,13 @@ vsup  sup  0        dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup  sup  vdd      10
 vbias vdd  vdd_bias 0
 
-xbias vdd_bias 0 vbn vbp atrex_bias
+xbias vdd_bias 0 vbn vbp pd atrex_bias
+
+* power-down input through a kit buffer from the bench supply
+.param pd_level = 0
+vdrv  vdrv   0 {vdd}
+vpd   pd_src 0 {pd_level}
+xpdbuf pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
 * estimated wire load
 cwn vbn 0 10f

@@ -12,8 +12,14 @@
 * VBP and whose gate is VBN. Once the loop runs, VBP - VBN stays more than
 * 0.6 V below that pfet's threshold, so the start-up branch carries only
 * leakage and needs no static pull-up current.
+*
+* PD high forces the zero-current state. In that state the start-up sense
+* pfet is fully on and holds kick at VDD, so the start-up is cut by a switch
+* in series with its pull-down, which carries no current while PD is high.
+* Releasing PD leaves VBP at VDD and VBN at VSS, and the start-up branch
+* restarts the loop from there.
 
-.subckt atrex_bias VDD VSS VBN VBP
+.subckt atrex_bias VDD VSS VBN VBP PD
 
 * ----------------------------------------------------------------------------
 * Core loop
@@ -36,10 +42,23 @@ xr1  deg  VSS  VSS      sky130_fd_pr__res_high_po w=2.85 l=45.0
 * ----------------------------------------------------------------------------
 
 * pulls VBP down while kick is high
-xms1 VBP  kick VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1 VBP  kick son  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series switch, open in power-down while kick sits at VDD
+xms4 son  PDB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * standard-vt on purpose, an lvt device would conduct at ff_hot
 xms2 kick VBN  VBP  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds kick low once VBN is up
 xms3 kick VBN  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* PD inverter
+xmi1 PDB  PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi2 PDB  PD   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* VBP to VDD and VBN to VSS, against leakage alone once the loop is off
+xmd1 VBP  PDB  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2 VBN  PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends atrex_bias

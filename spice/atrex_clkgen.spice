@@ -8,8 +8,11 @@
 * that both drivers see one stage ahead of them. A weak cross-coupled pair
 * across CK and CKB pulls the firing edges together when the nfet and pfet
 * corners part.
+*
+* PD gates the restore stage as a NOR, so mid is held low and both paths
+* rest exactly as with CLK low (CK low, CKB high, every latch in reset).
 
-.subckt atrex_clkgen CLK CK CKB VDD VSS
+.subckt atrex_clkgen CLK PD CK CKB VDD VSS
 
 * ----------------------------------------------------------------------------
 * Delay and restore
@@ -21,7 +24,12 @@ xd1n dly  CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4       ad=0.1218 as=
 xd1p dly  CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=2.4  l=1.4       ad=0.696  as=0.696  pd=5.38  ps=5.38
 * restore, drives both paths
 xd2n mid  dly  VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58
-xd2p mid  dly  VDD  VDD sky130_fd_pr__pfet_01v8 w=5    l=0.15      ad=1.45   as=1.45   pd=10.58 ps=10.58
+xd2p mid  dly  pdon VDD sky130_fd_pr__pfet_01v8 w=5    l=0.15      ad=1.45   as=1.45   pd=10.58 ps=10.58
+
+* Power-down gate on the restore stage. The series pfet is wide, so it
+* slows the firing edge of mid, which both paths share, only a little.
+xd3p pdon PD   VDD  VDD sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2 ad=2.9    as=5.8    pd=20.58 ps=41.16
+xd3n mid  PD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * CK path
