@@ -5,23 +5,105 @@
 module atrex_encoder (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic [7:1] therm,
     output logic [2:0] code
 );
 
+    // ------------------------------------------------------------------------
+    // Power-down and wake count
+    // ------------------------------------------------------------------------
+
+    localparam int WAKE_CYCLES = 16;
+
+    // Reset of the synchroniser, the counter and the output register
+    logic awake_n;
+
+    assign awake_n = rst_n & ~pd;
+
+    // Release of PD, synchronised to CLK rising
+    logic [1:0] sync;
+
+    always_ff @(posedge clk or negedge awake_n) begin
+        if (!awake_n)
+            sync <= '0;
+        else
+            sync <= {sync[0], 1'b1};
+    end
+
+    // Asleep is set by PD and cleared by RST_N, PD first, which maps to one
+    // flop with an asynchronous set and clear. read_slang takes a single
+    // asynchronous load, and Icarus would miss PD falling while RST_N is
+    // low under that form, so simulation gives the set and the clear edges
+    // of their own.
+    logic [3:0] count;
+    logic       asleep;
+    logic       counting;
+    logic       woken;
+
+    assign counting = asleep & sync[1];
+    assign woken    = counting & (count == 4'(WAKE_CYCLES - 1));
+
+    always_ff @(posedge clk or negedge awake_n) begin
+        if (!awake_n)
+            count <= '0;
+        else if (counting)
+            count <= count + 4'd1;
+    end
+
+`ifdef SYNTHESIS
+    logic load;
+
+    assign load = pd | ~rst_n;
+
+    always_ff @(posedge clk or posedge load) begin
+        if (load)
+            asleep <= pd;
+        else if (woken)
+            asleep <= 1'b0;
+    end
+`else
+    logic clear;
+
+    assign clear = ~rst_n & ~pd;
+
+    always @(posedge clk or posedge pd or posedge clear) begin
+        if (pd)
+            asleep <= 1'b1;
+        else if (clear)
+            asleep <= 1'b0;
+        else if (woken)
+            asleep <= 1'b0;
+    end
+`endif
+
+    // The input register is released by asleep, after CLK rising and half a
+    // period before its own edge. The output register is released with PD,
+    // which is safe because it registers the input register's zeros until
+    // then.
+    logic hold_n;
+
+    assign hold_n = rst_n & ~asleep;
+
+    // ------------------------------------------------------------------------
     // Input register
+    // ------------------------------------------------------------------------
+
     // The comparators hold their decision while CLK is high and reset after
     // it falls, so the thermometer code is captured on the falling edge.
     logic [7:1] therm_q;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge clk or negedge hold_n) begin
+        if (!hold_n)
             therm_q <= '0;
         else
             therm_q <= therm;
     end
 
-    // Gray code of the classic 3-bit flash
+    // ------------------------------------------------------------------------
+    // Gray and binary
+    // ------------------------------------------------------------------------
+
     // Each thermometer bit feeds one Gray bit, so a bubble or a metastable
     // comparator moves the code by at most one LSB.
     logic [2:0] gray;
@@ -30,16 +112,18 @@ module atrex_encoder (
     assign gray[1] = therm_q[2] & ~therm_q[6];
     assign gray[0] = (therm_q[1] & ~therm_q[3]) | (therm_q[5] & ~therm_q[7]);
 
-    // Gray to binary
     logic [2:0] binary;
 
     assign binary[2] = gray[2];
     assign binary[1] = gray[2] ^ gray[1];
     assign binary[0] = gray[2] ^ gray[1] ^ gray[0];
 
+    // ------------------------------------------------------------------------
     // Output register
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge awake_n) begin
+        if (!awake_n)
             code <= '0;
         else
             code <= binary;

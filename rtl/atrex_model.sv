@@ -31,6 +31,7 @@ module atrex_model #(
     parameter real T_DECIDE_N = 0.83,   // same, taps 4 to 7
     parameter real TAU_REGEN  = 0.07,   // latch regeneration time constant
     parameter real T_RESET    = 1.02,   // CLK falling to Q at its reset level
+    parameter real T_WAKE     = 150.0,  // PD falling to the bias in its conducting state, fs_hot
 
     parameter real SUPPLY_MIN = 1.7     // V, below it every slice output is unknown
 ) (
@@ -41,6 +42,7 @@ module atrex_model #(
     input  real  VRL,
     input  logic CLK,
     input  logic RST_N,
+    input  logic PD,
     output logic D2,
     output logic D1,
     output logic D0
@@ -87,6 +89,23 @@ module atrex_model #(
         return T_FIRE + base + TAU_REGEN * $ln(1.0e-3 / overdrive);
     endfunction
 
+    // Bias state
+    // PD turns the bias off at once. After PD falls the tails stay off for
+    // T_WAKE, and until then no latch decides.
+    // Only a fall from 1 counts, so that a PD tied low starts biased.
+    real  awake_at = 0.0;
+    logic pd_last  = 1'b0;
+
+    always @(PD) begin
+        if (pd_last === 1'b1 && PD === 1'b0)
+            awake_at = $realtime + T_WAKE;
+        pd_last = PD;
+    end
+
+    function automatic bit biased();
+        return PD === 1'b0 && $realtime >= awake_at;
+    endfunction
+
     // Comparator slices
     for (genvar k = 1; k <= 7; k++) begin : slice
         real difference;
@@ -98,11 +117,11 @@ module atrex_model #(
             difference = VIN - threshold(k);
             if ((VDD - VSS) < SUPPLY_MIN) begin
                 therm[k] = 1'bx;
-            end else if (difference != 0.0) begin
+            end else if (difference != 0.0 && biased()) begin
                 delay = decision_delay(k, (difference > 0.0) ? difference : -difference) - sample_delay(k);
                 if (delay > 0.0)
                     #(delay);
-                if (CLK === 1'b1)
+                if (CLK === 1'b1 && PD === 1'b0)
                     therm[k] = (difference > 0.0);
             end
         end
@@ -110,6 +129,13 @@ module atrex_model #(
         always @(negedge CLK) begin
             #(T_RESET);
             if (CLK === 1'b0)
+                therm[k] = ((VDD - VSS) < SUPPLY_MIN) ? 1'bx : RESET_LEVEL[k];
+        end
+
+        // The clock generator holds every latch in reset while PD is high
+        always @(posedge PD) begin
+            #(T_RESET);
+            if (PD === 1'b1)
                 therm[k] = ((VDD - VSS) < SUPPLY_MIN) ? 1'bx : RESET_LEVEL[k];
         end
     end
@@ -120,6 +146,7 @@ module atrex_model #(
     atrex_encoder encoder (
         .clk   (CLK),
         .rst_n (RST_N),
+        .pd    (PD),
         .therm (therm),
         .code  (code)
     );

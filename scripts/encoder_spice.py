@@ -14,9 +14,15 @@ import re
 import sys
 
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-PORTS = {"clk": ["CLK"], "rst_n": ["RST_N"], "therm": [f"T{k}" for k in range(1, 8)], "code": [f"D{k}" for k in range(3)]}
+PORTS = {
+    "clk":   ["CLK"],
+    "rst_n": ["RST_N"],
+    "pd":    ["PD"],
+    "therm": [f"T{k}" for k in range(1, 8)],
+    "code":  [f"D{k}" for k in range(3)],
+}
 OUTPUTS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
-ORDER = ["CLK", "RST_N", "T7", "T6", "T5", "T4", "T3", "T2", "T1", "D2", "D1", "D0", "VDD", "VSS"]
+ORDER = ["CLK", "RST_N", "PD", "T7", "T6", "T5", "T4", "T3", "T2", "T1", "D2", "D1", "D0", "VDD", "VSS"]
 
 
 class NetlistError(Exception):
@@ -73,6 +79,9 @@ def subcircuit(design, ports_of, top="atrex_encoder", empty=()):
             raise NetlistError(f"port {port} with {len(spec['bits'])} bits is not a port of the encoder")
         for bit, name in zip(spec["bits"], wanted):
             names[bit] = name
+    missing = [port for port in PORTS if port not in module["ports"]]
+    if missing:
+        raise NetlistError(f"the netlist has no port {', '.join(missing)}")
     leaves = clock_leaves(module, set(names))
     names.update(leaves)
 

@@ -120,12 +120,14 @@ module atrex_encoder_tb;
     // ------------------------------------------------------------------------
 
     logic       encoder_rst_n = 1'b1;
+    logic       encoder_pd    = 1'b0;
     logic [7:1] therm         = '0;
     logic [2:0] code;
 
     atrex_encoder encoder (
         .clk   (clk),
         .rst_n (encoder_rst_n),
+        .pd    (encoder_pd),
         .therm (therm),
         .code  (code)
     );
@@ -192,6 +194,7 @@ module atrex_encoder_tb;
     real  vrh = VRH_V;
     real  vrl = VRL_V;
     logic model_rst_n = 1'b1;
+    logic model_pd    = 1'b0;
     logic d2, d1, d0;
 
     atrex_model model (
@@ -202,6 +205,7 @@ module atrex_encoder_tb;
         .VRL   (vrl),
         .CLK   (clk),
         .RST_N (model_rst_n),
+        .PD    (model_pd),
         .D2    (d2),
         .D1    (d1),
         .D0    (d0)

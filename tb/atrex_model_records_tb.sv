@@ -100,6 +100,7 @@ module atrex_model_records_tb #(
         .VRL   (vrl),
         .CLK   (clk),
         .RST_N (rst_n),
+        .PD    (1'b0),
         .D2    (d2),
         .D1    (d1),
         .D0    (d0)

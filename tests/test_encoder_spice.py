@@ -24,15 +24,18 @@ def design(cells):
         "rst_n": {"direction": "input", "bits": [3]},
         "therm": {"direction": "input", "bits": [4, 5, 6, 7, 8, 9, 10]},
         "code": {"direction": "output", "bits": [11, 12, 13]},
+        "pd": {"direction": "input", "bits": [14]},
     }
     return {"modules": {"atrex_encoder": {"ports": ports, "cells": cells}}}
 
 
 def test_pins_follow_the_kit_order():
-    cells = {"a": {"type": "sky130_fd_sc_hd__dfrtn_1", "connections": {"Q": [11], "D": [4], "CLK_N": [2], "RESET_B": [3]}}}
+    cells = {"a": {"type": "sky130_fd_sc_hd__dfrtn_1", "connections": {"Q": [11], "D": [4], "CLK_N": [2], "RESET_B": [3]}},
+             "b": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [14], "Y": [20]}}}
     text = encoder_spice.subcircuit(design(cells), KIT)
     assert "x0 CLK T1 RST_N VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfrtn_1" in text
-    assert ".subckt atrex_encoder CLK RST_N T7 T6 T5 T4 T3 T2 T1 D2 D1 D0 VDD VSS" in text
+    assert "x1 PD VSS VSS VDD VDD n20 sky130_fd_sc_hd__inv_1" in text
+    assert ".subckt atrex_encoder CLK RST_N PD T7 T6 T5 T4 T3 T2 T1 D2 D1 D0 VDD VSS" in text
 
 
 def test_inner_nets_and_constants():
@@ -103,6 +106,13 @@ def test_undefined_value_fails():
     cells = {"a": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": ["x"], "Y": [11]}}}
     with pytest.raises(encoder_spice.NetlistError, match="undefined"):
         encoder_spice.subcircuit(design(cells), KIT)
+
+
+def test_missing_port_fails():
+    netlist = design({})
+    del netlist["modules"]["atrex_encoder"]["ports"]["pd"]
+    with pytest.raises(encoder_spice.NetlistError, match="no port pd"):
+        encoder_spice.subcircuit(netlist, KIT)
 
 
 def test_missing_module_and_empty_netlist_fail():
