@@ -20,7 +20,7 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2    -pin X [get_ports rst_n]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2    -pin X [get_ports {rst_n pd}]
 set_load 0.0023 [all_outputs]
 
 # The slices' output inverters are not kit cells. Their delay is inside the
@@ -47,11 +47,17 @@ set_input_delay -clock clk -max $t_decide $therm
 set_input_delay -clock clk -clock_fall -min $t_reset $therm -add_delay
 
 # ----------------------------------------------------------------------------
-# Reset and outputs
+# Reset, power-down and outputs
 # ----------------------------------------------------------------------------
 
 # The testbenches release RST_N a quarter period after CLK rises
 set_input_delay -clock clk 5.0 [get_ports rst_n]
+
+# PD is taken to come from the sensor chip's logic on CLK rising, a quarter
+# period late like RST_N. The synchroniser also takes it in any other phase,
+# since every register that PD releases directly has its reset value at D,
+# except the synchroniser's first flop.
+set_input_delay -clock clk 5.0 [get_ports pd]
 
 # The ramp testbenches read D three quarters of a period after the edge
 # that registers it

@@ -31,18 +31,17 @@ module atrex_encoder (
             sync <= {sync[0], 1'b1};
     end
 
-    // Asleep is set by PD and cleared by RST_N, PD first, which maps to one
-    // flop with an asynchronous set and clear. read_slang takes a single
-    // asynchronous load, and Icarus would miss PD falling while RST_N is
-    // low under that form, so simulation gives the set and the clear edges
-    // of their own.
+    // Asleep is set by PD and cleared by RST_N, PD first. The clear is
+    // gated by PD, so the flop never sees both at once.
     logic [3:0] count;
     logic       asleep;
     logic       counting;
     logic       woken;
+    logic       clear;
 
     assign counting = asleep & sync[1];
     assign woken    = counting & (count == 4'(WAKE_CYCLES - 1));
+    assign clear    = ~rst_n & ~pd;
 
     always_ff @(posedge clk or negedge awake_n) begin
         if (!awake_n)
@@ -51,22 +50,19 @@ module atrex_encoder (
             count <= count + 4'd1;
     end
 
+    // The kit's set and clear flop is placed by name in synthesis, because
+    // read_slang gives no flop with two asynchronous controls and the stock
+    // flow does not map an asynchronous load.
 `ifdef SYNTHESIS
-    logic load;
-
-    assign load = pd | ~rst_n;
-
-    always_ff @(posedge clk or posedge load) begin
-        if (load)
-            asleep <= pd;
-        else if (woken)
-            asleep <= 1'b0;
-    end
+    sky130_fd_sc_hd__dfbbp_1 asleep_flop (
+        .CLK     (clk),
+        .D       (asleep & ~woken),
+        .SET_B   (~pd),
+        .RESET_B (~clear),
+        .Q       (asleep),
+        .Q_N     ()
+    );
 `else
-    logic clear;
-
-    assign clear = ~rst_n & ~pd;
-
     always @(posedge clk or posedge pd or posedge clear) begin
         if (pd)
             asleep <= 1'b1;

@@ -25,7 +25,8 @@ LEAST_CHECKS = {
     "ramp_checks":    1100,
     "sine_checks":    1000,
     "reset_checks":   21,
-    "known_checks":   2392,
+    "pd_checks":      962,
+    "known_checks":   3354,
 }
 FIGURES = ("mismatches", "unknown_outputs")
 
