@@ -6,8 +6,9 @@
 
 Usage: flow_figures.py TIMING_REPORT ROUTE_METRICS
 
-TIMING_REPORT is the flow's 6_encoder_timing.rpt, with a setup and a hold
-line for each corner. ROUTE_METRICS is the detailed router's 5_2_route.json.
+TIMING_REPORT is the flow's 6_encoder_timing.rpt, with a setup, hold,
+recovery and removal line for each corner. ROUTE_METRICS is the detailed
+router's 5_2_route.json.
 """
 
 import json
@@ -16,10 +17,10 @@ import re
 import sys
 
 CORNERS = ("slow", "fast")
-FIGURES = ("setup_slack_ns", "hold_slack_ns")
+FIGURES = ("setup_slack_ns", "hold_slack_ns", "recovery_slack_ns", "removal_slack_ns")
 ROUTE_KEY = "detailedroute__route__drc_errors"
 
-LINE = re.compile(r"^(setup_slack_ns|hold_slack_ns)\s+(\S+)\s+(\S+)\s*$")
+LINE = re.compile(r"^(" + "|".join(FIGURES) + r")\s+(\S+)\s+(\S+)\s*$")
 
 
 class FlowError(Exception):

@@ -17,6 +17,7 @@ The ports of atrex_model are listed below.
 | VRH, VRL | real input | ladder references, in V |
 | CLK | logic input | sampling clock, rising edge starts a conversion |
 | RST_N | logic input | asynchronous reset of the encoder registers, active low |
+| PD | logic input | power-down, active high: slices at their reset levels, encoder in reset and its wake count (doc/encoder_notes.md section 2) |
 | D2, D1, D0 | logic output | binary code, one clock cycle after its sample |
 
 ## 3 Parameters
@@ -34,7 +35,10 @@ The parameters and their defaults are given in the table below. The default thre
 | T_DECIDE_N | 0.83 | ns | firing edge to Q with 1 mV at the input, taps 4 to 7 |
 | TAU_REGEN | 0.07 | ns | latch regeneration time constant |
 | T_RESET | 1.02 | ns | CLK falling to Q at its reset level |
+| T_WAKE | 150 | ns | PD falling to the bias in its conducting state |
 | SUPPLY_MIN | 1.7 | V | lowest supply at which the slices decide |
+
+PD high puts every slice output at its reset level T_RESET after PD rises, as the clock generator holds the latches in reset, and no slice decides until T_WAKE after PD falls, while the bias starts from zero current. T_WAKE is the slowest bias start of the plan (0.15 us at fs_hot), not a typical-corner figure, and the encoder's count hides it, since the first sample after the count is taken 17 to 18 cycles (at least 340 ns) after PD falls. Only a fall of PD from 1 starts T_WAKE, so a PD tied low starts biased. The model's encoder is rtl/atrex_encoder.sv, so D follows the same count.
 
 The timing defaults are typical-corner figures of the transistor benches in the CI run on commit bd6b376, as listed below. T_FIRE to T_RESET set when D[2:0] and the slice outputs move, and none of them moves a threshold. T_SAMPLE_P and T_SAMPLE_N move the thresholds only for a moving input, by the slope of VIN times the delay. The model stops with an error if either is negative.
 
