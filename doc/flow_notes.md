@@ -39,7 +39,7 @@ The settings that differ from the platform's defaults are given in the table bel
 | CTS_BUF_LIST | sky130_fd_sc_hd__clkbuf_2 | small tree buffers, for the same reason |
 | POST_FINAL_REPORT_TCL | flow/final_checks.tcl | the report that the bench reads |
 
-The SDC loads clk with the testbenches' clkbuf_4 driver, rst_n with their buf_2 driver, and each output with the input of inv_1 (2.3 fF). The slices' output inverters are not kit cells, so the thermometer inputs get an edge rate (0.2 ns) and no driving cell, whose delay would be added to the measured input delays. The testbenches release RST_N a quarter period after CLK rises, which the SDC gives as a 5 ns input delay, so recovery and removal are timed. The ramps read D three quarters of a period after the edge that registers it, which gives a 5 ns output delay.
+The SDC loads clk with the testbenches' clkbuf_4 driver, rst_n and pd with their buf_2 driver, and each output with the input of inv_1 (2.3 fF). The slices' output inverters are not kit cells, so the thermometer inputs get an edge rate (0.2 ns) and no driving cell, whose delay would be added to the measured input delays. The testbenches release RST_N a quarter period after CLK rises, which the SDC gives as a 5 ns input delay, so recovery and removal are timed. PD is taken to come from the sensor chip's logic on CLK rising, and gets the same 5 ns input delay. The synchroniser also takes PD in any other phase, because every register that PD releases directly has its reset value at D then, except the first synchroniser stage. The ramps read D three quarters of a period after the edge that registers it, which gives a 5 ns output delay.
 
 ## 3 Input delays
 
@@ -74,6 +74,20 @@ The routed netlist holds 31 cells: seven dfrtn_1 (input register), three dfrtp_1
 | slow | 0.467 to 0.519 | 0.052 |
 | fast | 0.164 to 0.182 | 0.019 |
 
+### 4.1 Power-down and reset release
+
+The power-down logic (doc/encoder_notes.md section 2) adds a synchroniser, a 4-bit counter and the asleep flop. Every RESET_B and SET_B pin of the registers (18 pins) is timed for recovery and removal, which OpenSTA checks by default (sta_recovery_removal_checks_enabled is 1 in this build). flow/final_checks.tcl writes the worst recovery and removal slack of each corner from find_timing_paths to those pins, and the worst paths of both kinds into the report. The figures in the table below were printed by `signoff sim signoff/atrex.toml encoder_flow --corner tt --out build/signoff/encoder_flow` after `make flow encoder` on commit a3af53b, from the routed and extracted netlist.
+
+| figure | slow | fast | bench figure | limit |
+|---|---|---|---|---|
+| setup slack (ns) | 4.968 | 5.039 | 4.968 | at least 0 |
+| hold slack (ns) | 0.278 | 0.207 | 0.207 | at least 0 |
+| recovery slack (ns) | 4.968 | 5.039 | 4.968 | printed |
+| removal slack (ns) | 4.059 | 4.753 | 4.059 | printed |
+| detailed routing violations | | | 0 | at most 0 |
+
+The worst setup path is again a recovery check, from rst_n through the input register's reset gate to therm_q[1] against CLK falling, and the worst removal path ends at the output register. The release of the input register by asleep starts on CLK rising and is checked against CLK falling, so it has half a period either way. The routed netlist holds 54 cells and 766 devices, against 31 cells and 405 devices before, of which the sync and count flops (six dfrtp_1), the asleep flop (dfbbp_1), three half adders and three mux2 of the counter, a tie cell and a port buffer are new. The clock tree keeps its three clkbuf_2. Its latency over all clock pins at the slow corner, fall to fall, is now 0.493 ns to 0.547 ns, against 0.467 ns to 0.519 ns in the table below before the seven clock pins were added. The report does not separate the input register's pins, so the change in the converter's hold margin at the input register was not measured here, and any rise in that latency comes off it.
+
 ## 5 Routed netlist in the converter
 
 The ramp testbenches save the clock tree's leaves at the input register (v(xdut.xencoder.clk_leaf1) and clk_leaf2), and the hold margin now counts from the later of the two leaves falling in each cycle, less the flip-flop hold, instead of from CLK at the pin. The figures in the table below come from the same ramp run as section 3 (extracted array, routed encoder). The tree's latency is t_reset_ns less hold_margin_ns less the flip-flop hold that ramp_codes.py uses (0.094 ns at tt, 0.214 ns at ss and sf, 0.073 ns at ff).
@@ -91,7 +105,7 @@ The 100 MS/s ramp at tt reads a hold margin of 0.737 ns with no code error and n
 
 On three cores of the shared machine, a full run of the flow took 74 s to 91 s of wall time and 99 s to 122 s of CPU time (user and system) over the runs made here, and a run whose results are current takes about 5 s. Detailed routing, the pin access before global routing and placement take most of it. The encoder_flow bench, which follows `make all`, took 5.4 s to 6.9 s of wall time and 6 s to 7 s of CPU time. In CI the flow runs inside `make all`, before the sign-off starts, so its wall time adds to that of CI.
 
-The routed netlist holds 405 devices against 320 for the Yosys netlist. The four-corner ramp run above took 909 s of CPU time against 728 s with the Yosys netlist, about 25 % more, and each whole-circuit bench is expected to grow by about as much.
+The routed netlist held 405 devices against 320 for the Yosys netlist before power-down was added, and holds 766 with it (4.1). The four-corner ramp run above took 909 s of CPU time against 728 s with the Yosys netlist, about 25 % more, and each whole-circuit bench is expected to grow by about as much.
 
 ## 7 Notes
 
@@ -102,3 +116,5 @@ The problems met while setting up the flow are listed below, each with its cause
 **7.2 The default buffers made the whole-circuit runs much slower.** With the platform's defaults the flow buffered every port with the delay cell clkdlybuf4s15_1 and built the tree from clkbuf_8. The netlist then held 492 devices, and the four-corner ramp run took 1056 s of CPU time against 728 s with the Yosys netlist. The ports now take buf_1 and the tree clkbuf_2, which meet timing with the slack of section 4 and bring the run to 909 s.
 
 **7.3 The reset edge moved with the encoder's input load.** The input delays were first taken from the ramp run with the Yosys netlist, whose earliest reset edge was 0.877 ns at ff_hot. With the routed netlist each slice output drives a port buffer instead of a flip-flop, and the edge came 10 ps to 21 ps earlier, below the SDC's first minimum of 0.87 ns. The input delays are now taken from the run with the routed netlist, and a further flow run with them left the netlist unchanged.
+
+**7.4 The stock flow did not map the asleep flop.** An asynchronous set and clear written as one asynchronous load reached the flow's dfflibmap as $_ALDFFE_PPP_, which it does not map, and the synthesis check stopped the flow. The RTL places the kit's dfbbp_1 by name when SYNTHESIS is defined (doc/encoder_notes.md 6.3 and 6.4).
