@@ -19,9 +19,8 @@ rsig sig vin 200
 * clock driver, its source set by each testbench
 xclkbuf clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__clkbuf_4
 
-* power-down driver, held low unless a testbench sets pd_src
-.param pd_level = 0
-vpd pd_src 0 {pd_level}
+* power-down driver, held low; a testbench may alter its pwl
+vpd pd_src 0 pwl(0 0 1u 0)
 xpdbuf pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
 * encoder input register as the load

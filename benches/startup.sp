@@ -4,22 +4,25 @@ bias start-up from zero current under fast and slow supply ramps
 * startup.sp        bias start-up, fast and slow supply ramps
 * ============================================================================
 
-.param tramp = 100n
+.param tramp  = 100n
+.param vstart = 0
 
 * ----------------------------------------------------------------------------
 * Supply
 * ----------------------------------------------------------------------------
 
-vsup  sup  0        dc {vdd} pwl(0 0 {tramp} {vdd})
+vsup  sup  0        dc {vdd} pwl(0 {vdd*vstart} {tramp} {vdd})
 rsup  sup  vdd      10
 vbias vdd  vdd_bias 0
 
 xbias vdd_bias 0 vbn vbp pd atrex_bias
 
-* power-down input through a kit buffer from the bench supply
-.param pd_level = 0
-vdrv  vdrv   0 {vdd}
-vpd   pd_src 0 {pd_level}
+* power-down input through a kit buffer from the bench supply, high until
+* trelease when pd_on is 1
+.param pd_on    = 0
+.param trelease = 500n
+vdrv   vdrv   0 {vdd}
+vpd    pd_src 0 pwl(0 {vdd*pd_on} {trelease} {vdd*pd_on} {trelease+100p} 0)
 xpdbuf pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
 
 * estimated wire load
@@ -56,7 +59,7 @@ vtp3 vdd dp3 0.5
 
 .control
 set num_threads=1
-save vdd vbias#branch vtn1#branch vtn2#branch vtn3#branch vtn4#branch vtp1#branch vtp2#branch vtp3#branch
+save vdd pd vbias#branch vtn1#branch vtn2#branch vtn3#branch vtn4#branch vtp1#branch vtp2#branch vtp3#branch
 
 * ----------------------------------------------------------------------------
 * Conducting state
@@ -105,6 +108,50 @@ foreach ramp 100n 100u
 end
 
 * ----------------------------------------------------------------------------
+* Power-down release
+* ----------------------------------------------------------------------------
+
+* The supply is up from the start and the operating point is taken with PD
+* high, so the bias sits in its zero-current state until PD falls at 0.5 us.
+* Gear integration, because the trapezoidal rule leaves the tail meters
+* ringing after the release kicks their drain capacitance through the gates.
+alterparam guess    = 0
+alterparam vstart   = 1
+alterparam tramp    = 1n
+alterparam pd_on    = 1
+reset
+option method=gear
+tran 0.5n 2.5u 0 5n
+
+let last      = length(time) - 1
+let t_fall    = vecmin(time + 1e3 * (v(pd) gt 0.5 * v(vdd)[last]))
+let t_outside = 0
+foreach meter vtn1 vtn2 vtn3 vtn4 vtp1 vtp2 vtp3
+  let current   = abs({$meter}#branch)
+  let outside   = abs(current - current[last]) gt 0.05 * current[last]
+  let t_outside = max(t_outside, vecmax(time * outside))
+end
+
+* power-down figures from the 100 ns before the release
+let held    = (time gt t_fall - 100n) and (time lt t_fall - 10n)
+let samples = mean(held) * length(held)
+let settle  = max(t_outside - t_fall, 0) * 1e6
+let final_n = -vtn1#branch[last] * 1e6
+let final_p = -vtp1#branch[last] * 1e6
+let pd_n    = vecmax(abs(vtn1#branch) * held) * 1e6
+let pd_p    = vecmax(abs(vtp1#branch) * held) * 1e6
+let pd_bias = vecmax(abs(vbias#branch) * held) * 1e9
+let run     = (time[last] - t_fall) * 1e6
+set settle_release = $&settle
+set final_n_pd     = $&final_n
+set final_p_pd     = $&final_p
+set pd_n           = $&pd_n
+set pd_p           = $&pd_p
+set pd_bias        = $&pd_bias
+set pd_samples     = $&samples
+set run_release_us = $&run
+
+* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
@@ -116,20 +163,32 @@ let i_tail_p_ua    = $final_p_100n
 let i_slow_n_ua    = $final_n_100u
 let i_slow_p_ua    = $final_p_100u
 let bias_ua        = $supply_100u
+let settle_release_us = $settle_release
+let i_release_n_ua = $final_n_pd
+let i_release_p_ua = $final_p_pd
+let i_pd_n_ua      = $pd_n
+let i_pd_p_ua      = $pd_p
+let bias_pd_na     = $pd_bias
+let pd_samples     = $pd_samples
 
 * The conducting state must itself carry current, or a loop that never
 * starts would match a zero-current operating point.
 let on_ok    = (i_on_n_ua gt 5) and (i_on_p_ua gt 5)
 let fast_ok  = (abs(i_tail_n_ua / i_on_n_ua - 1) lt 0.05) and (abs(i_tail_p_ua / i_on_p_ua - 1) lt 0.05)
 let slow_ok  = (abs(i_slow_n_ua / i_on_n_ua - 1) lt 0.05) and (abs(i_slow_p_ua / i_on_p_ua - 1) lt 0.05)
-let start_ok = on_ok and fast_ok and slow_ok
+
+* The release counts only if every tail was off in power-down, below 1 % of
+* its conducting-state current, and then came back to that current.
+let pd_off_ok  = (pd_samples gt 5) and (i_pd_n_ua lt 0.01 * i_on_n_ua) and (i_pd_p_ua lt 0.01 * i_on_p_ua)
+let release_ok = pd_off_ok and (abs(i_release_n_ua / i_on_n_ua - 1) lt 0.05) and (abs(i_release_p_ua / i_on_p_ua - 1) lt 0.05)
+let start_ok   = on_ok and fast_ok and slow_ok and release_ok
 
 * a loop that never starts reports the whole run
-let settle_us = start_ok * max(settle_fast_us, settle_slow_us) + (1 - start_ok) * $run_us
+let settle_us = start_ok * max(max(settle_fast_us, settle_slow_us), settle_release_us) + (1 - start_ok) * $run_us
 
-print settle_us settle_fast_us settle_slow_us start_ok
-print i_on_n_ua i_on_p_ua i_tail_n_ua i_tail_p_ua i_slow_n_ua i_slow_p_ua
-print bias_ua
+print settle_us settle_fast_us settle_slow_us settle_release_us start_ok release_ok
+print i_on_n_ua i_on_p_ua i_tail_n_ua i_tail_p_ua i_slow_n_ua i_slow_p_ua i_release_n_ua i_release_p_ua
+print bias_ua i_pd_n_ua i_pd_p_ua bias_pd_na
 .endc
 
 .end
