@@ -16,7 +16,7 @@ tran 20p 0.35u 0 200p
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat v(clk) v(rst_n) v(vin) v(d0) v(d1) v(d2) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.xencoder.clk_leaf1) v(xdut.xencoder.clk_leaf2)
+wrdata ramp.dat v(clk) v(rst_n) v(vin) v(d0) v(d1) v(d2) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.xencoder.clk_leaf1)
 .endc
 
 .end
