@@ -45,3 +45,5 @@ The CPU time of one run is given below for sample 1 at each corner, with the dec
 **2.12 A threshold shift set by alter removed the corner's own shift.** The first effective gain search (benches/effective_gain.sp, commit 3c6d940) set delvto of the latch device on DIN to +10 mV, 0 and -10 mV outright. The kit's device subcircuits already carry the corner's VTH0 shift in delvto (models_fet.spice, swx_vth), so one latch device lost it. With no shift the thresholds lay -15.6 mV (P) and +18.2 mV (N) from their taps at ff_hot and beyond the search's 20 mV bracket at ss_cold, sf_cold and fs_hot, while tt, whose corner shift is near zero, read 0.2 mV or less (`signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2` on commit 3c6d940, schematic). The search now reads delvto after the operating point, adds each shift to it, and puts it back at the end. The thresholds with no shift then lie within 0.3 mV of the taps at the five corners (doc/slice_notes.md 3.26).
 
 **2.13 Above about 200 MS/s the ramp figures mix decisions and resets.** scripts/ramp_codes.py counts a slice output edge as a decision when it falls in the half period after CLK rising and as a reset when it falls in the half period after CLK falling. Once the latest decision takes longer than half a period, its edge lands after CLK falling. t_decide_ns then leaves it out, and hold_margin_ns reads it as the first reset. In `make rate` on commit 3ef5266 (extracted array) this happened at 250 MS/s at tt and fs_hot and at 200 MS/s and 250 MS/s at ss_cold, where the earliest edge after CLK falling came 0.13 ns or less after it against 1.0 ns to 1.3 ns for a reset, and the hold margin read -0.18 ns to -0.47 ns. At tt those late decisions still reached the input register before its clock leaf fell, so the codes were right. The hold margin and latest decision of such a run are not the hold margin and latest decision of the converter. The highest clean rate rests on the codes alone.
+
+**2.14 The ramp decks named a clock leaf that the encoder lost.** With the power-down logic, the encoder flow's clock tree puts all seven input register flip-flops on one leaf, so the routed netlist has CLK_LEAF1 alone (`make flow encoder` after merging the PD port). benches/ramp.sp and benches/ramp_fast.sp still wrote v(xdut.xencoder.clk_leaf2), and ngspice ended the ramp run at tt with "no such vector xdut.xencoder.clk_leaf2", so no ramp figure was made. Both decks now write clk_leaf1 only. The decks name each leaf, so they must follow the leaf list in the routed netlist's header whenever the tree changes.
