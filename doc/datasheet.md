@@ -21,6 +21,7 @@ The pins of the subcircuit atrex are listed below.
 | VRL | reference | 0.5 V | bottom of the ladder, sinks 100 uA |
 | CLK | input | CMOS, 50 % duty | the rising edge samples VIN (section 11) |
 | RST_N | input | CMOS, active low | asynchronous reset of the encoder registers, released away from a clock edge |
+| PD | input | CMOS, active high | power-down (section 12) |
 | D2, D1, D0 | output | CMOS | binary code, valid one clock cycle after its sample |
 
 T[k] is 1 when VIN is above tap k. The code is 0 below tap 1 and 7 above tap 7.
@@ -97,7 +98,7 @@ The figures of each corner are given in the table below.
 
 The tail headroom row is judged at ss_cold and sf_cold, where the specification sets headroom (slow, cold and 1.7 V, with sf holding the kit's slowest pfet). The headroom bench runs at all five corners, and the least margin over them is 155 mV, on an N tail at fs_hot. At tt the slow ramp of 149 conversions shows all 8 codes with a DNL of 0.043 LSB at most. The ramp starts 0.4 of a clock period late, so no sample lands on a tap. The converter draws 0.59 mW with a busy input at 50 MS/s, of which the ladder takes 0.08 mW and VDD 0.51 mW. The power row holds at tt only.
 
-Three project rows are unmet, and each is listed in signoff/pending (section 14). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.39 ns at ss_cold against the plan's 2 ns, and in 1.25 ns to 1.68 ns at the other corners. Three recorded attempts leave it 0.62 ns, 0.39 ns and 0.18 ns over at ss_cold (doc/slice_notes.md 3.16 to 3.18). The closest, narrower P loads at 2.18 ns, leaves the tap 1 pair 19 mV at fs_hot and is not kept, so the row stays open at 2.39 ns. The encoder captures T half a period after CLK rises, so the 50 MS/s and 100 MS/s ramps convert with no code error at every corner. The P slice samples VIN 0.29 ns (sf_cold) to 0.71 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11).
+Three project rows are unmet, and each is listed in signoff/pending (section 15). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.39 ns at ss_cold against the plan's 2 ns, and in 1.25 ns to 1.68 ns at the other corners. Three recorded attempts leave it 0.62 ns, 0.39 ns and 0.18 ns over at ss_cold (doc/slice_notes.md 3.16 to 3.18). The closest, narrower P loads at 2.18 ns, leaves the tap 1 pair 19 mV at fs_hot and is not kept, so the row stays open at 2.39 ns. The encoder captures T half a period after CLK rises, so the 50 MS/s and 100 MS/s ramps convert with no code error at every corner. The P slice samples VIN 0.29 ns (sf_cold) to 0.71 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the preamp's .noise, integrated from 1 kHz to 10 GHz and referred to the input by its gain, summed in power with the noise of the latch's input pair integrated on the latch's own nodes ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015), also divided by the preamp gain. The noise bench holds the P slice at tap 1 and the N slice at tap 7 on the schematic, and the gains and time constants of both preamps are taken there. The decision bench times the same two slices inside the extracted array.
 
@@ -237,7 +238,7 @@ The timing figures of each corner are given in the table below (CI run, ramp, ra
 | hold margin of the input register (ns) | 0.74 | 0.83 | 0.82 | 0.63 | 0.75 |
 | hold margin at 100 MS/s (ns) | 0.74 | 0.83 | 0.82 | 0.63 | 0.75 |
 
-t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, and the thermometer paths keep 6.81 ns of setup slack at the slow corner (section 12). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
+t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, and the thermometer paths keep 6.81 ns of setup slack at the slow corner (section 13). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
 
 ## 11 Sampling instant
 
@@ -260,11 +261,56 @@ The sampling delays of each corner are given in the table below in ns (CI run, a
 
 The P slice samples later than the N slice at every corner, by 0.29 ns (sf_cold) to 0.71 ns (ss_cold), against the plan's 0.2 ns, so the sampling_skew row is unmet. The nfet latch of the P slice sets it, because its gates sit at the P preamp's low output common mode (section 8). A delay that all seven slices shared would only move the sample in time. The skew instead samples the P taps and the N taps of one conversion at different instants, so an input moving at slope S sees the N taps shifted against the P taps by skew times S. On a full-scale 25 MHz sine that is 44 mV at ss_cold, more than the 35 mV threshold budget, and 18 mV to 31 mV at the other corners. The static threshold rows of sections 4 and 5 are not affected.
 
-VIN must hold its value over the window in which the slices sample it. Over the five corners and both polarities, the instants of a ramp from one LSB away lie from 0.11 ns (N slice, falling, ff_hot) to 1.17 ns (P slice, rising, ss_cold) after CLK rising, a window of 1.05 ns, in which an input moving at 63 mV/ns moves 66 mV. After a full-scale step the N slice samples earlier, from 0.30 ns before CLK rising (tt), so the window over every case runs from 0.30 ns before CLK rising to 1.17 ns after it, 1.46 ns wide, or 92 mV at 63 mV/ns. The instant after a full-scale step is up to 0.74 ns earlier for the N slice and 0.57 ns earlier for the P slice (both at ss_cold) than after a ramp of the same direction from one LSB away, 47 mV and 36 mV at 63 mV/ns. This is listed as the finding sampling_after_overload (section 14).
+VIN must hold its value over the window in which the slices sample it. Over the five corners and both polarities, the instants of a ramp from one LSB away lie from 0.11 ns (N slice, falling, ff_hot) to 1.17 ns (P slice, rising, ss_cold) after CLK rising, a window of 1.05 ns, in which an input moving at 63 mV/ns moves 66 mV. After a full-scale step the N slice samples earlier, from 0.30 ns before CLK rising (tt), so the window over every case runs from 0.30 ns before CLK rising to 1.17 ns after it, 1.46 ns wide, or 92 mV at 63 mV/ns. The instant after a full-scale step is up to 0.74 ns earlier for the N slice and 0.57 ns earlier for the P slice (both at ss_cold) than after a ramp of the same direction from one LSB away, 47 mV and 36 mV at 63 mV/ns. This is listed as the finding sampling_after_overload (section 15).
 
 The model samples VIN at CLK rising plus T_SAMPLE_P for taps 1 to 3 and T_SAMPLE_N for taps 4 to 7, one value of each for each corner. The model bench runs the aperture deck on the core without the full-scale searches and loads its means, which equal delay_p_ns and delay_n_ns above in the CI run (t_sample_p_ns and t_sample_n_ns). It then times the model's crossings on the same ramps against the core's, and they differ by 77.5 ps at most (ss_cold, crossing_delta_ps). The model has one delay for each polarity, so it does not show the earlier instant after a full-scale step.
 
-## 12 Encoder
+## 12 Power-down
+
+PD high stops the converter between bursts. The bias is forced into its zero-current state (VBP to VDD, VBN to VSS), so every preamp tail is off. The clock generator holds CK low and CKB high, so every latch sits in reset with no current and T[7:1] rests at its reset levels 1111000. The encoder holds its registers in reset, so D[2:0] reads 000. PD takes effect asynchronously, in any phase of CLK. Its release is synchronised to CLK rising by two flip-flops, and the input register then stays in reset for 16 more CLK cycles. That count covers the bias, which restarts from zero current through its own start-up branch and settles within 0.24 us of a PD release (fs_hot, startup bench, doc/bias_clkgen_notes.md 4.2). Until the tails conduct, every latch decides at its reset level and T reads 1111000, which is code 7 whatever VIN is.
+
+The modes are given in the table below. PD must be driven to a valid CMOS level at all times.
+
+| mode | PD | CLK | D[2:0] | VDD current |
+|---|---|---|---|---|
+| converting | low | running | code of the sample taken one cycle earlier | 0.51 mW with a busy input at tt (section 9) |
+| power-down | high | running or stopped | 000 | at most 9.91 uA with CLK held low (table below) |
+| waking | low | running, up to the 19th rising edge after PD falls | 000 | rises to the converting current as the bias restarts |
+
+The wake-up at 50 MS/s is drawn below. The first CLK rising edge after PD falls releases the synchroniser, the 18th releases the input register, which captures the decision of that same edge on the falling edge that follows, and the 19th registers its code on D. The first valid code therefore appears on the 19th rising edge, 18 to 19 periods after PD falls (360 ns to 380 ns at 50 MS/s).
+
+```
+CLK   _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
+PD    ‾‾\______________ ... __________________
+edge       1   2   3        17  18  19  20
+D     000 ............... ....... 000 c18 c19
+```
+
+c18 is the code of the sample taken on edge 18. RST_N low also holds the registers in reset, and the wake count starts again from its beginning on every release of PD.
+
+The power-down bench (benches/powerdown.sp, scripts/powerdown_codes.py) runs one PD release a corner on the whole converter, with the extracted array, the schematic bias and clock generator and the routed encoder. CLK, RST_N and PD are driven through kit buffers from a bench supply of their own, so only the converter's VDD is counted, and the ladder's current is drawn from VRH and VRL. PD is high from the start and CLK is held low for 300 ns. The supply current is averaged over the 100 ns that end 20 ns before CLK starts, more than 150 ns after RST_N is released, and the script fails the run unless the two halves of that window agree within 5 % plus 0.01 uA. CLK then runs at 50 MS/s, and PD falls once, 5 ns after a CLK rising edge. VIN alternates between 0.55 V and 1.25 V through the 200 ohm source, one level a conversion, stepping 2 ns after CLK falls. Each pair of conversions thus checks both cases at one release. A 0.55 V sample reads code 7 if the input register is released before the bias has started, and a 1.25 V sample reads 000 while the registers are still held. Every code read after PD falls must be 000 or within 1 LSB of its sample, and every output bit must lie below 0.3 VDD or above 0.7 VDD at the instant it is read. The run ends 17 conversions after the wake-up, and the script fails unless at least 8 correct conversions end the run.
+
+The figures of each corner are given in the table below (`signoff sim signoff/atrex.toml powerdown --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/powerdown5` on commit 41c0a92, extracted array, schematic bias and clock generator, routed encoder). The wake time runs from PD falling to the CLK edge that registers the first code from which on every code is within 1 LSB of its sample.
+
+| figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| VDD current, PD high and CLK low (uA) | 0.058 | 0.0023 | 0.0006 | 5.62 | 9.91 |
+| wake time (us) | 0.375 | 0.375 | 0.375 | 0.375 | 0.375 |
+| codes read after PD falls | 35 | 35 | 35 | 35 | 35 |
+| wrong codes after PD falls | 0 | 0 | 0 | 0 | 0 |
+| output bits at no valid level | 0 | 0 | 0 | 0 | 0 |
+
+The budget is 1 uA at tt and 10 uA at every corner. The current is the leakage of the lvt devices and rises steeply with temperature and with the fast pfet. fs_hot holds the limit by 0.09 uA only. The core alone (array, bias and clock generator) draws 9.90 uA there in the pd_clock bench (doc/bias_clkgen_notes.md 4.2), so almost all of it leaks in the slices, and the encoder adds little. The wake time is the same at every corner, because the count of CLK cycles sets it and the bias has settled before the input register is released, 355 ns after PD falls. The first sample released is at 0.55 V, whose code reads 000 whether or not the register is released, and the 1.25 V sample after it reads 7. The figure therefore lands on the 19th CLK rising edge, 18.75 periods after PD falls, as the logic intends.
+
+The ladder keeps its 100 uA in power-down. Its current is set by the references VRH and VRL, which the chip turns off together with the converter, and a switch in series with the ladder would shift every tap. With the references left on, the ladder takes 80 uW.
+
+The power-down bench took the CPU time given in the table below, in seconds a corner (`python3 scripts/bench_times.py build/signoff/powerdown5/spec` on the same run). The machine was shared with other runs at the time, so the times are longer than those of section 14, whose ramp bench took 111 s at tt. The 50 MS/s ramp bench took RAMPT s at tt on the same machine at the same time, so the power-down bench costs about RATIO of a ramp run.
+
+| bench | work of one run | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| powerdown | 300 ns in power-down, then 37 CLK cycles with one PD release | 342 | 343 | 460 | 346 | 315 |
+
+## 13 Encoder
 
 The encoder (rtl/atrex_encoder.sv) captures T[7:1] on CLK falling into its input register, forms the Gray code of "A 3-bit flash ADC", section 1.d, with T numbered from 1 (G2 = T4, G1 = T2 and not T6, G0 = (T1 and not T3) or (T5 and not T7)), converts it to binary and registers D[2:0] on CLK rising. RST_N clears both registers asynchronously and the code reads 0 during reset. Each T bit feeds one Gray bit through one register, so a bubble or a metastable comparator moves the code by one LSB at most.
 
@@ -281,7 +327,7 @@ The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) appli
 
 The routed block is 60 um by 60 um and holds 31 cells, among them three clkbuf_2 of the clock tree (`make flow`, doc/flow_notes.md). Its netlist with the tree is the encoder in every whole-circuit bench.
 
-## 13 Verification
+## 14 Verification
 
 The testbenches are plain ngspice decks in benches/, run by `signoff`, and four command benches: model and ladder (scripts/model_bench.py), encoder_bench (scripts/encoder_bench.py) and encoder_flow (flow/run.sh and scripts/flow_figures.py). Each deck feeds VIN through 200 ohm, drives the clocks through kit buffers with finite edges, loads each block with its next stage and takes VDD, VRL and VRH from the corner. The aperture bench measures the sampling instants (section 11). The decision bench times the P slice at tap 1 and the N slice at tap 7 inside the extracted array, and the noise bench holds the same two slices on the schematic.
 
@@ -319,7 +365,7 @@ The converter has no feedback amplifier, so no stability row applies. Its one se
 
 The whole of .ci/run took 585 s (9.75 minutes) on the clean clone of commit bd6b376 on the 8 cores of this machine, and ended SIGNOFF OPEN for atrex, with only the three pending rows open, and SIGNOFF PASS for atrex_array. About 63 s of it went to `make all` and the script tests before the sign-off started. The run used 64.5 CPU minutes (user time), and the bench runs above add up to 63.7 minutes for atrex and 2.5 minutes for atrex_array. The 100 threshold runs took 29.5 of those minutes. The two sign-off configurations run side by side. The CI run of the earlier datasheet, on commit ade00ee with four corners, took 28.5 minutes and 211 CPU minutes, 136 of them in 80 threshold runs. The threshold search's changes of doc/bench_notes.md 2.11 came between the two runs, and the machine's speed also varies from run to run. This run was made on a faster machine than that one, which was not available here. The earlier threshold deck took about 29 s a run on this machine at tt (`signoff sim signoff/atrex.toml threshold --corner tt --samples 2` on commit 030fdbc) against 102 s on the earlier machine, so the same CI run would take roughly three times as long there, near the 30-minute budget. That is an estimate from the two machines' times, not a run.
 
-## 14 Open items
+## 15 Open items
 
 Every row, cell and fault of the specification is built, and the specification's own rows are met. Three project rows, budgets of the plan, are unmet. They are listed in signoff/pending, which CI prints, and given in the table below.
 
