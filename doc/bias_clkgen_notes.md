@@ -2,9 +2,9 @@
 
 ## 1 Design
 
-atrex_bias is a beta multiplier with a 4:1 nfet pair and a res_high_po degeneration resistor of about 5.4 kohm (W = 2.85 um, L = 45 um). Its two diodes are half-width copies of the preamp tails (nfet_01v8 W = 24 um, pfet_01v8 W = 64 um, L = 1 um) at 10 uA, the tails' current density, so every tail mirrors 2:1 and the block draws about 20 uA at tt. The loop runs in weak to moderate inversion, so the current follows n UT ln 4 / R and spreads less over the corners than a square-law constant-gm bias. Three devices form the start-up branch, which pulls VBP down only while VBN is low.
+atrex_bias is a beta multiplier with a 4:1 nfet pair and a res_high_po degeneration resistor of about 5.4 kohm (W = 2.85 um, L = 45 um). Its two diodes are half-width copies of the preamp tails (nfet_01v8 W = 24 um, pfet_01v8 W = 64 um, L = 1 um) at 10 uA, the tails' current density, so every tail mirrors 2:1 and the block draws about 20 uA at tt. The loop runs in weak to moderate inversion, so the current follows n UT ln 4 / R and spreads less over the corners than a square-law constant-gm bias. Three devices form the start-up branch, which pulls VBP down only while VBN is low. Five more devices serve power-down (section 4), for 12 devices and one resistor in all.
 
-atrex_clkgen delays CLK through one long-channel inverter, restores the edge, and then splits it into CK (two inverters) and CKB (a transmission gate and one inverter). A minimum-size cross-coupled pair between CK and CKB aligns the firing edges.
+atrex_clkgen delays CLK through one long-channel inverter, restores the edge, and then splits it into CK (two inverters) and CKB (a transmission gate and one inverter). A minimum-size cross-coupled pair between CK and CKB aligns the firing edges. PD turns the restore inverter into a NOR gate, which adds two devices for 18 in all (section 4).
 
 The figures in the table below come from the schematic in `signoff run signoff/atrex.toml`. The bias figures come from benches/startup.sp. The clock figures come from benches/clkgen.sp, which measures from CLK at the core's pin with the real slices, ladder and bias as the load, and takes the slowest 10 to 90 % edge of CK and CKB.
 
@@ -87,3 +87,65 @@ The spread over the lock's corners drops from 1.79:1 to 1.35:1, but the attempt 
 ### 3.4 Whether the budget is reachable
 
 The budget is reachable. The note in 2.1 took the two branches at the full tail current as given, because each diode was an exact tail copy. The tails need only the diode's VGS, so the diodes can run at a fraction of the tail current at the same current density, and the bias current then falls by the mirror ratio while every tail stays where it was. Attempt 3.1 does this at 2:1 and draws 27.1 uA at ff_hot. A ratio above 2:1 would save more, at the cost of a larger resistor and a larger systematic spread of the tails. The other two attempts show what does not work. An asymmetric 5 uA VBP branch settles too slowly at cold corners, and a temperature-compensated resistor cannot bring a 1:1 design under 40 uA without lowering the tails. Attempt 3.1 was taken into spice/atrex_bias.spice, and benches/array.sp drives the same half-width diodes at 10 uA.
+
+## 4 Power-down
+
+### 4.1 Design
+
+PD high forces atrex_bias into its zero-current state and holds the latch clocks at their reset levels. In the bias, a pfet pulls VBP to VDD and an nfet pulls VBN to VSS. Once the loop is off, both hold their node against leakage alone, so they are small (W = 1 um, L = 0.5 um). The start-up sense pfet then has the whole supply across its gate and source and holds kick at VDD, so the start-up pull-down is cut by an nfet in series with it, gated by the inverted PD. Releasing PD leaves VBP at VDD and VBN at VSS, and the start-up branch restarts the loop from that state at every wake-up. The added devices are listed in the table below.
+
+| block | device | function |
+|---|---|---|
+| atrex_bias | xmi1, xmi2 | PD inverter, gives PDB |
+| atrex_bias | xmd1 | VBP to VDD while PD is high |
+| atrex_bias | xmd2 | VBN to VSS while PD is high |
+| atrex_bias | xms4 | series switch under the start-up pull-down xms1, open while PD is high |
+| atrex_clkgen | xd3p | series pfet in the pull-up of the restore inverter, 20 um wide so the firing edge of mid slows little |
+| atrex_clkgen | xd3n | holds mid low while PD is high |
+
+In atrex_clkgen, mid low gives CK low and CKB high, the same state as CLK low, so both paths are gated at the one node that they share and their skew is unchanged. The gate adds 15 ps to 28 ps to the firing delay and nothing measurable to the reset delay.
+
+### 4.2 Figures
+
+The figures below come from commit 9715fe1, with the bias and the clock generator as schematics and the array extracted. The bias figures were made by `signoff sim signoff/atrex.toml startup --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pd_startup`. The start-up bench now has a third run, in which the supply is up, the operating point is taken with PD high and PD falls at 0.5 us. Its settling time is measured from PD falling at the block's pin, and start_ok requires every tail below 1 % of its conducting-state current in power-down and back within 5 % of it after the release. The bias's supply current in power-down is taken over the 100 ns before the release.
+
+| corner | tail N, P (uA) | settle, fast ramp (us) | settle, slow ramp (us) | settle, PD release (us) | start_ok | bias supply in power-down (nA) |
+|---|---|---|---|---|---|---|
+| tt | 19.75, 19.50 | 0.131 | 0 | 0.165 | 1 | 0.26 |
+| ss_cold | 14.94, 14.87 | 0.171 | 0 | 0.213 | 1 | 0.012 |
+| sf_cold | 20.23, 20.16 | 0.125 | 0 | 0.157 | 1 | 0.013 |
+| ff_hot | 27.03, 26.49 | 0.077 | 0 | 0.113 | 1 | 32.3 |
+| fs_hot | 26.55, 26.18 | 0.194 | 0 | 0.238 | 1 | 16.6 |
+
+The release settles more slowly than the fast supply ramp at every corner, and at fs_hot it takes 0.238 us. The encoder's 16 CLK cycles after release (320 ns at 50 MS/s) therefore cover the slowest settling with a factor of 1.35, not the factor of two that the count was chosen for.
+
+The clock figures were made by `signoff sim signoff/atrex.toml clkgen --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pd_clkgen`. The table below compares them with the same bench on commit 9033c9a, before the gate.
+
+| corner | t_fire_ns, before and with the gate | t_ck_reset_ns | skew_fire_ps, before and with | skew_reset_ps | slowest edge (ps) | clock_ok |
+|---|---|---|---|---|---|---|
+| tt | 0.869, 0.890 | 0.865 | -8.4, -5.6 | 2.3 | 163 | 1 |
+| ss_cold | 1.000, 1.029 | 1.103 | -5.5, 1.1 | 4.0 | 205 | 1 |
+| sf_cold | 0.827, 0.855 | 1.083 | -22.0, -17.3 | 8.3 | 203 | 1 |
+| ff_hot | 0.764, 0.779 | 0.724 | -11.7, -11.1 | -1.9 | 159 | 1 |
+| fs_hot | 1.086, 1.104 | 0.966 | 6.2, 8.9 | -1.0 | 184 | 1 |
+
+benches/pd_clock.sp runs atrex_core with the extracted array at 50 MHz. PD rises 1 ns after CLK rising (as CK fires), 1 ns before and 1 ns after CLK falling, and 1 ns before the next CLK rising, stays high across one CLK rising edge, and falls 35 ns into each 60 ns slot. pd_clock_ok is 1 when, in every slot, CK is below 10 % and CKB above 90 % of the supply within one CLK period of PD rising and from the CLK rising edge inside the hold until PD falls, and both clocks fire and reset again after the release. The settle time is measured from PD rising at the core's pin to the last moment that either clock is away from its reset level. A second run holds CLK low and PD high from the operating point and takes the supply currents over the last 10 ns of 20 ns. The clock generator's own current comes from a metered copy with its own kit buffers, whose outputs carry only the wire estimates. The core figure is the core's VDD current (array, bias and clock generator). The figures were made by `signoff sim signoff/atrex.toml pd_clock --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/pd_clock` and are listed in the table below.
+
+| corner | pd_clock_ok | worst settle (ns) | PD falling to the next firing (ns) | clock generator in power-down (nA) | core in power-down (uA) |
+|---|---|---|---|---|---|
+| tt | 1 | 0.86 | 5.96 | 1.30 | 0.058 |
+| ss_cold | 1 | 1.09 | 6.13 | 0.017 | 0.0004 |
+| sf_cold | 1 | 0.81 | 5.96 | 0.020 | 0.0003 |
+| ff_hot | 1 | 0.70 | 5.90 | 376 | 5.61 |
+| fs_hot | 1 | 1.10 | 6.20 | 91.3 | 9.90 |
+
+The clock generator's current in power-down is the leakage of its off devices with CLK low, which it draws without PD as well. The core draws 9.90 uA at fs_hot, almost all of it in the array's lvt pfets, whose threshold is lowest at fs. That leaves about 0.1 uA of the 10 uA budget for the encoder, which leaks about 0.28 uA at ff by its Liberty tables, so the whole converter is likely to exceed the budget at fs_hot.
+
+The planted fault tests/faults/startup_switch_polarity.patch gates the series switch with PD in place of PDB, so the start-up is cut whenever the converter runs. On a copy with the patch, `signoff sim signoff/atrex.toml startup --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/fault_switch_polarity` gives start_ok = 0 and settle_us = 120 at all five corners, so bias_startup and bias_started fail, while the unpatched tree passes both.
+
+### 4.3 Notes
+
+**4.3.1 The release run read ringing tail currents.** With the trapezoidal rule, the first release run at tt ended with the tails at 18.4 uA and 20.9 uA against 19.75 uA and 19.50 uA in the conducting state, and a settle time of 2 us, while VBN and VBP had settled to 0.1 mV. The gates' step after the release kicks the drain capacitance of every tail, and the trapezoidal rule leaves the currents of the drain sources ringing. The release run uses Gear integration, which must be set after the run's reset because reset restores the options. The tail currents then match the conducting state within 0.01 %.
+
+**4.3.2 The start-up's series switch moved the context of an older fault.** tests/faults/startup_gate_on_vbp.patch no longer applied once xms1's source moved to the switch. The patch was made again against the new file with the same change and header, and it still fails bias_startup at tt and fs_hot.
+
