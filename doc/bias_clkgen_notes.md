@@ -103,7 +103,7 @@ PD high forces atrex_bias into its zero-current state and holds the latch clocks
 | atrex_clkgen | xd3p | series pfet in the pull-up of the restore inverter, 20 um wide so the firing edge of mid slows little |
 | atrex_clkgen | xd3n | holds mid low while PD is high |
 
-In atrex_clkgen, mid low gives CK low and CKB high, the same state as CLK low, so both paths are gated at the one node that they share and their skew is unchanged. The gate adds 15 ps to 28 ps to the firing delay and nothing measurable to the reset delay.
+In atrex_clkgen, mid low gives CK low and CKB high, the same state as CLK low, so both paths are gated at the one node that they share and their skew is unchanged. The gate adds 15 ps to 28 ps to the firing delay and under 1 ps to the reset delay.
 
 ### 4.2 Figures
 
@@ -139,7 +139,7 @@ benches/pd_clock.sp runs atrex_core with the extracted array at 50 MHz. PD rises
 | ff_hot | 1 | 0.70 | 5.90 | 376 | 5.61 |
 | fs_hot | 1 | 1.10 | 6.20 | 91.3 | 9.90 |
 
-The clock generator's current in power-down is the leakage of its off devices with CLK low, which it draws without PD as well. The core draws 9.90 uA at fs_hot, almost all of it in the array's lvt pfets, whose threshold is lowest at fs. That leaves about 0.1 uA of the 10 uA budget for the encoder, which leaks about 0.28 uA at ff by its Liberty tables, so the whole converter is likely to exceed the budget at fs_hot.
+The clock generator's current in power-down is the leakage of its off devices with CLK low, which it draws without PD as well. The core draws 9.90 uA at fs_hot, almost all of it in the array, since the bias and the clock generator draw about 0.11 uA of it. That leaves about 0.1 uA of the 10 uA budget for the encoder, which leaks about 0.28 uA at ff by its Liberty tables, so the whole converter is likely to exceed the budget at fs_hot.
 
 The planted fault tests/faults/startup_switch_polarity.patch gates the series switch with PD in place of PDB, so the start-up is cut whenever the converter runs. On a copy with the patch, `signoff sim signoff/atrex.toml startup --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/fault_switch_polarity` gives start_ok = 0 and settle_us = 120 at all five corners, so bias_startup and bias_started fail, while the unpatched tree passes both.
 
