@@ -127,6 +127,8 @@ The figures at the five corners are given in the table below, from the model ben
 
 The threshold row is met at every corner, within one search step of 1 mV. The largest flip difference, 78 ps at ss_cold, is mostly the P slice's 0.17 ns between its rising and falling ramps there, which the model's single delay splits. Before the threshold search ended each step on a decided latch, the core search read undecided P latches at ss_cold as low and put taps 1 to 3 about 39 mV high there, which this row caught (doc/slice_notes.md 3.16, doc/bench_notes.md 2.11).
 
+After the PD port was added, `signoff sim signoff/atrex.toml model --corner tt --out build/signoff/model_pd` on commit 0d5deb2 printed threshold_delta_mv = 1.001 and crossing_delta_ps = 36.9, equal to the tt column above, with the model_agreement row met (extracted array, schematic bias and clock generator). The model bench builds its core deck from benches/threshold.sp and its aperture deck from benches/aperture.sp, which place atrex_core through benches/core_rig.sp, so the core's own PD port reaches this bench only with those benches.
+
 ## 6 Ladder bench
 
 The ladder bench (`scripts/model_bench.py ladder`, bench ladder in signoff/atrex.toml) runs the tap deck alone and loads the taps into the model with zero offsets. The record testbench of the model records (tb/atrex_model_records_tb.sv) then converts a slow ramp of 4000 samples from VRL to VRH (0.2 mV a step), and the bench counts the codes. Transition k lies at VRL plus the width of the codes below it, DNL is each of codes 1 to 6's width in LSB less 1, and INL is each transition's distance from VRL + k LSB, all in the ideal LSB of (VRH - VRL) / 8. The bench prints ladder_dnl_lsb and ladder_inl_lsb, the largest magnitudes, and the taps (tap_tk_v).
