@@ -304,7 +304,7 @@ The budget is 1 uA at tt and 10 uA at every corner. The current is the leakage o
 
 The ladder keeps its 100 uA in power-down. Its current is set by the references VRH and VRL, which the chip turns off together with the converter, and a switch in series with the ladder would shift every tap. With the references left on, the ladder takes 80 uW.
 
-The power-down bench took the CPU time given in the table below, in seconds a corner (`python3 scripts/bench_times.py build/signoff/powerdown5/spec` on the same run). The machine was shared with other runs at the time, so the times are longer than those of section 14, whose ramp bench took 111 s at tt. The 50 MS/s ramp bench took 510 s at tt on the same machine right after it (`signoff sim signoff/atrex.toml ramp --corner tt --out build/signoff/ramp_tt` on commit fd80aeb, which differs from 41c0a92 in a note only), so one power-down run costs about two thirds of a ramp run, or roughly 75 s at tt on the machine of section 14. That last figure is an estimate from the ratio, not a run.
+The power-down bench took the CPU time given in the table below, in seconds a corner (`python3 scripts/bench_times.py build/signoff/powerdown5/spec` on the same run). The machine was shared with other runs at the time, so the times are longer than those of section 14, whose ramp bench took 111 s at tt. The 50 MS/s ramp bench took 510 s at tt on the same machine, started while the last corner of that run was still running (`signoff sim signoff/atrex.toml ramp --corner tt --out build/signoff/ramp_tt` on commit fd80aeb, which differs from 41c0a92 in a note only), so one power-down run costs about two thirds of a ramp run, or roughly 75 s at tt on the machine of section 14. That last figure is an estimate from the ratio, not a run.
 
 | bench | work of one run | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
