@@ -139,7 +139,7 @@ benches/pd_clock.sp runs atrex_core with the extracted array at 50 MHz. PD rises
 | ff_hot | 1 | 0.70 | 5.90 | 376 | 5.61 |
 | fs_hot | 1 | 1.10 | 6.20 | 91.3 | 9.90 |
 
-The clock generator's current in power-down is the leakage of its off devices with CLK low, which it draws without PD as well. The core draws 9.90 uA at fs_hot, almost all of it in the array, since the bias and the clock generator draw about 0.11 uA of it. That leaves about 0.1 uA of the 10 uA budget for the encoder, which leaks about 0.28 uA at ff by its Liberty tables, so the whole converter is likely to exceed the budget at fs_hot.
+The clock generator's current in power-down is the leakage of its off devices with CLK low, which it draws without PD as well. The core draws 9.90 uA at fs_hot, almost all of it in the array, since the bias and the clock generator draw about 0.11 uA of it. That leaves about 0.1 uA of the 10 uA budget for the encoder. The whole converter draws 9.91 uA from VDD there in the power-down bench (doc/datasheet.md section 12), within the budget by 0.09 uA, since the routed encoder leaks far less than the 0.28 uA that its Liberty tables give at ff, 100 C and 1.95 V.
 
 The planted fault tests/faults/startup_switch_polarity.patch gates the series switch with PD in place of PDB, so the start-up is cut whenever the converter runs. On a copy with the patch, `signoff sim signoff/atrex.toml startup --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/fault_switch_polarity` gives start_ok = 0 and settle_us = 120 at all five corners, so bias_startup and bias_started fail, while the unpatched tree passes both.
 

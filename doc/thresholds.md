@@ -2,11 +2,11 @@
 
 ## 1 Runs
 
-The threshold bench (benches/threshold.sp with benches/threshold_search.sp) finds the seven comparator thresholds of the whole core by bisection within one mismatch sample, to 1 mV. Each search step ends once the slice under search has decided, with T and its own QB at opposite valid levels (doc/bench_notes.md 2.11). The specification's threshold rows hold |mean| + 3 sigma of each tap's error within 35 mV over 20 fixed-seed samples at every corner, on the extracted array. The records below were made outside CI by the project's make targets on commit a865f88, whose circuits, layout and benches are those of the CI run on commit bd6b376. Each sample run's figures are reduced by scripts/threshold_stats.py (mean, sigma with n - 1, and |mean| + 3 sigma). The extracted runs simulate the array's Magic extraction (wiring capacitance, no wire resistance) with the bias, clock generator and rig as schematic, and the schematic runs simulate the hand-written array.
+The threshold bench (benches/threshold.sp with benches/threshold_search.sp) finds the seven comparator thresholds of the whole core by bisection within one mismatch sample, to 1 mV. Each search step ends once the slice under search has decided, with T and its own QB at opposite valid levels (doc/bench_notes.md 2.11). The specification's threshold rows hold |mean| + 3 sigma of each tap's error within 35 mV over 20 fixed-seed samples at every corner, on the extracted array. The records of sections 2 and 3 were made outside CI by the project's make targets on commit 9033c9a, with the P latch's resets at 0.42 um (doc/slice_notes.md 3.21), except the ss_cold rows of section 3, which were made on commit a865f88 with the slice before that change. Each sample run's figures are reduced by scripts/threshold_stats.py (mean, sigma with n - 1, and |mean| + 3 sigma). The extracted runs simulate the array's Magic extraction (wiring capacitance, no wire resistance) with the bias, clock generator and rig as schematic, and the schematic runs simulate the hand-written array.
 
 ## 2 Schematic and extracted array, 20 samples at each corner
 
-`make threshold-compare` runs the threshold bench with 20 samples at the five corners, once with `--schematic` and once on the extraction (build/signoff/threshold_schematic and build/signoff/threshold_extracted). Its extracted half uses the same netlist, seeds and bench as the threshold rows of `signoff run signoff/atrex.toml`, and its figures equal those of the CI run on commit bd6b376 to the last digit. The table below sets the two side by side, in mV. The last column marks a tap whose mean moved by more than 3 mV or whose sigma moved by more than 25 %.
+`make threshold-compare` runs the threshold bench with 20 samples at the five corners, once with `--schematic` and once on the extraction (build/signoff/threshold_schematic and build/signoff/threshold_extracted). Its extracted half uses the same netlist, seeds and bench as the threshold rows of `signoff run signoff/atrex.toml` (`make threshold-compare JOBS=5` on commit 9033c9a). The table below sets the two side by side, in mV. The last column marks a tap whose mean moved by more than 3 mV or whose sigma moved by more than 25 %.
 
 | corner | tap | mean, schematic | mean, extracted | sigma, schematic | sigma, extracted | abs(mean) + 3 sigma, schematic | abs(mean) + 3 sigma, extracted | moved |
 |---|---|---|---|---|---|---|---|---|
@@ -54,28 +54,28 @@ Every tap holds the 35 mV limit on both netlists at every corner, with 19.73 mV 
 
 The P slices' means sit about 1.2 mV higher on the extraction at tap 3 and about 1 mV lower at tap 2, and the N slices' about 1 mV higher at taps 4 to 7, within one search step. The array bench with bench drivers reads the nominal error of every slice within 1.5 mV on the extraction (doc/layout_notes.md).
 
-## 3 200 samples at ss_cold and sf_cold
+## 3 200 samples at sf_cold and ss_cold
 
-`make threshold-200 WORST_CORNER=ss_cold` and `make threshold-200` (WORST_CORNER = sf_cold) run the threshold bench with 200 samples on the extracted array (build/signoff/threshold_200_ss_cold and build/signoff/threshold_200_sf_cold). sf_cold holds the largest 20-sample figure of the five corners, 19.733 mV at tap 7, and ss_cold the next, 19.730 mV at the same tap. The table below gives each tap's statistics over the 200 samples beside the CI run's 20 samples at the same corner, in mV.
+`make threshold-200` (WORST_CORNER = sf_cold) runs the threshold bench with 200 samples on the extracted array (build/signoff/threshold_200_sf_cold, `make threshold-200 WORST_CORNER=sf_cold JOBS=4` on commit 9033c9a). sf_cold holds the largest 20-sample figure of the five corners in section 2, 19.733 mV at tap 7, with ss_cold next at 19.730 mV at the same tap. The ss_cold rows come from `make threshold-200 WORST_CORNER=ss_cold` on commit a865f88, whose P latch still had 1 um resets, and were not run again. The table below gives each tap's statistics over the 200 samples beside the 20 samples of section 2 at the same corner, in mV.
 
-| corner | tap | mean, 200 | sigma, 200 | abs(mean) + 3 sigma, 200 | abs(mean) + 3 sigma, CI's 20 |
+| corner | tap | mean, 200 | sigma, 200 | abs(mean) + 3 sigma, 200 | abs(mean) + 3 sigma, 20 |
 |---|---|---|---|---|---|
-| ss_cold | 1 | -0.41 | 4.53 | 14.00 | 13.80 |
-| ss_cold | 2 | -0.04 | 4.56 | 13.73 | 12.32 |
-| ss_cold | 3 | -0.03 | 5.17 | 15.53 | 13.63 |
-| ss_cold | 4 | 0.95 | 5.42 | 17.22 | 16.81 |
-| ss_cold | 5 | 0.99 | 5.49 | 17.47 | 17.59 |
-| ss_cold | 6 | 1.39 | 5.17 | 16.90 | 16.11 |
-| ss_cold | 7 | 0.62 | 5.44 | 16.93 | 19.73 |
-| sf_cold | 1 | -0.36 | 4.45 | 13.72 | 13.60 |
-| sf_cold | 2 | 0.03 | 4.54 | 13.65 | 12.15 |
-| sf_cold | 3 | 0.04 | 5.09 | 15.31 | 13.24 |
-| sf_cold | 4 | 1.06 | 5.36 | 17.15 | 17.31 |
-| sf_cold | 5 | 1.08 | 5.51 | 17.62 | 17.94 |
-| sf_cold | 6 | 1.51 | 5.14 | 16.94 | 16.71 |
-| sf_cold | 7 | 0.69 | 5.46 | 17.07 | 19.73 |
+| sf_cold | 1 | -0.38 | 4.45 | 13.71 | 13.67 |
+| sf_cold | 2 | 0.01 | 4.54 | 13.64 | 12.15 |
+| sf_cold | 3 | 0.04 | 5.11 | 15.36 | 13.67 |
+| sf_cold | 4 | 1.08 | 5.37 | 17.18 | 17.31 |
+| sf_cold | 5 | 1.12 | 5.49 | 17.59 | 17.94 |
+| sf_cold | 6 | 1.53 | 5.12 | 16.89 | 16.52 |
+| sf_cold | 7 | 0.70 | 5.46 | 17.08 | 19.73 |
+| ss_cold, a865f88 | 1 | -0.41 | 4.53 | 14.00 | 13.80 |
+| ss_cold, a865f88 | 2 | -0.04 | 4.56 | 13.73 | 12.32 |
+| ss_cold, a865f88 | 3 | -0.03 | 5.17 | 15.53 | 13.63 |
+| ss_cold, a865f88 | 4 | 0.95 | 5.42 | 17.22 | 16.81 |
+| ss_cold, a865f88 | 5 | 0.99 | 5.49 | 17.47 | 17.59 |
+| ss_cold, a865f88 | 6 | 1.39 | 5.17 | 16.90 | 16.11 |
+| ss_cold, a865f88 | 7 | 0.62 | 5.44 | 16.93 | 19.73 |
 
-Every tap holds the 35 mV limit over the 200 samples at both corners, with 17.6 mV at worst (tap 5, sf_cold). Tap 7's 19.7 mV over CI's 20 samples falls to 16.9 mV and 17.1 mV over 200, so it was the scatter of 20 samples. The P taps' sigmas over 200 samples at sf_cold, 4.5 mV to 5.1 mV, are close to the first P slice's 4.8 mV to 5.5 mV there (section 4), so the lower P preamp gain did not widen their spread.
+Every tap holds the 35 mV limit over the 200 samples, with 17.6 mV at worst (tap 5, sf_cold). Tap 7's 19.7 mV over 20 samples falls to 17.1 mV over 200, so it was the scatter of 20 samples. The smaller P resets moved the sf_cold statistics of taps 1 to 3 by 0.05 mV at most against the slice before them (13.72 mV, 13.65 mV and 15.31 mV on commit a865f88), and the P taps' sigmas of 4.5 mV to 5.1 mV are close to the first P slice's 4.8 mV to 5.5 mV there (section 4), so the lower P preamp gain did not widen their spread.
 
 ## 4 Records of the first P slice
 
