@@ -264,7 +264,7 @@ The converter with the drawn array, the model, the encoder flow and the datashee
 7 Review of the plan for power-down, the drawn bias and clock generator, and a fifth corner
 ===========================================================================================
 
-One reviewer read the specification and the changed plan with the landed netlists and recomputed its budgets. The findings are given in the table below. Power-down and the drawn bias and clock generator are not built yet, so P2 and P4 stay open.
+One reviewer read the specification and the changed plan with the landed netlists and recomputed its budgets. The findings are given in the table below. Power-down is built. The bias and the clock generator are not drawn yet, so their power-down devices are simulated as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +287,7 @@ One reviewer read the specification and the changed plan with the landed netlist
      - high
      - The registers stay in reset for 16 CLK cycles after the synchronised release, in the encoder and in the model.
      - power-down bench with VIN at 0.55 V at every corner
-     - Open. Power-down is not built yet.
+     - Met. The encoder releases PD through two flip-flops on CLK rising and then holds its input register for 16 more cycles (rtl/atrex_encoder.sv), and the model does the same. The power-down bench alternates VIN between 0.55 V and 1.25 V after one PD release and reads no wrong code and no unknown bit at five corners, with the first correct code 0.375 us after PD falls. The bias settles 0.24 us after a PD release at fs_hot (startup bench), inside the 0.355 us to the input register's release by a factor of 1.5 rather than the planned two. The encoder testbench covers PD in every phase of CLK and with RST_N in Icarus. A release of RST_N after PD is a plain reset with no count (doc/encoder_notes.md).
    * - P3
      - The plan gave no resizing that saturates the tap 1 pair at fs_hot with L = 0.35 um.
      - high
@@ -299,7 +299,7 @@ One reviewer read the specification and the changed plan with the landed netlist
      - medium
      - Disable the start-up with a switch in series with its pull-down path.
      - pd_supply_current at ff_hot on the extracted bias
-     - Open. Power-down is not built yet.
+     - Met on the schematic bias. An nfet in series with the start-up pull-down, gated by the inverse of PD, opens the start-up branch in power-down, and the bias then draws 32 nA at ff_hot and 17 nA at fs_hot (startup bench). The whole converter draws 5.62 uA at ff_hot and 9.91 uA at fs_hot in power-down (powerdown bench). The planted fault tests/faults/startup_switch_polarity.patch drives that switch with PD itself and fails bias_startup. The bias is not drawn yet, so the extracted bias is not run.
 
 8 Third review of the built converter
 =====================================

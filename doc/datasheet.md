@@ -100,7 +100,7 @@ The tail headroom row is judged at ss_cold and sf_cold, where the specification 
 
 Three project rows are unmet, and each is listed in signoff/pending (section 15). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.39 ns at ss_cold against the plan's 2 ns, and in 1.25 ns to 1.68 ns at the other corners. Three recorded attempts leave it 0.62 ns, 0.39 ns and 0.18 ns over at ss_cold (doc/slice_notes.md 3.16 to 3.18). The closest, narrower P loads at 2.18 ns, leaves the tap 1 pair 19 mV at fs_hot and is not kept, so the row stays open at 2.39 ns. The encoder captures T half a period after CLK rises, so the 50 MS/s and 100 MS/s ramps convert with no code error at every corner. The P slice samples VIN 0.29 ns (sf_cold) to 0.71 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11).
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the preamp's .noise, integrated from 1 kHz to 10 GHz and referred to the input by its gain, summed in power with the noise of the latch's input pair integrated on the latch's own nodes ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015), also divided by the preamp gain. The noise bench holds the P slice at tap 1 and the N slice at tap 7 on the schematic, and the gains and time constants of both preamps are taken there. The decision bench times the same two slices inside the extracted array.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the preamp's .noise, integrated from 1 kHz to 10 GHz and referred to the input by its gain, summed in power with the noise of the latch's input pair integrated on the latch's own nodes ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015), referred to VIN by the effective gain from VIN to the latch gate during a decision. The noise bench finds that gain at every corner by bisecting the VIN threshold with a 10 mV threshold shift of one latch input device and without it, in both signs, and prints no noise figure if the two signs differ by more than 10 % (doc/slice_notes.md 3.26). The preamp's DC gain with the latch in reset leaves out the latch's kick and its share of the preamp's charge, and the effective gain of the P slice is 1.2 to 1.3 times its DC gain. The noise bench holds the P slice at tap 1 and the N slice at tap 7 on the schematic, and the gains and time constants of both preamps are taken there. The decision bench times the same two slices inside the extracted array.
 
 The slow ramp at tt is plotted below (`make plots` from the CI run, extracted), with the ideal transfer in grey.
 
@@ -240,6 +240,18 @@ The timing figures of each corner are given in the table below (CI run, ramp, ra
 
 t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, and the thermometer paths keep 6.81 ns of setup slack at the slow corner (section 13). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
 
+The highest clock rate at which the 64-conversion ramp gives no code error and no missing code is found by `make rate`, which runs the ramp bench at 50, 100, 150, 200 and 250 MS/s at the five corners (`make rate JOBS=8` on commit 71b4495, extracted array, schematic bias and clock generator, routed encoder, build/rate_table.md). Each cell of the table below gives the hold margin of the input register and the latest decision after CLK rising in ns, and names any code error. No run had a missing code.
+
+| corner | 50 MS/s | 100 MS/s | 150 MS/s | 200 MS/s | 250 MS/s | highest clean rate (MS/s) |
+|---|---|---|---|---|---|---|
+| tt | 0.72 / 2.22 | 0.73 / 2.23 | 0.72 / 2.17 | 0.72 / 2.13 | -0.22 / 1.95 | 250 |
+| ss_cold | 0.80 / 2.95 | 0.80 / 2.93 | 0.81 / 2.88 | -0.39 / 2.48, error 1 LSB | -0.47 / 1.99, error 1 LSB | 150 |
+| sf_cold | 0.80 / 2.12 | 0.81 / 2.08 | 0.82 / 2.06 | 0.81 / 2.02 | 0.82 / 2.00 | 250 |
+| ff_hot | 0.62 / 1.78 | 0.62 / 1.76 | 0.61 / 1.74 | 0.61 / 1.72 | 0.62 / 1.70 | 250 |
+| fs_hot | 0.70 / 2.25 | 0.72 / 2.21 | 0.70 / 2.16 | 0.70 / 2.13 | -0.34 / 1.97 | 250 |
+
+The converter converts cleanly up to 250 MS/s at four corners and up to 150 MS/s at ss_cold, where the P slice decides 1 mV in about 2.4 ns after its clock edge (section 4) and a decision at 200 MS/s comes after CLK has fallen. Where the latest decision runs past half a period, its edge is counted after CLK falling, so the hold margin then reads negative and the latest decision leaves it out (doc/bench_notes.md 2.13). Those cells (tt and fs_hot at 250 MS/s, ss_cold at 200 MS/s and 250 MS/s) give no hold margin of the converter, and the highest clean rate rests on the codes alone. At tt and fs_hot the late decisions still reach the input register before its clock falls, so their codes are right. The plan's aim of 200 MS/s is met at every corner but ss_cold.
+
 ## 11 Sampling instant
 
 Atrex has no track-and-hold. Each preamp follows VIN with a lag and its latch decides on the preamp output around its firing edge, so each slice decides on VIN as it stood at an instant of its own after CLK rises. The aperture bench (benches/aperture.sp, doc/model_notes.md 4) finds that instant for the tap 1 P slice and the tap 7 N slice on the whole core, with the extracted array, the 200 ohm source and no mismatch. It first finds each slice's static threshold to 62.5 uV. It then drives a ramp of 63 mV/ns, the slope of a full-scale 25 MHz sine at mid-scale, from rest one LSB before that threshold, and bisects the time at which the source crosses the threshold against the clock edge to 2.9 ps, until the decision flips. The sampling delay is that crossing less CLK rising at the core. The slice's offset cancels because the ramp is taken at its own threshold, and the lag of the 200 ohm source into the VIN load is common to both slices. Each slice is searched with a rising and a falling ramp, and delay_p_ns and delay_n_ns are the means of the two directions. The full-scale figures start the ramp from rest at the far reference instead (falling from VRH for the P slice, rising from VRL for the N slice).
@@ -286,7 +298,7 @@ edge       1   2   3        17  18  19  20
 D     000 ............... ....... 000 c18 c19
 ```
 
-c18 is the code of the sample taken on edge 18. RST_N low also holds the registers in reset, and the wake count starts again from its beginning on every release of PD.
+c18 is the code of the sample taken on edge 18. RST_N low also holds the registers in reset, and the wake count starts again from its beginning on every release of PD. RST_N low also clears the count once PD is low, so a PD released while RST_N is low ends in a plain reset release with no count, and RST_N must be released before PD (doc/encoder_notes.md).
 
 The power-down bench (benches/powerdown.sp, scripts/powerdown_codes.py) runs one PD release a corner on the whole converter, with the extracted array, the schematic bias and clock generator and the routed encoder. CLK, RST_N and PD are driven through kit buffers from a bench supply of their own, so only the converter's VDD is counted, and the ladder's current is drawn from VRH and VRL. PD is high from the start and CLK is held low for 300 ns. The supply current is averaged over the 100 ns that end 20 ns before CLK starts, more than 150 ns after RST_N is released, and the script fails the run unless the two halves of that window agree within 5 % plus 0.01 uA. CLK then runs at 50 MS/s, and PD falls once, 5 ns after a CLK rising edge. VIN alternates between 0.55 V and 1.25 V through the 200 ohm source, one level a conversion, stepping 2 ns after CLK falls. Each pair of conversions thus checks both cases at one release. A 0.55 V sample reads code 7 if the input register is released before the bias has started, and a 1.25 V sample reads 000 while the registers are still held. Every code read after PD falls must be 000 or within 1 LSB of its sample, and every output bit must lie below 0.3 VDD or above 0.7 VDD at the instant it is read. The run ends 17 conversions after the wake-up, and the script fails unless at least 8 correct conversions end the run.
 
