@@ -40,6 +40,10 @@ let gain_found_p = vector(3)
 let gain_found_n = vector(3)
 let gain_parted = 0.8 * op1.supply_level
 
+* The stop can take a point a hair below its own level, so a run counts as
+* decided from half the supply on.
+let gain_decided = 0.5 * op1.supply_level
+
 * ----------------------------------------------------------------------------
 * Search
 * ----------------------------------------------------------------------------
@@ -84,9 +88,11 @@ while gain_pass < 3
 
     tran 10p 8n 0 20p
 
-    * A stop met at the last point of a run pauses the next run at its first
-    * point, so that run is made again.
-    if length(time) < 2
+    * A stop met at the last point of a run pauses the next run within its
+    * first points, before the clock edge at 0.2 ns can have fired a latch,
+    * so that run is made again.
+    let stopped_at = time[length(time) - 1]
+    if stopped_at < 0.4n
       tran 10p 8n 0 20p
     end
 
@@ -98,7 +104,7 @@ while gain_pass < 3
     set high_p = "$&high_p"
     set high_n = "$&high_n"
     setplot const
-    if $parted < gain_parted
+    if $parted < gain_decided
       echo "effective gain: a latch is undecided at 8 ns with VIN at $&middle_p V (P) and $&middle_n V (N)"
       quit
     end

@@ -47,3 +47,5 @@ The CPU time of one run is given below for sample 1 at each corner, with the dec
 **2.13 Above about 200 MS/s the ramp figures mix decisions and resets.** scripts/ramp_codes.py counts a slice output edge as a decision when it falls in the half period after CLK rising and as a reset when it falls in the half period after CLK falling. Once the latest decision takes longer than half a period, its edge lands after CLK falling. t_decide_ns then leaves it out, and hold_margin_ns reads it as the first reset. In `make rate` on commit 3ef5266 (extracted array) this happened at 250 MS/s at tt and fs_hot and at 200 MS/s and 250 MS/s at ss_cold, where the earliest edge after CLK falling came 0.13 ns or less after it against 1.0 ns to 1.3 ns for a reset, and the hold margin read -0.18 ns to -0.47 ns. At tt those late decisions still reached the input register before its clock leaf fell, so the codes were right. The hold margin and latest decision of such a run are not the hold margin and latest decision of the converter. The highest clean rate rests on the codes alone.
 
 **2.14 The ramp decks named a clock leaf that the encoder lost.** With the power-down logic, the encoder flow's clock tree puts all seven input register flip-flops on one leaf, so the routed netlist has CLK_LEAF1 alone (`make flow encoder` after merging the PD port). benches/ramp.sp and benches/ramp_fast.sp still wrote v(xdut.xencoder.clk_leaf2), and ngspice ended the ramp run at tt with "no such vector xdut.xencoder.clk_leaf2", so no ramp figure was made. Both decks now write clk_leaf1 only. The decks name each leaf, so they must follow the leaf list in the routed netlist's header whenever the tree changes.
+
+**2.15 The effective gain search read a decided latch as undecided.** In the first whole CI run with power-down (.ci/run on a clean clone of commit 9011671), the noise bench printed no figure at tt, so comparator_noise, the gain rows and preamp_tau_skew had no value there. The search stops each step with `stop when v(decided) > 0.8 VDD` and then required the last point to lie above the same level, and at tt one step's last point read 1.4399 V against 1.44 V. The same deck with one added echo passed, so the failure rests on the last digits of where the stop lands. A step now counts as decided once Q and QB of both slices stand more than half the supply apart, and a run that stops before 0.4 ns, where no latch can have fired after the 0.2 ns clock edge, is made again. `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 5` then gives every figure at the five corners.
