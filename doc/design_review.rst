@@ -5,7 +5,7 @@ Atrex design review
 1 Scope
 =======
 
-The plan was reviewed against the specification before design work began, and a second set of cases was raised later against the plan and the specification. Each finding below was worked through a concrete case, and each names the test or run that covers it. The status column gives the result of that test on the present design, with the comparator array drawn and extracted, and names the run that gave it, or says that the test is not built yet. Unless a status names another run, it comes from the CI run on commit bd6b376 (.ci/run on a clean clone, five corners). A row that is not built or not met is also listed in signoff/pending.
+The plan was reviewed against the specification before design work began, and a second set of cases was raised later against the plan and the specification. Each finding below was worked through a concrete case, and each names the test or run that covers it. The status column gives the result of that test on the present design, with the comparator array drawn and extracted, and names the run that gave it, or says that the test is not built yet. Unless a status names another run, it comes from the CI run on commit bd6b376 (.ci/run on a clean clone, five corners) in sections 2 to 6, and from the CI run on commit 19163f7 in sections 7 to 9 and in the statuses of S5, D2 and E2, which follow the P latch. A row that is not built or not met is also listed in signoff/pending.
 
 2 Plan findings
 ===============
@@ -139,7 +139,7 @@ The cases raised later are given in the table below.
      - high
      - The decision bench instantiates the drawn array, so it runs on the extraction. The P latch input pair went from 8/0.5 um to 12/0.35 um and its clocked tail from 4 um to 6 um (doc/slice_notes.md 3.16), and the P tile's latch was re-routed with shorter OA, OB, X1 and X2 wiring (3.17).
      - decision_time row at five corners, extracted
-     - Open, 2.39 ns at ss_cold (P slice, extracted), listed as decision_time.
+     - Open, 2.36 ns at ss_cold (P slice, extracted) after the attempts of doc/slice_notes.md 3.16 to 3.24, listed as decision_time (F1).
 
 4 Review of the built converter
 ===============================
@@ -167,7 +167,7 @@ The cases below were found by reading the first cut's netlists and benches and b
      - medium
      - benches/decision.sp fires a P slice at tap 1 and an N slice at tap 7 with 1 mV and 0.1 mV of input and prints each clock edge to Q time. The figures from decks that are not kept were withdrawn from the notes.
      - project row decision_time (1 mV, at most 2 ns) at every corner
-     - Open. The decision bench now runs on the extracted array (S5), where the P slice decides 1 mV in 2.39 ns at ss_cold, after three recorded attempts (doc/slice_notes.md 3.16 to 3.18). Listed as decision_time.
+     - Open. The decision bench now runs on the extracted array (S5), where the P slice decides 1 mV in 2.36 ns at ss_cold (F1). Listed as decision_time.
    * - D3
      - The 20-sample threshold rows had no check of their own scatter, and the threshold bench had not run at the crossings.
      - medium
@@ -253,7 +253,7 @@ The converter with the drawn array, the model, the encoder flow and the datashee
      - medium
      - benches/aperture.sp finds the sampling delay of the tap 1 P slice and the tap 7 N slice with 63 mV/ns ramps through the 200 ohm source. The model samples at CLK plus T_SAMPLE_P or T_SAMPLE_N, which the model bench measures in its own transistor run at each corner and loads.
      - sampling_skew and sampling_measured rows at five corners; the model bench's crossing_delta_ps
-     - Built. sampling_skew misses the 0.2 ns at every corner, 0.29 ns to 0.71 ns (aperture bench, extracted), and is listed. The model's flip times on the same ramps lie within 78 ps of the core's, and its thresholds within 1.0 mV (model bench).
+     - Built. sampling_skew misses the 0.2 ns at every corner, 0.26 ns to 0.68 ns (aperture bench, extracted), and is listed (F1). The model's flip times on the same ramps lie within 79 ps of the core's, and its thresholds within 1.0 mV (model bench).
    * - E3
      - The pending list quoted tap 2 figures for the tap 1 crossing and wrong shortfalls for the attempts, the datasheet said that every row was met, doc/crossings.md kept a bias row that had left the pending list, and the slow ramp sampled tap 4 exactly in conversion 77.
      - medium
@@ -281,7 +281,7 @@ One reviewer read the specification and the changed plan with the landed netlist
      - high
      - Each threshold search step ends once its slice has decided, on the same 1 mV grid and samples, and its operating point starts by gmin stepping with KLU (doc/bench_notes.md 2.11). Power-down is to be covered on the clock generator and the encoder alone, with one release a corner on the whole converter.
      - datasheet table of CPU time per bench at five corners; wall time of .ci/run
-     - Met on this machine. .ci/run took 9.75 minutes on 8 cores with 64 CPU minutes, and the threshold runs took 16 s to 21 s each, about a third less than the earlier deck on the same samples (doc/bench_notes.md 2.11). The slower machine of the earlier CI runs was not available, so the 30 minutes there is not shown. Power-down is not built yet.
+     - Open. Power-down is covered in each phase of CLK on the clock generator with its array (pd_clock bench) and in Icarus, with one PD release a corner on the whole converter (powerdown bench). .ci/run took 39.6 minutes on the 8 cores of this machine with 275 CPU minutes (clean clone of commit 9011671), against 30 minutes. The threshold bench, unchanged, took 53 s to 70 s a run here against 16 s to 21 s in the earlier CI run, and the power-down logic made the whole-converter benches about 1.6 times longer (doc/datasheet.md section 14). Listed as ci_time.
    * - P2
      - A two-flop synchroniser would release the encoder 20 ns to 40 ns after PD falls, while the bias needs 0.08 us to 0.15 us from zero current, so the first codes read 7 whatever VIN is.
      - high
@@ -321,13 +321,13 @@ The converter after the P slice's mend at fs_hot was reviewed by reading its net
      - high
      - Two P latches were judged on the same rows at five corners with three recorded attempts each: the nfet StrongARM on CK with lighter X nodes (doc/slice_notes.md 3.19 to 3.21) and a pfet StrongARM on CKB (3.22 to 3.24). The nfet latch with the smallest resets is kept (3.27). ``make rate`` finds the highest clean clock rate at each corner. The README names each slice's latch and the reason.
      - decision_time and sampling_skew at five corners, extracted; ``make rate``
-     - CHOICE_STATUS
+     - Open. Neither latch meets decision_time and sampling_skew together with the noise row, the threshold checks and, for the pfet latch, L1, after three recorded attempts each (doc/slice_notes.md 3.27). The kept nfet latch decides 1 mV in 2.36 ns at ss_cold and samples 0.26 ns to 0.68 ns after the N slice (decision and aperture benches, extracted), and both rows are listed. The 64-conversion ramp is clean up to 250 MS/s at four corners and up to 150 MS/s at ss_cold (``make rate``, datasheet section 10). The README names each slice's latch and why.
    * - F2
      - The noise bench referred the latch's noise to VIN by the preamp's DC gain with the latch in reset, which misses the latch's kick and its share of the preamp's charge, by a factor of up to two.
      - high
      - The noise bench bisects the VIN threshold of each end-tap slice with a 10 mV threshold shift of one latch input device and without it, in both signs, and refers the latch part of the noise by that effective gain (benches/effective_gain.sp, doc/slice_notes.md 3.26). If the two signs differ by more than 10 % it prints no noise figure. The latch offset budget of the plan is judged with the same gain.
      - comparator_noise at five corners with effective_gain_p and effective_gain_n printed
-     - NOISE_STATUS
+     - Met. comparator_noise is 0.68 mV at worst (P slice at tap 1, fs_hot, schematic), referred by effective gains of 1.58 to 1.87 (P) and 3.74 to 5.90 (N) against DC gains of 1.25 to 1.48 and 2.84 to 3.60, and the two signs agree within 1 % for the P slice. The P latch pair's sigma over its effective gain is 2.01 mV to 2.38 mV, inside the plan's 3.2 mV (doc/slice_notes.md 3.21 and 3.26). The search once read a decided latch as undecided at tt and was mended (doc/bench_notes.md 2.15).
 
 9 Review of the plan change for the P latch
 ===========================================
@@ -367,4 +367,4 @@ One reviewer read the plan with a pfet StrongARM on CKB as the P slice's only la
      - medium
      - Measure the array's power-down leakage with the chosen latch before the power-down budget is closed.
      - pd_supply_current at ff_hot
-     - L4_STATUS
+     - Measured with the nfet latch kept. The whole converter draws 9.91 uA from VDD in power-down at fs_hot and 5.62 uA at ff_hot, within 10 uA by 0.09 uA at fs_hot, and 0.058 uA at tt (powerdown bench, extracted array). The pfet P latch, which the review expected to leak more, was not kept, and its leakage was not run.

@@ -17,7 +17,8 @@ The lower three comparators have pfet_01v8_lvt input pairs and the upper four nf
             |   -- tap2 --> slice_p 2 -+ T2         | Gray, binary     |
             |   -- tap1 --> slice_p 1 -+ T1         | D reg on CLK rise |
            VRL          VIN (every slice)           +------------------+
-         bias --> VBN (N tails), VBP (P tails)            RST_N, CLK
+         bias --> VBN (N tails), VBP (P tails)            RST_N, CLK, PD
+         PD --> bias, clkgen, encoder
 ```
 
 The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed below.
@@ -30,11 +31,12 @@ The pins of the converter (subcircuit atrex in spice/atrex.spice) are listed bel
 | VRH, VRL | reference | 1.3 V, 0.5 V | ladder ends, 100 uA |
 | CLK | input | CMOS, 50 % duty | the rising edge samples VIN |
 | RST_N | input | CMOS, active low | asynchronous reset of the encoder registers |
+| PD | input | CMOS, active high | power-down: bias off, latches in reset, D at 000 (doc/datasheet.md section 12) |
 | D2, D1, D0 | output | CMOS | binary code, valid one cycle after its sample |
 
 ## 2 Results
 
-The figures below come from a run of .ci/run on a clean clone of commit bd6b376 (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`) at the five corners tt, ss_cold, sf_cold, ff_hot and fs_hot. "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written netlists alone (the two slices in the noise bench, the bias in the startup bench). The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
+The figures below come from a run of .ci/run on a clean clone of commit 19163f7 (`signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml`) at the five corners tt, ss_cold, sf_cold, ff_hot and fs_hot. "Extracted" figures simulate the comparator array's Magic extraction with the bias and clock generator as schematic and the encoder as its routed netlist of sky130_fd_sc_hd cells with its clock tree. "Schematic" figures simulate the hand-written netlists alone (the two slices in the noise bench, the bias in the startup bench). The model's own figures are in doc/model_notes.md, with the runs that made them. The table gives the worst value over the corners that each row runs at.
 
 | row | limit | worst | corner | netlist | bench |
 |---|---|---|---|---|---|
@@ -42,19 +44,19 @@ The figures below come from a run of .ci/run on a clean clone of commit bd6b376 
 | DNL of codes 1 to 6 | at most 0.3 LSB | 0.043 LSB | tt | extracted | ramp_slow |
 | code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all five | extracted | ramp |
 | missing codes, 50 MS/s ramp | 0 | 0 | all five | extracted | ramp |
-| threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 19.7 mV (tap 7) | sf_cold | extracted | threshold |
-| input-referred noise (estimate) | at most 1 mV rms | 0.73 mV | fs_hot | schematic | noise |
+| threshold error, mean plus and minus 3 sigma, 20 samples | within 35 mV | 19.7 mV (tap 7) | ss_cold, sf_cold | extracted | threshold |
+| input-referred noise (estimate) | at most 1 mV rms | 0.68 mV | fs_hot | schematic | noise |
 | total power at 50 MS/s | at most 1.2 mW | 0.59 mW | tt | extracted | power |
 | tail VDS minus VDSAT | at least 0 | 181 mV | ss_cold | extracted | headroom |
-| bias settling after a supply ramp | at most 5 us | 0.15 us | fs_hot | schematic | startup |
+| bias settling after a supply ramp or a PD release | at most 5 us | 0.24 us | fs_hot | schematic | startup |
 | model thresholds against transistors | within 10 mV | 1.0 mV | tt | model and extracted | model |
 | encoder mismatches, unknown bits after reset | 0, 0 | 0, 0 | | RTL | encoder_bench |
-| encoder setup and hold slack, 5 % derate | at least 0 | 4.92 ns, 0.33 ns | slow | routed | encoder_flow |
+| encoder setup and hold slack, 5 % derate | at least 0 | 4.97 ns, 0.21 ns | slow, fast | routed | encoder_flow |
 | encoder routing violations | 0 | 0 | | routed | encoder_flow |
 | code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all five | extracted | ramp_fast |
-| hold margin of the encoder input register | at least 0.15 ns | 0.63 ns | ff_hot | extracted | ramp |
-| CLK to the first latch clock edge | at least 0.5 ns | 0.76 ns | ff_hot | extracted | clkgen |
-| CKB less CK at the firing edge | within 50 ps | -34 ps | sf_cold | extracted | clkgen |
+| hold margin of the encoder input register | at least 0.15 ns | 0.62 ns | ff_hot | extracted | ramp |
+| CLK to the first latch clock edge | at least 0.5 ns | 0.78 ns | ff_hot | extracted | clkgen |
+| CKB less CK at the firing edge | within 50 ps | -17 ps | sf_cold | extracted | clkgen |
 | tap 1 and tap 7 pair VDS minus VDSAT | at least 0 | 38 mV, 93 mV | fs_hot, sf_cold | extracted | headroom |
 | N preamp gain at tap 7 (plan budget) | at least 2.5 | 2.84 | sf_cold | schematic | noise |
 | P and N preamp time constant skew | at most 0.3 ns | 0.13 ns | fs_hot | schematic | noise |
@@ -62,12 +64,16 @@ The figures below come from a run of .ci/run on a clean clone of commit bd6b376 
 | ladder INL from the model with the extracted taps | at most 0.06 LSB | 0.000 LSB | all five | model and extracted | ladder |
 | array's largest nominal threshold error | at most 6 mV | 1.5 mV | tt, ff_hot, fs_hot | extracted | array |
 | P preamp gain at tap 1 (plan budget) | at least 2.5 | 1.25, unmet, out of reach | fs_hot | schematic | noise |
-| latch clock edge to Q, 1 mV input (plan budget) | at most 2 ns | 2.39 ns (P slice), unmet | ss_cold | extracted | decision |
-| P less N sampling delay (plan budget) | within 0.2 ns | 0.71 ns, unmet | ss_cold | extracted | aperture |
+| latch clock edge to Q, 1 mV input (plan budget) | at most 2 ns | 2.36 ns (P slice), unmet | ss_cold | extracted | decision |
+| P less N sampling delay (plan budget) | within 0.2 ns | 0.68 ns, unmet | ss_cold | extracted | aperture |
+| VDD current in power-down, CLK low | at most 10 uA (1 uA at tt) | 9.91 uA (0.058 uA at tt) | fs_hot | extracted | powerdown |
+| PD falling to the first of the correct codes | at most 1 us | 0.375 us | all five | extracted | powerdown |
+| wrong codes and unknown bits after PD falls | 0, 0 | 0, 0 | all five | extracted | powerdown |
+| CK low and CKB high after PD rises in each phase of CLK | flag 1 | 1 | all five | extracted | pd_clock |
 
-Three rows of the plan's budgets are unmet and stand in signoff/pending with their best figures. The P preamp gain at tap 1 is 1.25 to 1.48 over the corners, and three recorded attempts show 2.5 out of reach (doc/slice_notes.md 3.13). The P slice decides 1 mV in 2.39 ns at ss_cold after three recorded attempts (doc/slice_notes.md 3.16 to 3.18), and the converter still converts at 50 MS/s and 100 MS/s with no code error, because the encoder captures the slices half a period after CLK rises. The P slice samples VIN 0.29 ns to 0.71 ns after the N slice (aperture bench), which the model follows with one sampling delay for each polarity (doc/datasheet.md section 11). The flags of the clock, aperture and start-up benches and the threshold bench's repeated steps read as they should at every corner.
+Three rows of the plan's budgets are unmet and stand in signoff/pending with their best figures. The P preamp gain at tap 1 is 1.25 to 1.48 over the corners, and three recorded attempts show 2.5 out of reach (doc/slice_notes.md 3.13). The P slice decides 1 mV in 2.36 ns at ss_cold, and it samples VIN 0.26 ns to 0.68 ns after the N slice (aperture bench). Nine recorded attempts on the nfet latch and on a pfet latch on CKB found none that meets both budgets with the noise and threshold rows held (doc/slice_notes.md 3.27). The converter still converts at 50 MS/s and 100 MS/s with no code error at five corners, because the encoder captures the slices half a period after CLK rises, and `make rate` finds it clean up to 150 MS/s at ss_cold and 250 MS/s at the other corners. The model follows the skew with one sampling delay for each polarity (doc/datasheet.md section 11). The flags of the clock, power-down, aperture and start-up benches and the threshold bench's repeated steps read as they should at every corner.
 
-The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/atrex_array.toml, and its layout is drawn in doc/atrex_array.png. The noise figure is an estimate from .noise of the preamp and the noise of the latch's input pair integrated on the latch's own nodes, because ngspice has no periodic noise analysis. The whole of .ci/run took 9.75 minutes on this 8-core machine (64.5 CPU minutes). What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md.
+The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/atrex_array.toml, and its layout is drawn in doc/atrex_array.png. The noise figure is an estimate from .noise of the preamp and the noise of the latch's input pair integrated on the latch's own nodes and referred to VIN by the latch's measured effective gain, because ngspice has no periodic noise analysis. The whole of .ci/run took CI_TIME_README on this 8-core machine, over the plan's 30 minutes (listed as ci_time). What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md.
 
 ## 3 Use
 

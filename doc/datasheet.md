@@ -4,9 +4,9 @@
 
 Atrex is a 3-bit flash ADC for SKY130 that converts at 50 MS/s from a 1.7 V to 1.9 V supply over -20 C to 85 C. It serves as the coarse quantizer of a two-step readout ADC, so its thresholds must be accurate without trim. A res_high_po ladder between VRL (0.5 V) and VRH (1.3 V) gives seven taps from 0.6 V to 1.2 V in 100 mV steps. Seven comparator slices compare VIN with the taps on the rising edge of CLK. The encoder captures the thermometer code on the falling edge of CLK, converts it to Gray code and then binary, and registers D[2:0] on the next rising edge.
 
-Taps 1 to 3 use pfet_01v8_lvt input pairs at L = 0.35 um and taps 4 to 7 nfet_01v8_lvt pairs, because no single polarity keeps its tail saturated over the tap span at ss_cold and sf_cold. A diode-loaded preamp moves its output common mode toward the far rail, so each P preamp drives an nfet StrongARM latch on CK and each N preamp a pfet StrongARM latch on CKB. The ladder and the seven slices form the comparator array, which is drawn in Magic from the kit's device generators. The encoder is placed and routed by the kit's stock OpenROAD flow, and a real-number SystemVerilog model (rtl/atrex_model.sv) serves the chip's simulations.
+Taps 1 to 3 use pfet_01v8_lvt input pairs at L = 0.35 um and taps 4 to 7 nfet_01v8_lvt pairs, because no single polarity keeps its tail saturated over the tap span at ss_cold and sf_cold. Each N preamp drives a pfet StrongARM latch on CKB, which its output common mode of 0.72 V to 1.18 V turns well on. Each P preamp drives an nfet StrongARM latch on CK. The P output sits at 0.63 V to 0.70 V to keep the tap 1 pair saturated at fs_hot, which leaves that latch little overdrive, so the P slice decides later than the N slice. A pfet latch on CKB for the P slice was tried and not kept (section 8). A power-down input, PD, turns the converter off between bursts (section 12). The ladder and the seven slices form the comparator array, which is drawn in Magic from the kit's device generators. The encoder is placed and routed by the kit's stock OpenROAD flow, and a real-number SystemVerilog model (rtl/atrex_model.sv) serves the chip's simulations.
 
-Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree. The headroom, decision, aperture, threshold, ramp, power and clkgen benches of signoff/atrex.toml simulate that netlist. "Schematic" means the hand-written netlists alone, which the noise bench (the two slices with the bias and ladder) and the startup bench (the bias with its tail loads) simulate. "Model" means the real-number model, loaded with thresholds and sampling delays from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit bd6b376, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). Later commits changed documents, make targets outside CI, one script test, the corner list of the threshold_repeat row and the model's default timing parameters, which the model bench sets at every corner. Later runs of .ci/run on clean clones of commit f9e500b (611 s) and of commit 4f54562 (600 s), which hold all of those and a testbench task shared by two model searches, passed and gave every row the same value, with the threshold_repeat row now judged at fs_hot as well.
+Each figure in this datasheet names the netlist it comes from. "Extracted" means the comparator array's Magic extraction (wiring capacitance, no wire resistance) with the bias and clock generator as hand-written schematic and the encoder as its routed netlist of kit cells with its clock tree. The headroom, decision, aperture, threshold, ramp, power and clkgen benches of signoff/atrex.toml simulate that netlist. "Schematic" means the hand-written netlists alone, which the noise bench (the two slices with the bias and ladder) and the startup bench (the bias with its tail loads) simulate. "Model" means the real-number model, loaded with thresholds and sampling delays from transistor runs. Unless a section names another run, the figures come from one run of .ci/run on a clean clone of commit 19163f7, which runs `signoff run signoff/atrex.toml` and `signoff run signoff/atrex_array.toml` (the CI run). The run before it, on commit 9011671, gave the same value for every row except the noise bench's, which printed no figure at tt there (doc/bench_notes.md 2.15). The plots of ramp_slow_tt.png, threshold_error.png and timing_tt.png were made by `make plots` from the earlier CI run on commit bd6b376, before the P latch's resets and power-down, and were not made again.
 
 ## 2 Pins
 
@@ -42,7 +42,7 @@ The fs models combine a fast pfet with a slow nfet, so fs_hot gives the P input 
 
 ## 4 Performance
 
-The specification's rows and the project's own rows are given in the table below, each with its limit, its worst figure over the corners it runs at, and the netlist. The threshold error is the larger of |mean - 3 sigma| and |mean + 3 sigma| over 20 fixed-seed mismatch samples. Three project rows are unmet, and they are marked so in the table.
+The specification's rows and the project's own rows are given in the table below, each with its limit, its worst figure over the corners it runs at, and the netlist. The threshold error is the larger of |mean - 3 sigma| and |mean + 3 sigma| over 20 fixed-seed mismatch samples. Three project rows are unmet, and they are marked so in the table. The power-down rows are the project's own, and section 12 describes the mode.
 
 | row | limit | worst | at | netlist | bench |
 |---|---|---|---|---|---|
@@ -50,55 +50,63 @@ The specification's rows and the project's own rows are given in the table below
 | DNL of codes 1 to 6, slow ramp | at most 0.3 LSB | 0.043 LSB | tt | extracted | ramp_slow |
 | code error, 50 MS/s ramp | at most 1 LSB | 0 LSB | all five | extracted | ramp |
 | missing codes, 50 MS/s ramp | 0 | 0 | all five | extracted | ramp |
-| threshold error, 20 samples, worst tap | within 35 mV | 19.7 mV (tap 7) | sf_cold | extracted | threshold |
-| input-referred noise, estimate | at most 1 mV rms | 0.73 mV (P slice) | fs_hot | schematic | noise |
+| threshold error, 20 samples, worst tap | within 35 mV | 19.7 mV (tap 7) | ss_cold, sf_cold | extracted | threshold |
+| input-referred noise, estimate | at most 1 mV rms | 0.68 mV (P slice) | fs_hot | schematic | noise |
 | total power at 50 MS/s | at most 1.2 mW | 0.59 mW | tt | extracted | power |
 | tail VDS - VDSAT | at least 0 | 181 mV | ss_cold | extracted | headroom |
-| bias settling after a supply ramp | at most 5 us | 0.15 us | fs_hot | schematic | startup |
-| bias reaches its conducting state on both supply ramps | flag 1 | 1 | all five | schematic | startup |
+| bias settling after a supply ramp or a PD release | at most 5 us | 0.24 us (PD release) | fs_hot | schematic | startup |
+| bias reaches its conducting state on both supply ramps and after a PD release | flag 1 | 1 | all five | schematic | startup |
 | model thresholds against transistors | within 10 mV | 1.0 mV | tt | model and extracted | model |
 | encoder outputs against expected codes | 0 | 0 | | RTL | encoder_bench |
 | unknown output bits after reset | 0 | 0 | | RTL | encoder_bench |
-| encoder setup slack, slow and fast, 5 % derate | at least 0 | 4.92 ns | slow | routed | encoder_flow |
-| encoder hold slack, slow and fast, 5 % derate | at least 0 | 0.33 ns | slow | routed | encoder_flow |
+| encoder setup slack, slow and fast, 5 % derate | at least 0 | 4.97 ns | slow | routed | encoder_flow |
+| encoder hold slack, slow and fast, 5 % derate | at least 0 | 0.21 ns | fast | routed | encoder_flow |
 | encoder detailed routing violations | 0 | 0 | | routed | encoder_flow |
 | code error at 100 MS/s (stretch) | at most 1 LSB | 0 LSB | all five | extracted | ramp_fast |
 | missing codes at 100 MS/s (stretch) | 0 | 0 | all five | extracted | ramp_fast |
-| hold margin of the encoder input register | at least 0.15 ns | 0.63 ns | ff_hot | extracted | ramp |
+| hold margin of the encoder input register | at least 0.15 ns | 0.62 ns | ff_hot | extracted | ramp |
 | repeated last search steps of taps 1 and 7 that change | 0 | 0 | all samples | extracted | threshold |
-| CLK to the first latch clock edge | at least 0.5 ns | 0.76 ns | ff_hot | extracted | clkgen |
-| CKB less CK at the firing edge | within 50 ps | -34 ps | sf_cold | extracted | clkgen |
+| CLK to the first latch clock edge | at least 0.5 ns | 0.78 ns | ff_hot | extracted | clkgen |
+| CKB less CK at the firing edge | within 50 ps | -17 ps | sf_cold | extracted | clkgen |
 | every clock edge found in its own half cycle | flag 1 | 1 | all five | extracted | clkgen |
-| latch clock edge to Q, 1 mV input | at most 2 ns | 2.39 ns (P slice), unmet | ss_cold | extracted | decision |
+| latch clock edge to Q, 1 mV input | at most 2 ns | 2.36 ns (P slice), unmet | ss_cold | extracted | decision |
 | tap 1 pair VSD - VDSAT | at least 0 | 38 mV | fs_hot | extracted | headroom |
 | tap 7 pair VDS - VDSAT | at least 0 | 93 mV | sf_cold | extracted | headroom |
 | P preamp gain, VIN at tap 1 | at least 2.5 | 1.25, unmet and out of reach | fs_hot | schematic | noise |
 | N preamp gain, VIN at tap 7 | at least 2.5 | 2.84 | sf_cold | schematic | noise |
 | P time constant at tap 1 less N time constant at tap 7 | at most 0.3 ns | 0.13 ns | fs_hot | schematic | noise |
 | VIN load, every latch in reset | at most 0.5 pF | 0.233 pF | fs_hot | extracted | headroom |
-| P sampling delay less N sampling delay | within 0.2 ns | 0.71 ns, unmet | ss_cold | extracted | aperture |
+| P sampling delay less N sampling delay | within 0.2 ns | 0.68 ns, unmet | ss_cold | extracted | aperture |
 | every aperture search inside its bracket on a decided latch | flag 1 | 1 | all five | extracted | aperture |
 | ladder INL from the model with the extracted taps | at most 0.06 LSB | 0.000 LSB | all five | model and extracted | ladder |
 | array's largest nominal threshold error | at most 6 mV | 1.5 mV | tt, ff_hot, fs_hot | extracted | array |
+| CK low and CKB high within a period of PD rising, in each phase of CLK | flag 1 | 1 | all five | extracted | pd_clock |
+| VDD current in power-down, CLK held low | at most 10 uA | 9.91 uA | fs_hot | extracted | powerdown |
+| VDD current in power-down at the typical corner | at most 1 uA | 0.058 uA | tt | extracted | powerdown |
+| PD falling to the first of the correct codes | at most 1 us | 0.375 us | all five | extracted | powerdown |
+| codes after PD falls that are neither 000 nor within 1 LSB | 0 | 0 | all five | extracted | powerdown |
+| output bits at no valid level after PD falls | 0 | 0 | all five | extracted | powerdown |
 
 The figures of each corner are given in the table below.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot | netlist | bench |
 |---|---|---|---|---|---|---|---|
 | code error, 50 MS/s ramp (LSB) | 0 | 0 | 0 | 0 | 0 | extracted | ramp |
-| threshold error, worst tap (mV) | 19.4 | 19.7 | 19.7 | 19.3 | 19.3 | extracted | threshold |
-| model threshold less core threshold, largest (mV) | 1.0 | 0.0 | 1.0 | 0.0 | 1.0 | model and extracted | model |
-| input-referred noise, estimate (mV rms) | 0.53 | 0.45 | 0.43 | 0.69 | 0.73 | schematic | noise |
-| latch edge to Q, 1 mV, P slice at tap 1 (ns) | 1.68 | 2.39 | 1.47 | 1.25 | 1.48 | extracted | decision |
-| latch edge to Q, 1 mV, N slice at tap 7 (ns) | 0.83 | 1.12 | 0.88 | 0.67 | 0.76 | extracted | decision |
+| threshold error, worst tap (mV) | 19.4 | 19.7 | 19.7 | 19.3 | 19.2 | extracted | threshold |
+| model threshold less core threshold, largest (mV) | 1.0 | 0.0 | 1.0 | 1.0 | 1.0 | model and extracted | model |
+| input-referred noise, estimate (mV rms) | 0.50 | 0.43 | 0.42 | 0.65 | 0.68 | schematic | noise |
+| P effective gain, VIN to the latch gate | 1.78 | 1.75 | 1.87 | 1.77 | 1.58 | schematic | noise |
+| latch edge to Q, 1 mV, P slice at tap 1 (ns) | 1.65 | 2.36 | 1.45 | 1.22 | 1.45 | extracted | decision |
+| latch edge to Q, 1 mV, N slice at tap 7 (ns) | 0.82 | 1.12 | 0.88 | 0.67 | 0.76 | extracted | decision |
 | tail VDS - VDSAT, smallest (mV) | 200 | 181 | 197 | 211 | 155 | extracted | headroom |
 | VIN load (pF) | 0.224 | 0.223 | 0.228 | 0.230 | 0.233 | extracted | headroom |
-| P sampling delay less N sampling delay (ns) | 0.41 | 0.71 | 0.29 | 0.31 | 0.50 | extracted | aperture |
-| bias settling (us) | 0.13 | 0.14 | 0.11 | 0.08 | 0.15 | schematic | startup |
+| P sampling delay less N sampling delay (ns) | 0.38 | 0.68 | 0.26 | 0.30 | 0.47 | extracted | aperture |
+| bias settling, worst of the supply ramps and the PD release (us) | 0.16 | 0.21 | 0.16 | 0.11 | 0.24 | schematic | startup |
+| VDD current in power-down (uA) | 0.058 | 0.0023 | 0.0006 | 5.62 | 9.91 | extracted | powerdown |
 
 The tail headroom row is judged at ss_cold and sf_cold, where the specification sets headroom (slow, cold and 1.7 V, with sf holding the kit's slowest pfet). The headroom bench runs at all five corners, and the least margin over them is 155 mV, on an N tail at fs_hot. At tt the slow ramp of 149 conversions shows all 8 codes with a DNL of 0.043 LSB at most. The ramp starts 0.4 of a clock period late, so no sample lands on a tap. The converter draws 0.59 mW with a busy input at 50 MS/s, of which the ladder takes 0.08 mW and VDD 0.51 mW. The power row holds at tt only.
 
-Three project rows are unmet, and each is listed in signoff/pending (section 15). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.39 ns at ss_cold against the plan's 2 ns, and in 1.25 ns to 1.68 ns at the other corners. Three recorded attempts leave it 0.62 ns, 0.39 ns and 0.18 ns over at ss_cold (doc/slice_notes.md 3.16 to 3.18). The closest, narrower P loads at 2.18 ns, leaves the tap 1 pair 19 mV at fs_hot and is not kept, so the row stays open at 2.39 ns. The encoder captures T half a period after CLK rises, so the 50 MS/s and 100 MS/s ramps convert with no code error at every corner. The P slice samples VIN 0.29 ns (sf_cold) to 0.71 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11).
+Three project rows are unmet, and each is listed in signoff/pending (section 15). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.36 ns at ss_cold against the plan's 2 ns, and in 1.22 ns to 1.65 ns at the other corners, and samples VIN 0.26 ns (sf_cold) to 0.68 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11). Three recorded attempts on the nfet latch with lighter X nodes and three on a pfet latch on CKB found none that meets both rows while the noise row, the threshold rows and, for the pfet latch, its kick on the P outputs hold (doc/slice_notes.md 3.19 to 3.27, section 8). The encoder captures T half a period after CLK rises, so the 50 MS/s and 100 MS/s ramps convert with no code error at every corner, and `make rate` finds the converter clean up to 150 MS/s at ss_cold and 250 MS/s at the other corners (section 10).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the preamp's .noise, integrated from 1 kHz to 10 GHz and referred to the input by its gain, summed in power with the noise of the latch's input pair integrated on the latch's own nodes ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015), referred to VIN by the effective gain from VIN to the latch gate during a decision. The noise bench finds that gain at every corner by bisecting the VIN threshold with a 10 mV threshold shift of one latch input device and without it, in both signs, and prints no noise figure if the two signs differ by more than 10 % (doc/slice_notes.md 3.26). The preamp's DC gain with the latch in reset leaves out the latch's kick and its share of the preamp's charge, and the effective gain of the P slice is 1.2 to 1.3 times its DC gain. The noise bench holds the P slice at tap 1 and the N slice at tap 7 on the schematic, and the gains and time constants of both preamps are taken there. The decision bench times the same two slices inside the extracted array.
 
@@ -112,19 +120,19 @@ The threshold error of each comparator at each corner, the larger of |mean - 3 s
 
 | corner | tap 1 | tap 2 | tap 3 | tap 4 | tap 5 | tap 6 | tap 7 |
 |---|---|---|---|---|---|---|---|
-| tt | 13.7 | 11.8 | 13.4 | 16.3 | 17.8 | 16.7 | 19.4 |
+| tt | 13.9 | 11.8 | 13.4 | 16.3 | 18.0 | 16.8 | 19.4 |
 | ss_cold | 13.8 | 12.3 | 13.6 | 16.8 | 17.6 | 16.1 | 19.7 |
-| sf_cold | 13.6 | 12.1 | 13.2 | 17.3 | 17.9 | 16.7 | 19.7 |
-| ff_hot | 13.6 | 11.8 | 13.6 | 16.0 | 18.1 | 18.2 | 19.3 |
-| fs_hot | 13.9 | 11.7 | 13.7 | 15.2 | 17.9 | 17.5 | 19.3 |
+| sf_cold | 13.7 | 12.1 | 13.7 | 17.3 | 17.9 | 16.7 | 19.7 |
+| ff_hot | 13.9 | 11.8 | 13.9 | 16.0 | 18.1 | 18.2 | 19.3 |
+| fs_hot | 13.9 | 11.7 | 13.9 | 15.2 | 18.0 | 17.5 | 19.2 |
 
-The same figures are plotted below (`make plots` from the CI run, extracted).
+The figures of the earlier CI run on commit bd6b376 are plotted below (`make plots`, extracted). The present slice moves no tap by more than 0.5 mV from them.
 
 ![Threshold error of each tap](threshold_error.png)
 
-The largest figure is at tap 7, 19.73 mV at both sf_cold and ss_cold, against the 35 mV limit. The longer threshold records are kept in doc/thresholds.md, each with the command and commit that made it. The 200-sample records on the extracted array are run at those two corners (`make threshold-200 WORST_CORNER=ss_cold` and `make threshold-200`, into build/signoff/threshold_200_CORNER), and the schematic and extracted thresholds are compared tap by tap at the five corners (`make threshold-compare`). Over the 200 samples the worst tap is tap 5 at 17.6 mV (sf_cold) and 17.5 mV (ss_cold), and no mean moved by more than 3 mV between the schematic and the extraction (doc/thresholds.md, extracted and schematic, commit a865f88).
+The largest figure is at tap 7, 19.73 mV at both sf_cold and ss_cold, against the 35 mV limit. The longer threshold records are kept in doc/thresholds.md, each with the command and commit that made it. The 200-sample record on the extracted array is run at sf_cold (`make threshold-200`, into build/signoff/threshold_200_sf_cold), and the schematic and extracted thresholds are compared tap by tap at the five corners (`make threshold-compare`), both on commit 9033c9a, with the present slices and before power-down. Over the 200 samples the worst tap is tap 5 at 17.6 mV, and no mean moved by more than 3 mV between the schematic and the extraction (doc/thresholds.md).
 
-Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a transient from the operating point, with the sampling edge at 0.3 ns. It stops as soon as T and QB of the slice under search stand at opposite valid levels (10 % and 90 % of VDD), so the search reads only a decided latch, and it runs to 10 ns at most. A slice still undecided at 10 ns ends the run with no figures. The operating point goes straight to gmin stepping and uses the KLU solver (doc/bench_notes.md 2.11). The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 2 of the 700 searches of the CI run needed the wider search, and the latest decision of any step came 4.94 ns after its sampling edge. In all 100 sample runs, no repeated last step of taps 1 and 7 changed its decision (threshold_repeat). The row judged the 80 samples of its four corners at commit bd6b376, and all 100 in the later runs named in section 1.
+Each threshold is found by bisection to 1 mV inside one ngspice run, stepping VIN with alter so that the mismatch sample never changes. Each step is a transient from the operating point, with the sampling edge at 0.3 ns. It stops as soon as T and QB of the slice under search stand at opposite valid levels (10 % and 90 % of VDD), so the search reads only a decided latch, and it runs to 10 ns at most. A slice still undecided at 10 ns ends the run with no figures. The operating point goes straight to gmin stepping and uses the KLU solver (doc/bench_notes.md 2.11). The search brackets the ideal tap by +-16 mV in 5 halvings and searches again over +-128 mV in 8 halvings when a result lands on the bracket's edge, so a large error is never clipped. Both searches end on the same 1 mV grid. 2 of the 700 searches of the CI run needed the wider search, and the latest decision of any step came 4.93 ns after its sampling edge. In all 100 sample runs, no repeated last step of taps 1 and 7 changed its decision (threshold_repeat).
 
 ## 6 Linearity and spectrum
 
@@ -177,16 +185,16 @@ Each block is one hand-written subcircuit in spice/, except the encoder. The blo
 | block | devices | function |
 |---|---|---|
 | atrex_ladder | 8 res_high_po | 1 kohm segments at W = 5.73 um, 100 uA |
-| atrex_slice_p | 20 | pfet_01v8_lvt pair 34/0.35 um with its n-well on VDD, nfet_01v8_lvt diode loads 4/2 um, pfet_01v8 tail 128/1 um, nfet StrongARM on CK with a 12/0.35 um input pair and a 6/0.15 um clocked tail, two inverters |
+| atrex_slice_p | 20 | pfet_01v8_lvt pair 34/0.35 um with its n-well on VDD, nfet_01v8_lvt diode loads 4/2 um, pfet_01v8 tail 128/1 um, nfet StrongARM on CK with a 12/0.35 um input pair, a 6/0.15 um clocked tail and 0.42/0.35 um resets, two inverters |
 | atrex_slice_n | 20 | nfet_01v8_lvt pair 8/0.4 um, pfet_01v8_lvt diode loads 4/1.25 um, nfet_01v8 tail 48/1 um, pfet StrongARM on CKB, two inverters |
 | atrex_array | level | ladder, seven slices and two dummy ladder bars, the drawn block |
-| atrex_bias | 7 and one res_high_po | beta multiplier with a 4:1 nfet pair and half-width tail copies at 10 uA, so the tails mirror 2:1, and a start-up branch that draws no current once the loop runs |
-| atrex_clkgen | 16 | one long-channel inverter sets t_ck, then CK through two inverters and CKB through a transmission gate and one inverter |
+| atrex_bias | 12 and one res_high_po | beta multiplier with a 4:1 nfet pair and half-width tail copies at 10 uA, so the tails mirror 2:1, a start-up branch that draws no current once the loop runs, and PD devices that force VBP to VDD and VBN to VSS and open the start-up's pull-down |
+| atrex_clkgen | 18 | one long-channel inverter sets t_ck, a NOR with PD restores the edge, then CK through two inverters and CKB through a transmission gate and one inverter |
 | atrex_core | level | array, bias, clock generator and estimated wires between them |
-| atrex_encoder | 31 kit cells | rtl/atrex_encoder.sv, placed and routed by the stock OpenROAD flow on sky130hd, with a three-buffer clock tree |
+| atrex_encoder | 54 kit cells | rtl/atrex_encoder.sv with its PD synchroniser and wake count, placed and routed by the stock OpenROAD flow on sky130hd, with a three-buffer clock tree |
 | atrex | level | core and encoder |
 
-The P loads were widened from 2 um to 4 um so that the tap 1 pair stays saturated at fs_hot (doc/slice_notes.md 3.12). That lowers the P preamp's output common mode to about 0.65 V, which is the gate voltage of the nfet latch pair, so the latch pair was widened to 12/0.35 um and its clocked tail to 6 um for current at that low overdrive (doc/slice_notes.md 3.16).
+The P loads were widened from 2 um to 4 um so that the tap 1 pair stays saturated at fs_hot (doc/slice_notes.md 3.12). That lowers the P preamp's output common mode to about 0.65 V, which is the gate voltage of the nfet latch pair, so the latch pair was widened to 12/0.35 um and its clocked tail to 6 um for current at that low overdrive (doc/slice_notes.md 3.16), and its four resets were cut to the kit's smallest width (3.21). Even so the P latch decides later than the N latch and samples later. Six attempts on the nfet latch and three on a pfet StrongARM on CKB (3.16 to 3.24) found none that meets the plan's decision time and sampling skew while the noise and threshold rows hold. The pfet latch meets both timing rows with an 8/0.35 um pair, but its clock edges kick the P preamp outputs toward the tap 1 pair's triode edge and below the nfet loads' threshold, from where they return too late for 100 MS/s, and a gate small enough to avoid that misses the latch offset budget (3.27).
 
 The preamp figures of both slice types are given in the table below (noise bench, schematic, P slice at tap 1 and N slice at tap 7, CI run) with the pair margins at taps 1 and 7 (headroom bench, extracted).
 
@@ -218,12 +226,12 @@ The power at tt, 1.8 V and 50 MS/s with a busy input is split by block in the ta
 | ladder, from VRH and VRL | 80.0 | power bench |
 | bias | 35.9 | startup bench, 20.0 uA |
 | preamp tails, 4 N and 3 P | 247.5 | startup bench, 137.5 uA |
-| latches, inverters, clock generator and encoder | 221.7 | power bench less the two rows above |
-| total | 585.1 | power bench |
+| latches, inverters, clock generator and encoder | 227.0 | power bench less the two rows above |
+| total | 590.4 | power bench |
 
 ## 10 Timing
 
-The latches fire a designed delay t_ck after CLK rises and reset t_ck after it falls. The encoder captures T[7:1] on the falling edge of CLK through its clock tree, so a capture after the latch reset reads the reset levels 1111000, which decode to code 7 whatever VIN is. The hold margin is the least time from the clock tree's later leaf falling at the input register to the first slice output leaving its decision, less the hold of sky130_fd_sc_hd__dfrtn_1 taken from the kit's Liberty (0.094 ns at tt, 0.214 ns at ss, sf and fs, which have no Liberty of their own, and 0.073 ns at ff). The diagram below shows three cycles of the 50 MS/s ramp at tt as VIN crosses tap 4 (`make plots` from the CI run, extracted). T4 is high from the second sample on, the input register takes it on the next CLK falling edge, and D[2:0] moves from 3 to 4 on the CLK rising edge one cycle after the sample. The three D bits do not change at exactly the same instant, which shows as a narrow spike where all three change.
+The latches fire a designed delay t_ck after CLK rises and reset t_ck after it falls. The encoder captures T[7:1] on the falling edge of CLK through its clock tree, so a capture after the latch reset reads the reset levels 1111000, which decode to code 7 whatever VIN is. The hold margin is the least time from the clock tree's leaf falling at the input register to the first slice output leaving its decision, less the hold of sky130_fd_sc_hd__dfrtn_1 taken from the kit's Liberty (0.094 ns at tt, 0.214 ns at ss, sf and fs, which have no Liberty of their own, and 0.073 ns at ff). The diagram below shows three cycles of the 50 MS/s ramp at tt as VIN crosses tap 4 (`make plots` from the CI run, extracted). T4 is high from the second sample on, the input register takes it on the next CLK falling edge, and D[2:0] moves from 3 to 4 on the CLK rising edge one cycle after the sample. The three D bits do not change at exactly the same instant, which shows as a narrow spike where all three change.
 
 ![CLK, slice outputs and code](timing_tt.png)
 
@@ -231,14 +239,14 @@ The timing figures of each corner are given in the table below (CI run, ramp, ra
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| CLK to the first latch clock edge (ns) | 0.87 | 1.00 | 0.83 | 0.76 | 1.09 |
-| CKB less CK at the firing edge (ps) | -18 | -18 | -34 | -19 | -2 |
-| t_decide (ns) | 2.25 | 2.94 | 2.13 | 1.82 | 2.26 |
-| t_reset (ns) | 1.02 | 1.32 | 1.26 | 0.86 | 1.17 |
-| hold margin of the input register (ns) | 0.74 | 0.83 | 0.82 | 0.63 | 0.75 |
-| hold margin at 100 MS/s (ns) | 0.74 | 0.83 | 0.82 | 0.63 | 0.75 |
+| CLK to the first latch clock edge (ns) | 0.89 | 1.03 | 0.85 | 0.78 | 1.10 |
+| CKB less CK at the firing edge (ps) | -6 | 1 | -17 | -11 | 9 |
+| t_decide (ns) | 2.22 | 2.95 | 2.12 | 1.78 | 2.26 |
+| t_reset (ns) | 1.02 | 1.29 | 1.26 | 0.86 | 1.16 |
+| hold margin of the input register (ns) | 0.72 | 0.80 | 0.80 | 0.62 | 0.70 |
+| hold margin at 100 MS/s (ns) | 0.72 | 0.80 | 0.80 | 0.63 | 0.71 |
 
-t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, and the thermometer paths keep 6.81 ns of setup slack at the slow corner (section 13). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
+t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, measured before the clock generator's PD gate added 9 ps to the latest decision at ss_cold (2.948 ns in this run), which the setup slack of 4.97 ns at the slow corner covers (listed as flow_input_delay, section 15). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
 
 The highest clock rate at which the 64-conversion ramp gives no code error and no missing code is found by `make rate`, which runs the ramp bench at 50, 100, 150, 200 and 250 MS/s at the five corners (`make rate JOBS=8` on commit 71b4495, extracted array, schematic bias and clock generator, routed encoder, build/rate_table.md). Each cell of the table below gives the hold margin of the input register and the latest decision after CLK rising in ns, and names any code error. No run had a missing code.
 
@@ -260,22 +268,22 @@ The sampling delays of each corner are given in the table below in ns (CI run, a
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| P delay, rising ramp | 0.681 | 1.165 | 0.679 | 0.437 | 0.937 |
-| P delay, falling ramp | 0.634 | 0.997 | 0.617 | 0.425 | 0.878 |
-| N delay, rising ramp | 0.277 | 0.459 | 0.386 | 0.147 | 0.442 |
-| N delay, falling ramp | 0.224 | 0.401 | 0.406 | 0.112 | 0.398 |
-| delay_p_ns, mean of the P directions | 0.657 | 1.081 | 0.648 | 0.431 | 0.907 |
-| delay_n_ns, mean of the N directions | 0.250 | 0.430 | 0.396 | 0.130 | 0.420 |
-| skew_ns, P less N, larger direction | 0.410 | 0.706 | 0.293 | 0.313 | 0.495 |
-| delay_p_full_ns, falling from VRH | 0.115 | 0.423 | 0.122 | 0.135 | 0.670 |
-| delay_n_full_ns, rising from VRL | -0.298 | -0.282 | -0.136 | -0.131 | 0.184 |
-| skew times 63 mV/ns (mV) | 26 | 44 | 18 | 20 | 31 |
+| P delay, rising ramp | 0.672 | 1.168 | 0.685 | 0.426 | 0.934 |
+| P delay, falling ramp | 0.625 | 0.997 | 0.619 | 0.420 | 0.878 |
+| N delay, rising ramp | 0.294 | 0.488 | 0.423 | 0.164 | 0.462 |
+| N delay, falling ramp | 0.247 | 0.436 | 0.442 | 0.124 | 0.418 |
+| delay_p_ns, mean of the P directions | 0.649 | 1.083 | 0.652 | 0.423 | 0.906 |
+| delay_n_ns, mean of the N directions | 0.271 | 0.462 | 0.432 | 0.144 | 0.440 |
+| skew_ns, P less N, larger direction | 0.378 | 0.680 | 0.262 | 0.296 | 0.472 |
+| delay_p_full_ns, falling from VRH | 0.104 | 0.420 | 0.125 | 0.124 | 0.667 |
+| delay_n_full_ns, rising from VRL | -0.280 | -0.247 | -0.100 | -0.117 | 0.204 |
+| skew times 63 mV/ns (mV) | 24 | 43 | 17 | 19 | 30 |
 
-The P slice samples later than the N slice at every corner, by 0.29 ns (sf_cold) to 0.71 ns (ss_cold), against the plan's 0.2 ns, so the sampling_skew row is unmet. The nfet latch of the P slice sets it, because its gates sit at the P preamp's low output common mode (section 8). A delay that all seven slices shared would only move the sample in time. The skew instead samples the P taps and the N taps of one conversion at different instants, so an input moving at slope S sees the N taps shifted against the P taps by skew times S. On a full-scale 25 MHz sine that is 44 mV at ss_cold, more than the 35 mV threshold budget, and 18 mV to 31 mV at the other corners. The static threshold rows of sections 4 and 5 are not affected.
+The P slice samples later than the N slice at every corner, by 0.26 ns (sf_cold) to 0.68 ns (ss_cold), against the plan's 0.2 ns, so the sampling_skew row is unmet. The nfet latch of the P slice sets it, because its gates sit at the P preamp's low output common mode (section 8). A delay that all seven slices shared would only move the sample in time. The skew instead samples the P taps and the N taps of one conversion at different instants, so an input moving at slope S sees the N taps shifted against the P taps by skew times S. On a full-scale 25 MHz sine that is 43 mV at ss_cold, more than the 35 mV threshold budget, and 17 mV to 30 mV at the other corners. The static threshold rows of sections 4 and 5 are not affected.
 
-VIN must hold its value over the window in which the slices sample it. Over the five corners and both polarities, the instants of a ramp from one LSB away lie from 0.11 ns (N slice, falling, ff_hot) to 1.17 ns (P slice, rising, ss_cold) after CLK rising, a window of 1.05 ns, in which an input moving at 63 mV/ns moves 66 mV. After a full-scale step the N slice samples earlier, from 0.30 ns before CLK rising (tt), so the window over every case runs from 0.30 ns before CLK rising to 1.17 ns after it, 1.46 ns wide, or 92 mV at 63 mV/ns. The instant after a full-scale step is up to 0.74 ns earlier for the N slice and 0.57 ns earlier for the P slice (both at ss_cold) than after a ramp of the same direction from one LSB away, 47 mV and 36 mV at 63 mV/ns. This is listed as the finding sampling_after_overload (section 15).
+VIN must hold its value over the window in which the slices sample it. Over the five corners and both polarities, the instants of a ramp from one LSB away lie from 0.12 ns (N slice, falling, ff_hot) to 1.17 ns (P slice, rising, ss_cold) after CLK rising, a window of 1.04 ns, in which an input moving at 63 mV/ns moves 66 mV. After a full-scale step the N slice samples earlier, from 0.28 ns before CLK rising (tt), so the window over every case runs from 0.28 ns before CLK rising to 1.17 ns after it, 1.45 ns wide, or 91 mV at 63 mV/ns. The instant after a full-scale step is up to 0.74 ns earlier for the N slice and 0.58 ns earlier for the P slice (both at ss_cold) than after a ramp of the same direction from one LSB away, 46 mV and 36 mV at 63 mV/ns. This is listed as the finding sampling_after_overload (section 15).
 
-The model samples VIN at CLK rising plus T_SAMPLE_P for taps 1 to 3 and T_SAMPLE_N for taps 4 to 7, one value of each for each corner. The model bench runs the aperture deck on the core without the full-scale searches and loads its means, which equal delay_p_ns and delay_n_ns above in the CI run (t_sample_p_ns and t_sample_n_ns). It then times the model's crossings on the same ramps against the core's, and they differ by 77.5 ps at most (ss_cold, crossing_delta_ps). The model has one delay for each polarity, so it does not show the earlier instant after a full-scale step.
+The model samples VIN at CLK rising plus T_SAMPLE_P for taps 1 to 3 and T_SAMPLE_N for taps 4 to 7, one value of each for each corner. The model bench runs the aperture deck on the core without the full-scale searches and loads its means, which equal delay_p_ns and delay_n_ns above in the CI run (t_sample_p_ns and t_sample_n_ns). It then times the model's crossings on the same ramps against the core's, and they differ by 78.9 ps at most (ss_cold, crossing_delta_ps). The model has one delay for each polarity, so it does not show the earlier instant after a full-scale step.
 
 ## 12 Power-down
 
@@ -302,7 +310,7 @@ c18 is the code of the sample taken on edge 18. RST_N low also holds the registe
 
 The power-down bench (benches/powerdown.sp, scripts/powerdown_codes.py) runs one PD release a corner on the whole converter, with the extracted array, the schematic bias and clock generator and the routed encoder. CLK, RST_N and PD are driven through kit buffers from a bench supply of their own, so only the converter's VDD is counted, and the ladder's current is drawn from VRH and VRL. PD is high from the start and CLK is held low for 300 ns. The supply current is averaged over the 100 ns that end 20 ns before CLK starts, more than 150 ns after RST_N is released, and the script fails the run unless the two halves of that window agree within 5 % plus 0.01 uA. CLK then runs at 50 MS/s, and PD falls once, 5 ns after a CLK rising edge. VIN alternates between 0.55 V and 1.25 V through the 200 ohm source, one level a conversion, stepping 2 ns after CLK falls. Each pair of conversions thus checks both cases at one release. A 0.55 V sample reads code 7 if the input register is released before the bias has started, and a 1.25 V sample reads 000 while the registers are still held. Every code read after PD falls must be 000 or within 1 LSB of its sample, and every output bit must lie below 0.3 VDD or above 0.7 VDD at the instant it is read. The run ends 17 conversions after the wake-up, and the script fails unless at least 8 correct conversions end the run.
 
-The figures of each corner are given in the table below (`signoff sim signoff/atrex.toml powerdown --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 2 --out build/signoff/powerdown5` on commit 41c0a92, extracted array, schematic bias and clock generator, routed encoder). The wake time runs from PD falling to the CLK edge that registers the first code from which on every code is within 1 LSB of its sample.
+The figures of each corner are given in the table below (CI run, powerdown bench, extracted array, schematic bias and clock generator, routed encoder). `signoff sim signoff/atrex.toml powerdown --corner tt,ss_cold,sf_cold,ff_hot,fs_hot` on commit 41c0a92 gave the same figures. The wake time runs from PD falling to the CLK edge that registers the first code from which on every code is within 1 LSB of its sample.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -316,28 +324,31 @@ The budget is 1 uA at tt and 10 uA at every corner. The current is the leakage o
 
 The ladder keeps its 100 uA in power-down. Its current is set by the references VRH and VRL, which the chip turns off together with the converter, and a switch in series with the ladder would shift every tap. With the references left on, the ladder takes 80 uW.
 
-The power-down bench took the CPU time given in the table below, in seconds a corner (`python3 scripts/bench_times.py build/signoff/powerdown5/spec` on the same run). The machine was shared with other runs at the time, so the times are longer than those of section 14, whose ramp bench took 111 s at tt. The 50 MS/s ramp bench took 510 s at tt on the same machine, started while the last corner of that run was still running (`signoff sim signoff/atrex.toml ramp --corner tt --out build/signoff/ramp_tt` on commit fd80aeb, which differs from 41c0a92 in a note only), so one power-down run costs about two thirds of a ramp run, or roughly 75 s at tt on the machine of section 14. That last figure is an estimate from the ratio, not a run.
+The power-down bench took the times given in the table below, in seconds a corner, in the CI run (`python3 scripts/bench_times.py build/signoff/atrex/spec`). The pd_clock bench, which checks the clock generator's hold in each phase of CLK, is listed beside it.
 
 | bench | work of one run | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| powerdown | 300 ns in power-down, then 37 CLK cycles with one PD release | 342 | 343 | 460 | 346 | 315 |
+| powerdown | 300 ns in power-down, then 37 CLK cycles with one PD release | 287 | 299 | 323 | 241 | 226 |
+| pd_clock | atrex_core, four PD pulses in the phases of CLK, and a leakage run | 86 | 64 | 84 | 70 | 83 |
 
 ## 13 Encoder
 
-The encoder (rtl/atrex_encoder.sv) captures T[7:1] on CLK falling into its input register, forms the Gray code of "A 3-bit flash ADC", section 1.d, with T numbered from 1 (G2 = T4, G1 = T2 and not T6, G0 = (T1 and not T3) or (T5 and not T7)), converts it to binary and registers D[2:0] on CLK rising. RST_N clears both registers asynchronously and the code reads 0 during reset. Each T bit feeds one Gray bit through one register, so a bubble or a metastable comparator moves the code by one LSB at most.
+The encoder (rtl/atrex_encoder.sv) captures T[7:1] on CLK falling into its input register, forms the Gray code of "A 3-bit flash ADC", section 1.d, with T numbered from 1 (G2 = T4, G1 = T2 and not T6, G0 = (T1 and not T3) or (T5 and not T7)), converts it to binary and registers D[2:0] on CLK rising. RST_N clears both registers asynchronously and the code reads 0 during reset. PD does the same, and its release is held for its synchroniser and a count of 16 CLK cycles (section 12). Each T bit feeds one Gray bit through one register, so a bubble or a metastable comparator moves the code by one LSB at most.
 
 The self-checking testbench tb/atrex_encoder_tb.sv (encoder_bench, Icarus) applies all 128 thermometer inputs, bubbles included, checks a ramp and a near-Nyquist sine through the model against ideal quantization, and asserts RST_N at and between both clock edges while checking every output bit for X or Z (doc/encoder_notes.md). The stock OpenROAD flow (`make flow`, doc/flow_notes.md) places and routes the encoder at the slow and fast Liberty corners with a 5 % derate. It takes the thermometer input delays from a run of the ramp bench at the five corners with the routed encoder (doc/flow_notes.md 3, extracted), at most 2.94 ns after CLK rising (ss_cold) and at least 0.85 ns after CLK falling (ff_hot). The CI run reads the same edges within 1 ps (section 10). With those delays the thermometer paths keep 6.81 ns of setup slack at the slow corner, and the worst setup path is the reset's recovery check. The figures of both benches are given in the table below (CI run).
 
 | figure | value | bench |
 |---|---|---|
 | thermometer inputs, ramp samples and sine samples checked | 256, 1100 and 1008 | encoder_bench |
+| power-down checks, in every phase of CLK and with RST_N | 962 | encoder_bench |
 | mismatches | 0 | encoder_bench |
-| output bits checked for X or Z, unknown bits | 2392, 0 | encoder_bench |
-| setup slack, worst of slow and fast (ns) | 4.92 | encoder_flow |
-| hold slack, worst of slow and fast (ns) | 0.33 | encoder_flow |
+| output bits checked for X or Z, unknown bits | 3354, 0 | encoder_bench |
+| setup slack, worst of slow and fast (ns) | 4.97 | encoder_flow |
+| hold slack, worst of slow and fast (ns) | 0.21 | encoder_flow |
+| recovery and removal slack of the register resets, worst of slow and fast (ns) | 4.97, 4.06 | encoder_flow |
 | detailed routing violations | 0 | encoder_flow |
 
-The routed block is 60 um by 60 um and holds 31 cells, among them three clkbuf_2 of the clock tree (`make flow`, doc/flow_notes.md). Its netlist with the tree is the encoder in every whole-circuit bench.
+The routed block is 60 um by 60 um and holds 54 cells, among them three clkbuf_2 of the clock tree and the kit's set and clear flip-flop dfbbp_1 for the wake count (`make flow`, doc/flow_notes.md). Its netlist with the tree is the encoder in every whole-circuit bench.
 
 ## 14 Verification
 
@@ -372,19 +383,23 @@ The planted faults are listed below. Each is a patch that signoff applies to a c
 | tests/faults/ladder_segment_length.patch | one ladder segment drawn 2 um too long | ladder_inl row (ladder bench, model) |
 | tests/faults/encoder_gray_slip.patch | T6 in place of T7 in one Gray equation | encoder_function row (encoder_bench) |
 | tests/faults/array_taps_crossed.patch | taps 3 and 4 crossed in the layout | LVS of signoff/atrex_array.toml |
+| tests/faults/startup_switch_polarity.patch | the start-up's series switch gated by PD in place of its inverse, so the bias never starts | bias_startup row (startup bench) |
 
-The converter has no feedback amplifier, so no stability row applies. Its one self-biased block, atrex_bias, has its start-up shown by the startup bench, which starts every node at 0 V and fails unless both supply ramps end at the conducting-state current. The corner crossings that CI does not run are recorded in doc/crossings.md (`make crossings`, and the ramp and startup benches again with the routed encoder).
+The converter has no feedback amplifier, so no stability row applies. Its one self-biased block, atrex_bias, has its start-up shown by the startup bench, which starts every node at 0 V and fails unless both supply ramps end at the conducting-state current, and which also releases PD from the zero-current state and fails unless the bias starts again through its own start-up branch. The corner crossings that CI does not run are recorded in doc/crossings.md (`make crossings`, and the ramp and startup benches again with the routed encoder).
 
 The whole of .ci/run took 585 s (9.75 minutes) on the clean clone of commit bd6b376 on the 8 cores of this machine, and ended SIGNOFF OPEN for atrex, with only the three pending rows open, and SIGNOFF PASS for atrex_array. About 63 s of it went to `make all` and the script tests before the sign-off started. The run used 64.5 CPU minutes (user time), and the bench runs above add up to 63.7 minutes for atrex and 2.5 minutes for atrex_array. The 100 threshold runs took 29.5 of those minutes. The two sign-off configurations run side by side. The CI run of the earlier datasheet, on commit ade00ee with four corners, took 28.5 minutes and 211 CPU minutes, 136 of them in 80 threshold runs. The threshold search's changes of doc/bench_notes.md 2.11 came between the two runs, and the machine's speed also varies from run to run. This run was made on a faster machine than that one, which was not available here. The earlier threshold deck took about 29 s a run on this machine at tt (`signoff sim signoff/atrex.toml threshold --corner tt --samples 2` on commit 030fdbc) against 102 s on the earlier machine, so the same CI run would take roughly three times as long there, near the 30-minute budget. That is an estimate from the two machines' times, not a run.
 
 ## 15 Open items
 
-Every row, cell and fault of the specification is built, and the specification's own rows are met. Three project rows, budgets of the plan, are unmet. They are listed in signoff/pending, which CI prints, and given in the table below.
+Every row, cell and fault of the specification is built, and the specification's own rows are met. Three project rows, budgets of the plan, are unmet, and so is the plan's CI time. They are listed in signoff/pending, which CI prints, and given in the table below.
 
 | row | figure | limit | status |
 |---|---|---|---|
 | preamp_gain_p | 1.25 (fs_hot) to 1.48, noise bench, schematic | at least 2.5 | out of reach, three recorded attempts at tap 1 (doc/slice_notes.md 3.13) |
-| decision_time | 2.39 ns at ss_cold (P slice), decision bench, extracted | at most 2 ns | open, three recorded attempts (doc/slice_notes.md 3.16 to 3.18), the X-node wiring, the reset switches' drains and the X-node resets not yet tried |
-| sampling_skew | 0.29 ns (sf_cold) to 0.71 ns (ss_cold), aperture bench, extracted | within 0.2 ns | open, set by the P latch's speed (section 11) |
+| decision_time | 2.36 ns at ss_cold (P slice), decision bench, extracted | at most 2 ns | open, nine recorded attempts on two P latches (doc/slice_notes.md 3.16 to 3.24, 3.27) |
+| sampling_skew | 0.26 ns (sf_cold) to 0.68 ns (ss_cold), aperture bench, extracted | within 0.2 ns | open, set by the P latch's speed (section 11), the same attempts |
+| ci_time | CI_TIME_FIGURE | 30 minutes | open, the power-down logic lengthened the whole-converter benches and this machine ran the threshold bench 3 times slower than the earlier CI run's |
 
-signoff/pending also lists one finding without a row, sampling_after_overload. A slice samples up to 0.74 ns earlier (N slice) and 0.57 ns earlier (P slice) after a full-scale step than after an input from one LSB away (section 11), and the model does not show it.
+signoff/pending also lists three findings without a row. A slice samples up to 0.74 ns earlier (N slice) and 0.58 ns earlier (P slice) after a full-scale step than after an input from one LSB away (section 11), and the model does not show it (sampling_after_overload). The latest decision of the ramps, 2.948 ns at ss_cold, lies 8 ps past the encoder flow's thermometer input delay (flow_input_delay, section 10). The kit and tool notes' recipe for a known offset at one device replaces the kit's own corner shift of the threshold, so benches/effective_gain.sp adds its shift to the kit's value instead (kit_note_delvto).
+
+The bias and the clock generator are not drawn yet, so they and their power-down devices are simulated as schematics in every bench.

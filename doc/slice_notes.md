@@ -8,7 +8,7 @@ Every figure below comes from the schematic with the real atrex_bias and ladder 
 
 ## 2 Slice figures
 
-The figures of the present slices are given in the table below. The noise bench holds the P slice at tap 1 and the N slice at tap 7, each with VIN at its own tap, and runs on the schematic. The headroom bench runs the whole core with the extracted array and VIN at each tap. The decision bench times the P slice at tap 1 and the N slice at tap 7 of the extracted array, with kit-buffer clocks. All come from the CI run on commit bd6b376 (.ci/run on a clean clone, `signoff run signoff/atrex.toml`), with the short latch wiring of 3.17.
+The figures of the present slices are given in the table below. The noise bench holds the P slice at tap 1 and the N slice at tap 7, each with VIN at its own tap, and runs on the schematic. The headroom bench runs the whole core with the extracted array and VIN at each tap. The decision bench times the P slice at tap 1 and the N slice at tap 7 of the extracted array, with kit-buffer clocks. All come from the CI run on commit 19163f7 (.ci/run on a clean clone, `signoff run signoff/atrex.toml`), with the short latch wiring of 3.17 and the smallest resets of 3.21.
 
 | figure | tt | ss_cold | sf_cold | ff_hot | fs_hot | bench |
 |---|---|---|---|---|---|---|
@@ -16,11 +16,13 @@ The figures of the present slices are given in the table below. The noise bench 
 | N preamp gain, tap 7 | 3.25 | 2.89 | 2.84 | 3.55 | 3.60 | noise |
 | P output common mode (V) | 0.65 | 0.66 | 0.63 | 0.65 | 0.70 | noise |
 | P noise, preamp part (mV rms) | 0.43 | 0.40 | 0.37 | 0.48 | 0.53 | noise |
-| P noise, latch part (mV rms) | 0.30 | 0.21 | 0.23 | 0.50 | 0.50 | noise |
-| P noise, total (mV rms) | 0.53 | 0.45 | 0.43 | 0.69 | 0.73 | noise |
+| P noise, latch part (mV rms), by the effective gain | 0.26 | 0.17 | 0.19 | 0.45 | 0.42 | noise |
+| P noise, total (mV rms) | 0.50 | 0.43 | 0.42 | 0.65 | 0.68 | noise |
+| P effective gain | 1.78 | 1.75 | 1.87 | 1.77 | 1.58 | noise |
+| N effective gain | 4.82 | 3.84 | 3.74 | 5.80 | 5.90 | noise |
 | N noise, preamp part (mV rms) | 0.37 | 0.36 | 0.36 | 0.40 | 0.39 | noise |
-| N noise, latch part (mV rms) | 0.14 | 0.11 | 0.12 | 0.18 | 0.17 | noise |
-| N noise, total (mV rms) | 0.40 | 0.37 | 0.38 | 0.44 | 0.43 | noise |
+| N noise, latch part (mV rms), by the effective gain | 0.09 | 0.08 | 0.09 | 0.11 | 0.10 | noise |
+| N noise, total (mV rms) | 0.39 | 0.36 | 0.37 | 0.42 | 0.40 | noise |
 | P preamp time constant (ns) | 0.52 | 0.58 | 0.48 | 0.46 | 0.42 | noise |
 | N preamp time constant (ns) | 0.53 | 0.54 | 0.42 | 0.50 | 0.55 | noise |
 | time constant skew (ns) | 0.00 | 0.04 | 0.06 | 0.04 | 0.13 | noise |
@@ -29,10 +31,10 @@ The figures of the present slices are given in the table below. The noise bench 
 | P tail VDS - VDSAT (mV), extracted | 468 | 254 | 197 | 682 | 537 | headroom |
 | smallest tail VDS - VDSAT (mV), extracted | 200 | 181 | 197 | 211 | 155 | headroom |
 | VIN load (pF), extracted | 0.224 | 0.223 | 0.228 | 0.230 | 0.233 | headroom |
-| P decision, 1 mV (ns), extracted | 1.68 | 2.39 | 1.47 | 1.25 | 1.48 | decision |
-| N decision, 1 mV (ns), extracted | 0.83 | 1.12 | 0.88 | 0.67 | 0.76 | decision |
-| P decision, 0.1 mV (ns), extracted | 1.97 | 2.69 | 1.69 | 1.58 | 1.84 | decision |
-| N decision, 0.1 mV (ns), extracted | 0.86 | 1.17 | 0.93 | 0.70 | 0.79 | decision |
+| P decision, 1 mV (ns), extracted | 1.65 | 2.36 | 1.45 | 1.22 | 1.45 | decision |
+| N decision, 1 mV (ns), extracted | 0.82 | 1.12 | 0.88 | 0.67 | 0.76 | decision |
+| P decision, 0.1 mV (ns), extracted | 1.93 | 2.65 | 1.67 | 1.52 | 1.76 | decision |
+| N decision, 0.1 mV (ns), extracted | 0.86 | 1.17 | 0.92 | 0.70 | 0.79 | decision |
 
 The P decision at 1 mV misses the 2 ns budget at ss_cold (3.16 to 3.21). The table predates the smaller resets of 3.21, whose figures are given there. The noise bench prints input_noise_mv, the worse of the two slices, with each slice's terms beside it, and tau_skew_ns, the distance between the P and N time constants. The headroom bench prints vin_load_pf, the capacitance of VIN of the whole core with every latch in reset, found from the current in the 200 ohm source at 10 MHz with VIN at each tap and taken at its largest. The decision bench prints decision_1mv_ns, the worse of the two slices' Q edges at 1 mV, with the 0.1 mV edges and the QB edges of the other sign beside it.
 
