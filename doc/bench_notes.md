@@ -48,4 +48,4 @@ The CPU time of one run is given below for sample 1 at each corner, with the dec
 
 **2.14 The ramp decks named a clock leaf that the encoder lost.** With the power-down logic, the encoder flow's clock tree puts all seven input register flip-flops on one leaf, so the routed netlist has CLK_LEAF1 alone (`make flow encoder` after merging the PD port). benches/ramp.sp and benches/ramp_fast.sp still wrote v(xdut.xencoder.clk_leaf2), and ngspice ended the ramp run at tt with "no such vector xdut.xencoder.clk_leaf2", so no ramp figure was made. Both decks now write clk_leaf1 only. The decks name each leaf, so they must follow the leaf list in the routed netlist's header whenever the tree changes.
 
-**2.15 The effective gain search read a decided latch as undecided.** In the first whole CI run with power-down (.ci/run on a clean clone of commit 9011671), the noise bench printed no figure at tt, so comparator_noise, the gain rows and preamp_tau_skew had no value there. The search stops each step with `stop when v(decided) > 0.8 VDD` and then required the last point to lie above the same level, and at tt one step's last point read 1.4399 V against 1.44 V. The same deck with one added echo passed, so the failure rests on the last digits of where the stop lands. A step now counts as decided once Q and QB of both slices stand more than half the supply apart, and a run that stops before 0.4 ns, where no latch can have fired after the 0.2 ns clock edge, is made again. `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 5` then gives every figure at the five corners.
+**2.15 The effective gain search read a decided latch as undecided.** In the first whole CI run with power-down (.ci/run on a clean clone of commit 9011671), the noise bench printed no figure at tt, so comparator_noise, the gain rows and preamp_tau_skew had no value there. The search stops each step with `stop when v(decided) > 0.8 VDD` and then required the last point to lie above the same level. The run's deck, with one echo added to print that point at every step, passed, and its last points came as close as 1.4409 V to the 1.44 V level, so the failure rests on the last digits of where the stop lands, which the echo moved. A step now counts as decided once Q and QB of both slices stand more than half the supply apart, and a run that stops before 0.4 ns, where no latch can have fired after the 0.2 ns clock edge, is made again. `signoff sim signoff/atrex.toml noise --corner tt,ss_cold,sf_cold,ff_hot,fs_hot -j 5` then gives every figure at the five corners.
