@@ -281,7 +281,7 @@ One reviewer read the specification and the changed plan with the landed netlist
      - high
      - Each threshold search step ends once its slice has decided, on the same 1 mV grid and samples, and its operating point starts by gmin stepping with KLU (doc/bench_notes.md 2.11). Power-down is to be covered on the clock generator and the encoder alone, with one release a corner on the whole converter.
      - datasheet table of CPU time per bench at five corners; wall time of .ci/run
-     - Open. Power-down is covered in each phase of CLK on the clock generator with its array (pd_clock bench) and in Icarus, with one PD release a corner on the whole converter (powerdown bench). .ci/run took 39.6 minutes on the 8 cores of this machine with 275 CPU minutes (clean clone of commit 9011671), against 30 minutes. The threshold bench, unchanged, took 53 s to 70 s a run here against 16 s to 21 s in the earlier CI run, and the power-down logic made the whole-converter benches about 1.6 times longer (doc/datasheet.md section 14). Listed as ci_time.
+     - Open. Power-down is covered in each phase of CLK on the clock generator with its array (pd_clock bench) and in Icarus, with one PD release a corner on the whole converter (powerdown bench). .ci/run took 30.5 minutes on the 8 cores of this machine with 213 CPU minutes (clean clone of commit 19163f7), against 30 minutes. The threshold bench, unchanged, took 32 s to 55 s a run here against 16 s to 21 s in the earlier CI run, and the power-down logic made the whole-converter benches about 1.6 times longer (doc/datasheet.md section 14). Listed as ci_time.
    * - P2
      - A two-flop synchroniser would release the encoder 20 ns to 40 ns after PD falls, while the bias needs 0.08 us to 0.15 us from zero current, so the first codes read 7 whatever VIN is.
      - high

@@ -354,26 +354,28 @@ The routed block is 60 um by 60 um and holds 54 cells, among them three clkbuf_2
 
 The testbenches are plain ngspice decks in benches/, run by `signoff`, and four command benches: model and ladder (scripts/model_bench.py), encoder_bench (scripts/encoder_bench.py) and encoder_flow (flow/run.sh and scripts/flow_figures.py). Each deck feeds VIN through 200 ohm, drives the clocks through kit buffers with finite edges, loads each block with its next stage and takes VDD, VRL and VRH from the corner. The aperture bench measures the sampling instants (section 11). The decision bench times the P slice at tap 1 and the N slice at tap 7 inside the extracted array, and the noise bench holds the same two slices on the schematic.
 
-The time of one run of each bench is given in the table below, in seconds at each corner. It comes from `python3 scripts/bench_times.py build/signoff/atrex/spec` on the CI run (`make bench-times`), with the array bench from the same script on build/signoff/atrex_array/spec. It is the time from each run's first file to its last, and signoff keeps one process per core, so it stands for the CPU time of one run. The model bench is the exception, because it runs two of its three ngspice decks at a time. The threshold figure is the mean of the 20 sample runs at each corner, and the longest took 25 s.
+The time of one run of each bench is given in the table below, in seconds at each corner. It comes from `python3 scripts/bench_times.py build/signoff/atrex/spec` on the CI run (`make bench-times`), with the array bench from the same script on build/signoff/atrex_array/spec. It is the time from each run's first file to its last, and signoff keeps one process per core, so it stands for the CPU time of one run. The model bench is the exception, because it runs two of its three ngspice decks at a time. The threshold figure is the mean of the 20 sample runs at each corner, and the longest took 69 s.
 
 | bench | circuit | work of one run | runs in CI | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| ramp_slow | atrex | 150 conversions at 50 MS/s | 1 | 223 | | | | |
-| power | atrex | 14 cycles | 1 | 108 | | | | |
-| ramp | atrex | 64 conversions at 50 MS/s | 5 | 111 | 108 | 127 | 111 | 102 |
-| ramp_fast | atrex | 32 conversions at 100 MS/s | 5 | 59 | 58 | 49 | 36 | 32 |
-| threshold | atrex_core | 7 searches of 5 halvings, 2 wider searches in all, 2 repeated steps, each step until its slice decides | 100 | 16 | 19 | 21 | 16 | 17 |
-| aperture | atrex_core | two level searches of 9 halvings, six ramp searches of 10 halvings | 5 | 68 | 70 | 76 | 57 | 49 |
-| model | atrex_array, atrex_core, the model | taps, array and core searches of 4 halvings, the aperture deck without its full-scale searches, model search | 5 | 74 | 74 | 86 | 66 | 60 |
-| decision | atrex_array, bias, clock buffers, input flip-flops | eight transients of 8 ns | 5 | 28 | 26 | 27 | 27 | 24 |
-| clkgen | atrex_core | two clock cycles | 5 | 14 | 13 | 11 | 10 | 10 |
-| headroom | atrex_core | .dc over 7 taps, .ac at each tap | 5 | 13 | 8 | 8 | 9 | 3 |
-| ladder | atrex_array, the model | .op and a 4000-sample model ramp | 5 | 2 | 1 | 2 | 1 | 1 |
-| noise | two slices, bias, ladder, latch replicas | .op, .ac and .noise of both slices | 5 | 1 | 1 | 1 | 1 | 1 |
-| startup | atrex_bias and tails | two 120 us ramps | 5 | 1 | 1 | 1 | 1 | 1 |
+| ramp_slow | atrex | 150 conversions at 50 MS/s | 1 | 939 | | | | |
+| power | atrex | 14 cycles | 1 | 390 | | | | |
+| ramp | atrex | 64 conversions at 50 MS/s | 5 | 434 | 472 | 603 | 449 | 436 |
+| ramp_fast | atrex | 32 conversions at 100 MS/s | 5 | 188 | 196 | 246 | 167 | 144 |
+| powerdown | atrex | 300 ns in power-down, then 37 cycles with one PD release | 5 | 245 | 239 | 302 | 233 | 218 |
+| threshold | atrex_core | 7 searches of 5 halvings, 2 wider searches in all, 2 repeated steps, each step until its slice decides | 100 | 47 | 55 | 53 | 32 | 35 |
+| aperture | atrex_core | two level searches of 9 halvings, six ramp searches of 10 halvings | 5 | 130 | 137 | 179 | 182 | 132 |
+| model | atrex_array, atrex_core, the model | taps, array and core searches of 4 halvings, the aperture deck without its full-scale searches, model search | 5 | 141 | 141 | 176 | 150 | 136 |
+| decision | atrex_array, bias, clock buffers, input flip-flops | eight transients of 8 ns | 5 | 55 | 62 | 59 | 56 | 53 |
+| pd_clock | atrex_core | four PD pulses in the phases of CLK and a leakage run | 5 | 64 | 54 | 61 | 58 | 52 |
+| clkgen | atrex_core | two clock cycles | 5 | 25 | 26 | 25 | 27 | 24 |
+| headroom | atrex_core | .dc over 7 taps, .ac at each tap | 5 | 16 | 13 | 22 | 17 | 10 |
+| ladder | atrex_array, the model | .op and a 4000-sample model ramp | 5 | 3 | 2 | 3 | 3 | 2 |
+| noise | two slices, bias, ladder, latch replicas | .op, .ac and .noise of both slices, effective gain searches of 3 x 12 halvings | 5 | 10 | 8 | 12 | 9 | 12 |
+| startup | atrex_bias and tails | two 120 us ramps and a PD release | 5 | 1 | 1 | 1 | 1 | 1 |
 | encoder_flow | routed encoder | flow results read after `make flow` | 1 | 6 | | | | |
-| encoder_bench | encoder and model in Icarus | 128 inputs, ramp, sine and reset | 1 | under 1 | | | | |
-| array | atrex_array with bench drivers | 7 searches of 5 halvings and 2 repeated steps | 5 | 31 | 31 | 34 | 29 | 25 |
+| encoder_bench | encoder and model in Icarus | 128 inputs, ramp, sine, reset and power-down | 1 | 1 | | | | |
+| array | atrex_array with bench drivers | 7 searches of 5 halvings and 2 repeated steps | 5 | 58 | 70 | 67 | 58 | 48 |
 
 The planted faults are listed below. Each is a patch that signoff applies to a copy of the project, and each was caught in the CI run.
 
@@ -387,7 +389,7 @@ The planted faults are listed below. Each is a patch that signoff applies to a c
 
 The converter has no feedback amplifier, so no stability row applies. Its one self-biased block, atrex_bias, has its start-up shown by the startup bench, which starts every node at 0 V and fails unless both supply ramps end at the conducting-state current, and which also releases PD from the zero-current state and fails unless the bias starts again through its own start-up branch. The corner crossings that CI does not run are recorded in doc/crossings.md (`make crossings`, and the ramp and startup benches again with the routed encoder).
 
-The whole of .ci/run took 585 s (9.75 minutes) on the clean clone of commit bd6b376 on the 8 cores of this machine, and ended SIGNOFF OPEN for atrex, with only the three pending rows open, and SIGNOFF PASS for atrex_array. About 63 s of it went to `make all` and the script tests before the sign-off started. The run used 64.5 CPU minutes (user time), and the bench runs above add up to 63.7 minutes for atrex and 2.5 minutes for atrex_array. The 100 threshold runs took 29.5 of those minutes. The two sign-off configurations run side by side. The CI run of the earlier datasheet, on commit ade00ee with four corners, took 28.5 minutes and 211 CPU minutes, 136 of them in 80 threshold runs. The threshold search's changes of doc/bench_notes.md 2.11 came between the two runs, and the machine's speed also varies from run to run. This run was made on a faster machine than that one, which was not available here. The earlier threshold deck took about 29 s a run on this machine at tt (`signoff sim signoff/atrex.toml threshold --corner tt --samples 2` on commit 030fdbc) against 102 s on the earlier machine, so the same CI run would take roughly three times as long there, near the 30-minute budget. That is an estimate from the two machines' times, not a run.
+The whole of .ci/run took 30.5 minutes on the clean clone of commit 19163f7 on the 8 cores of this machine, with 213 CPU minutes (user time), and ended SIGNOFF OPEN for atrex, with only the three pending rows open, and SIGNOFF PASS for atrex_array. The bench runs above add up to 212 minutes for atrex and 5.0 minutes for atrex_array, and the 100 threshold runs took 74 of them. The run before it, on commit 9011671, took 39.6 minutes with 275 CPU minutes while other simulations shared the machine. That is over the plan's 30 minutes, and it is listed as ci_time. The earlier CI run of commit bd6b376 took 9.75 minutes with 64.5 CPU minutes on a faster machine, where the same threshold bench took 16 s to 21 s a run against 32 s to 55 s here. The power-down logic also grew the routed encoder from 31 to 54 cells, which lengthens every whole-converter bench: ramp_fast at tt took 130 s of CPU with the earlier encoder (commit ef4dfe6) and 206 s with the present one (commit 9011671) on this machine under the same load. The whole-converter benches take 98 of the 212 minutes.
 
 ## 15 Open items
 
@@ -398,7 +400,7 @@ Every row, cell and fault of the specification is built, and the specification's
 | preamp_gain_p | 1.25 (fs_hot) to 1.48, noise bench, schematic | at least 2.5 | out of reach, three recorded attempts at tap 1 (doc/slice_notes.md 3.13) |
 | decision_time | 2.36 ns at ss_cold (P slice), decision bench, extracted | at most 2 ns | open, nine recorded attempts on two P latches (doc/slice_notes.md 3.16 to 3.24, 3.27) |
 | sampling_skew | 0.26 ns (sf_cold) to 0.68 ns (ss_cold), aperture bench, extracted | within 0.2 ns | open, set by the P latch's speed (section 11), the same attempts |
-| ci_time | CI_TIME_FIGURE | 30 minutes | open, the power-down logic lengthened the whole-converter benches and this machine ran the threshold bench 3 times slower than the earlier CI run's |
+| ci_time | 30.5 minutes on this machine (clean clone of commit 19163f7) | 30 minutes | open, the power-down logic lengthened the whole-converter benches and this machine ran the threshold bench about twice as slow as the earlier CI run's |
 
 signoff/pending also lists three findings without a row. A slice samples up to 0.74 ns earlier (N slice) and 0.58 ns earlier (P slice) after a full-scale step than after an input from one LSB away (section 11), and the model does not show it (sampling_after_overload). The latest decision of the ramps, 2.948 ns at ss_cold, lies 8 ps past the encoder flow's thermometer input delay (flow_input_delay, section 10). The kit and tool notes' recipe for a known offset at one device replaces the kit's own corner shift of the threshold, so benches/effective_gain.sp adds its shift to the kit's value instead (kit_note_delvto).
 
