@@ -246,7 +246,7 @@ The timing figures of each corner are given in the table below (CI run, ramp, ra
 | hold margin of the input register (ns) | 0.72 | 0.80 | 0.80 | 0.62 | 0.70 |
 | hold margin at 100 MS/s (ns) | 0.72 | 0.80 | 0.80 | 0.63 | 0.71 |
 
-t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, measured before the clock generator's PD gate added 9 ps to the latest decision at ss_cold (2.948 ns in this run), which the setup slack of 4.97 ns at the slow corner covers (listed as flow_input_delay, section 15). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
+t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, from the ramps before the latch resets of doc/slice_notes.md 3.21 and the clock generator's PD gate. The latest decision at ss_cold is now 2.948 ns (this run), 8 ps later, which the setup slack of 4.97 ns at the slow corner covers (listed as flow_input_delay, section 15). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
 
 The highest clock rate at which the 64-conversion ramp gives no code error and no missing code is found by `make rate`, which runs the ramp bench at 50, 100, 150, 200 and 250 MS/s at the five corners (`make rate JOBS=8` on commit 71b4495, extracted array, schematic bias and clock generator, routed encoder, build/rate_table.md). Each cell of the table below gives the hold margin of the input register and the latest decision after CLK rising in ns, and names any code error. No run had a missing code.
 
