@@ -328,6 +328,12 @@ The converter after the P slice's mend at fs_hot was reviewed by reading its net
      - The noise bench bisects the VIN threshold of each end-tap slice with a 10 mV threshold shift of one latch input device and without it, in both signs, and refers the latch part of the noise by that effective gain (benches/effective_gain.sp, doc/slice_notes.md 3.26). If the two signs differ by more than 10 % it prints no noise figure. The latch offset budget of the plan is judged with the same gain.
      - comparator_noise at five corners with effective_gain_p and effective_gain_n printed
      - Met. comparator_noise is 0.68 mV at worst (P slice at tap 1, fs_hot, schematic), referred by effective gains of 1.58 to 1.87 (P) and 3.74 to 5.90 (N) against DC gains of 1.25 to 1.48 and 2.84 to 3.60, and the two signs agree within 1 % for the P slice. The P latch pair's sigma over its effective gain is 2.01 mV to 2.38 mV, inside the plan's 3.2 mV (doc/slice_notes.md 3.21 and 3.26). The search once read a decided latch as undecided at tt and was mended (doc/bench_notes.md 2.15).
+   * - F3
+     - A ramp sample nearer a tap than its threshold error reads one code off; the documents claimed 0 LSB for any ramp.
+     - low
+     - Datasheet and README name the ramp benches' 4 mV spacing.
+     - none (documents)
+     - Done.
 
 9 Review of the plan change for the P latch
 ===========================================

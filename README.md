@@ -71,7 +71,7 @@ The figures below come from a run of .ci/run on a clean clone of commit 19163f7 
 | wrong codes and unknown bits after PD falls | 0, 0 | 0, 0 | all five | extracted | powerdown |
 | CK low and CKB high after PD rises in each phase of CLK | flag 1 | 1 | all five | extracted | pd_clock |
 
-Three rows of the plan's budgets are unmet and stand in signoff/pending with their best figures. The P preamp gain at tap 1 is 1.25 to 1.48 over the corners, and three recorded attempts show 2.5 out of reach (doc/slice_notes.md 3.13). The P slice decides 1 mV in 2.36 ns at ss_cold, and it samples VIN 0.26 ns to 0.68 ns after the N slice (aperture bench). Nine recorded attempts on the nfet latch and on a pfet latch on CKB found none that meets both budgets with the noise and threshold rows held (doc/slice_notes.md 3.27). The converter still converts at 50 MS/s and 100 MS/s with no code error at five corners, because the encoder captures the slices half a period after CLK rises, and `make rate` finds it clean up to 150 MS/s at ss_cold and 250 MS/s at the other corners. The model follows the skew with one sampling delay for each polarity (doc/datasheet.md section 11). The flags of the clock, power-down, aperture and start-up benches and the threshold bench's repeated steps read as they should at every corner.
+Three rows of the plan's budgets are unmet and stand in signoff/pending with their best figures. The P preamp gain at tap 1 is 1.25 to 1.48 over the corners, and three recorded attempts show 2.5 out of reach (doc/slice_notes.md 3.13). The P slice decides 1 mV in 2.36 ns at ss_cold, and it samples VIN 0.26 ns to 0.68 ns after the N slice (aperture bench). Nine recorded attempts on the nfet latch and on a pfet latch on CKB found none that meets both budgets with the noise and threshold rows held (doc/slice_notes.md 3.27). The converter still converts at 50 MS/s and 100 MS/s with no code error at five corners on ramps whose samples lie 4 mV or more from every tap, because the encoder captures the slices half a period after CLK rises, and `make rate` finds it clean up to 150 MS/s at ss_cold and 250 MS/s at the other corners. The model follows the skew with one sampling delay for each polarity (doc/datasheet.md section 11). The flags of the clock, power-down, aperture and start-up benches and the threshold bench's repeated steps read as they should at every corner.
 
 The comparator array passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in signoff/atrex_array.toml, and its layout is drawn in doc/atrex_array.png. The noise figure is an estimate from .noise of the preamp and the noise of the latch's input pair integrated on the latch's own nodes and referred to VIN by the latch's measured effective gain, because ngspice has no periodic noise analysis. The whole of .ci/run took 30.5 minutes on this 8-core machine (213 CPU minutes), over the plan's 30 minutes (listed as ci_time). What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.md.
 

@@ -104,9 +104,9 @@ The figures of each corner are given in the table below.
 | bias settling, worst of the supply ramps and the PD release (us) | 0.16 | 0.21 | 0.16 | 0.11 | 0.24 | schematic | startup |
 | VDD current in power-down (uA) | 0.058 | 0.0023 | 0.0006 | 5.62 | 9.91 | extracted | powerdown |
 
-The tail headroom row is judged at ss_cold and sf_cold, where the specification sets headroom (slow, cold and 1.7 V, with sf holding the kit's slowest pfet). The headroom bench runs at all five corners, and the least margin over them is 155 mV, on an N tail at fs_hot. At tt the slow ramp of 149 conversions shows all 8 codes with a DNL of 0.043 LSB at most. The ramp starts 0.4 of a clock period late, so no sample lands on a tap. The converter draws 0.59 mW with a busy input at 50 MS/s, of which the ladder takes 0.08 mW and VDD 0.51 mW. The power row holds at tt only.
+The tail headroom row is judged at ss_cold and sf_cold, where the specification sets headroom (slow, cold and 1.7 V, with sf holding the kit's slowest pfet). The headroom bench runs at all five corners, and the least margin over them is 155 mV, on an N tail at fs_hot. At tt the slow ramp of 149 conversions shows all 8 codes with a DNL of 0.043 LSB at most. The ramp starts 0.4 of a clock period late, so no sample lands on a tap. The ramp and ramp_fast benches step VIN from 0.5042 V in 12.5 mV and 25 mV a conversion, so every sample lies at least 4 mV from a tap, and their 0 LSB holds for such samples. A sample nearer a tap than that tap's threshold error (sections 5 and 7) can read one code from ideal quantization, within the 1 LSB limit. The converter draws 0.59 mW with a busy input at 50 MS/s, of which the ladder takes 0.08 mW and VDD 0.51 mW. The power row holds at tt only.
 
-Three project rows are unmet, and each is listed in signoff/pending (section 15). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.36 ns at ss_cold against the plan's 2 ns, and in 1.22 ns to 1.65 ns at the other corners, and samples VIN 0.26 ns (sf_cold) to 0.68 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11). Three recorded attempts on the nfet latch with lighter X nodes and three on a pfet latch on CKB found none that meets both rows while the noise row, the threshold rows and, for the pfet latch, its kick on the P outputs hold (doc/slice_notes.md 3.19 to 3.27, section 8). The encoder captures T half a period after CLK rises, so the 50 MS/s and 100 MS/s ramps convert with no code error at every corner, and `make rate` finds the converter clean up to 150 MS/s at ss_cold and 250 MS/s at the other corners (section 10).
+Three project rows are unmet, and each is listed in signoff/pending (section 15). The P preamp gain at tap 1 is 1.25 (fs_hot) to 1.48 (sf_cold, ff_hot) against the plan's 2.5. Three recorded attempts at tap 1 reach 2.24 at most (sf_cold), and each leaves the tap 1 pair out of saturation at fs_hot, so the gain is out of reach within the slice's 20 devices and L = 0.35 um (doc/slice_notes.md 3.11 and 3.13, with the earlier attempts at tap 2 in 3.3, 3.9 and 3.10). The threshold and noise rows hold with the present gain. The P slice decides 1 mV in 2.36 ns at ss_cold against the plan's 2 ns, and in 1.22 ns to 1.65 ns at the other corners, and samples VIN 0.26 ns (sf_cold) to 0.68 ns (ss_cold) after the N slice against the plan's 0.2 ns (section 11). Three recorded attempts on the nfet latch with lighter X nodes and three on a pfet latch on CKB found none that meets both rows while the noise row, the threshold rows and, for the pfet latch, its kick on the P outputs hold (doc/slice_notes.md 3.19 to 3.27, section 8). The encoder captures T half a period after CLK rises, so the converter converts at 50 MS/s and 100 MS/s with no code error at every corner on ramps whose samples lie 4 mV or more from every tap, and `make rate` finds it clean up to 150 MS/s at ss_cold and 250 MS/s at the other corners (section 10).
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the preamp's .noise, integrated from 1 kHz to 10 GHz and referred to the input by its gain, summed in power with the noise of the latch's input pair integrated on the latch's own nodes ("The StrongARM Latch", B. Razavi, IEEE Solid-State Circuits Magazine, 2015), referred to VIN by the effective gain from VIN to the latch gate during a decision. The noise bench finds that gain at every corner by bisecting the VIN threshold with a 10 mV threshold shift of one latch input device and without it, in both signs, and prints no noise figure if the two signs differ by more than 10 % (doc/slice_notes.md 3.26). The preamp's DC gain with the latch in reset leaves out the latch's kick and its share of the preamp's charge, and the effective gain of the P slice is 1.2 to 1.3 times its DC gain. The noise bench holds the P slice at tap 1 and the N slice at tap 7 on the schematic, and the gains and time constants of both preamps are taken there. The decision bench times the same two slices inside the extracted array.
 
@@ -246,7 +246,7 @@ The timing figures of each corner are given in the table below (CI run, ramp, ra
 | hold margin of the input register (ns) | 0.72 | 0.80 | 0.80 | 0.62 | 0.70 |
 | hold margin at 100 MS/s (ns) | 0.72 | 0.80 | 0.80 | 0.63 | 0.71 |
 
-t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, from the ramps before the latch resets of doc/slice_notes.md 3.21 and the clock generator's PD gate. The latest decision at ss_cold is now 2.948 ns (this run), 8 ps later, which the setup slack of 4.97 ns at the slow corner covers (listed as flow_input_delay, section 15). The converter converts at 100 MS/s with no code error and no missing code at all five corners (ramp_fast, stretch).
+t_decide is set by the P slices, whose nfet latches decide late at ss_cold (section 4). The encoder flow takes 2.94 ns after CLK rising as the thermometer inputs' delay, from the ramps before the latch resets of doc/slice_notes.md 3.21 and the clock generator's PD gate. The latest decision at ss_cold is now 2.948 ns (this run), 8 ps later, which the setup slack of 4.97 ns at the slow corner covers (listed as flow_input_delay, section 15). The converter converts at 100 MS/s with no code error and no missing code at all five corners on ramps whose samples lie 4 mV or more from every tap (ramp_fast, stretch).
 
 The highest clock rate at which the 64-conversion ramp gives no code error and no missing code is found by `make rate`, which runs the ramp bench at 50, 100, 150, 200 and 250 MS/s at the five corners (`make rate JOBS=8` on commit 71b4495, extracted array, schematic bias and clock generator, routed encoder, build/rate_table.md). Each cell of the table below gives the hold margin of the input register and the latest decision after CLK rising in ns, and names any code error. No run had a missing code.
 
@@ -258,7 +258,7 @@ The highest clock rate at which the 64-conversion ramp gives no code error and n
 | ff_hot | 0.62 / 1.78 | 0.62 / 1.76 | 0.61 / 1.74 | 0.61 / 1.72 | 0.62 / 1.70 | 250 |
 | fs_hot | 0.70 / 2.25 | 0.72 / 2.21 | 0.70 / 2.16 | 0.70 / 2.13 | -0.34 / 1.97 | 250 |
 
-The converter converts cleanly up to 250 MS/s at four corners and up to 150 MS/s at ss_cold, where the P slice decides 1 mV in about 2.4 ns after its clock edge (section 4) and a decision at 200 MS/s comes after CLK has fallen. Where the latest decision runs past half a period, its edge is counted after CLK falling, so the hold margin then reads negative and the latest decision leaves it out (doc/bench_notes.md 2.13). Those cells (tt and fs_hot at 250 MS/s, ss_cold at 200 MS/s and 250 MS/s) give no hold margin of the converter, and the highest clean rate rests on the codes alone. At tt and fs_hot the late decisions still reach the input register before its clock falls, so their codes are right. The plan's aim of 200 MS/s is met at every corner but ss_cold.
+On ramps whose samples lie 4 mV or more from every tap, the converter converts cleanly up to 250 MS/s at four corners and up to 150 MS/s at ss_cold, where the P slice decides 1 mV in about 2.4 ns after its clock edge (section 4) and a decision at 200 MS/s comes after CLK has fallen. Where the latest decision runs past half a period, its edge is counted after CLK falling, so the hold margin then reads negative and the latest decision leaves it out (doc/bench_notes.md 2.13). Those cells (tt and fs_hot at 250 MS/s, ss_cold at 200 MS/s and 250 MS/s) give no hold margin of the converter, and the highest clean rate rests on the codes alone. At tt and fs_hot the late decisions still reach the input register before its clock falls, so their codes are right. The plan's aim of 200 MS/s is met at every corner but ss_cold.
 
 ## 11 Sampling instant
 
